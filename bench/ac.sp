@@ -1,0 +1,28 @@
+balun differential bandwidth, trim at code 8
+.include bench/fixture.sp
+.param vcm=0.95 code=8
+
+vdd vdd 0 {vdd}
+vref vcmref 0 {vcm}
+vsig sig vcmref dc 0 ac 1
+iref 0 iref 50u
+xdut in outp outn vcm iref trim3 trim2 trim1 trim0 vdd 0 balun_core
+xfix sig in outp outn vcm vcmref 0 fixture
+xtrim trim3 trim2 trim1 trim0 vdd 0 trim_drive code={code}
+
+.control
+save v(in) v(outp) v(outn)
+ac dec 40 1meg 10g
+let gain = db((v(outp) - v(outn)) / v(in))
+meas ac low find gain at=10meg > /dev/null
+let edge = low - 3
+meas ac corner when gain=edge fall=last > /dev/null
+meas ac top max gain > /dev/null
+let bw_mhz = corner / 1e6
+let gain10_db = low
+let peaking_db = top - low
+echo "bw_mhz = $&bw_mhz"
+echo "gain10_db = $&gain10_db"
+echo "peaking_db = $&peaking_db"
+.endc
+.end

@@ -1,0 +1,78 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# same start-up as the sign-off tool's own runs, one thread a run
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+set numdgt=10
+"""
+
+FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|"
+                     r"singular matrix|could not find a valid modelname|no such vector",
+                     re.IGNORECASE | re.MULTILINE)
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def fail(message):
+    print(f"bench: error: {message}", file=sys.stderr)
+    sys.exit(2)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def simulate(name, body, mismatch=True, netlist=None, minutes=10):
+    """Write NAME.sp into the run folder around BODY, run ngspice on it and return its log."""
+    directory = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = netlist or environment("SIGNOFF_NETLIST")
+
+    lines = [f"* {name}", f".include {header}"]
+    if not mismatch:
+        # a later .param wins in ngspice, so this turns the sample's mismatch off
+        lines.append(".param MC_MM_SWITCH=0")
+    lines += [f".include {netlist}", f".include {ROOT / 'bench' / 'fixture.sp'}", body, ".end", ""]
+
+    (directory / ".spiceinit").write_text(SPICEINIT)
+    deck = directory / f"{name}.sp"
+    deck.write_text("\n".join(lines))
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True,
+                                text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} did not finish in {minutes} minutes")
+    log = result.stdout + result.stderr
+    (directory / f"{name}.log").write_text(log)
+    problem = FAILURE.search(log)
+    if result.returncode != 0 or problem:
+        reason = problem.group(0).strip() if problem else f"exit code {result.returncode}"
+        raise SimulationError(f"{deck}: {reason} (see {name}.log)")
+    return log
+
+
+def figures(log, names):
+    """The values that the deck echoed as 'name = number', which must all be there."""
+    found = {match.group(1): float(match.group(2)) for match in FIGURE.finditer(log)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"the deck printed no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def body(file_name):
+    return (ROOT / "bench" / file_name).read_text()

@@ -1,0 +1,32 @@
+* source, vcm reference and mixer port around balun_core
+
+.subckt fixture sig in outp outn vcm vcmref vss rvcm=10k
+
+* lna output, its own noise left out of the noise figure
+rsource sig in 200 noisy=0
+
+* radio's vcm reference, the largest source impedance allowed at the vcm pin
+rvcm vcmref vcm {rvcm}
+
+* mixer rf port
+xrmix outp outn vss sky130_fd_pr__res_high_po w=1.41 l=17
+xswp1 outp vss vcm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswp2 outp vss vcm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswn1 outn vss vcm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswn2 outn vss vcm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcmixp outp vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcmixn outn vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+.ends fixture
+
+* trim pins from the register, static levels
+.subckt trim_drive trim3 trim2 trim1 trim0 vdd vss code=8
+etrim3 bit3 vss vdd vss {floor(code/8)}
+etrim2 bit2 vss vdd vss {floor(code/4)-2*floor(code/8)}
+etrim1 bit1 vss vdd vss {floor(code/2)-2*floor(code/4)}
+etrim0 bit0 vss vdd vss {code-2*floor(code/2)}
+rtrim3 bit3 trim3 1k
+rtrim2 bit2 trim2 1k
+rtrim1 bit1 trim1 1k
+rtrim0 bit0 trim0 1k
+.ends trim_drive

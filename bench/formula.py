@@ -1,0 +1,33 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import deck
+
+# the 4 kohm mixer port loads each side with half its value
+MIXER_HALF_OHM = 2e3
+
+try:
+    ota = deck.figures(deck.simulate("formula_ota", deck.body("formula_ota.sp"),
+                                     netlist=deck.ROOT / "spice" / "balun_core.spice"),
+                       ["gm1", "gm3", "go_split", "go_load"])
+    deck.simulate("formula_core", deck.body("formula_core.sp"))
+except deck.SimulationError as error:
+    deck.fail(error)
+
+result = subprocess.run([sys.executable, "-m", "measure", "gain", str(Path(os.environ["SIGNOFF_DIR"]) / "formula.txt"),
+                         "--freq", "10e6", "--start", "200e-9"], cwd=deck.ROOT, capture_output=True, text=True)
+if result.returncode != 0:
+    deck.fail(result.stderr.strip())
+measured = deck.figures(result.stdout, ["gain_db"])["gain_db"]
+
+conductance = ota["gm3"] + 1 / MIXER_HALF_OHM + ota["go_split"] + ota["go_load"]
+formula = 20 * math.log10(2 * ota["gm1"] / conductance)
+
+print(f"gain_error_db = {abs(measured - formula):.6f}")
+print(f"gain_measured_db = {measured:.6f}")
+print(f"gain_formula_db = {formula:.6f}")
+for name in ("gm1", "gm3", "go_split", "go_load"):
+    print(f"{name}_ms = {ota[name] * 1e3:.6f}")

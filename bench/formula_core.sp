@@ -1,0 +1,17 @@
+.param vcm=0.95 code=8
+
+vdd vdd 0 {vdd}
+vref vcmref 0 {vcm}
+vsig sig vcmref dc 0 sin(0 5m 10meg)
+iref 0 iref 50u
+xdut in outp outn vcm iref trim3 trim2 trim1 trim0 vdd 0 balun_core
+xfix sig in outp outn vcm vcmref 0 fixture
+xtrim trim3 trim2 trim1 trim0 vdd 0 trim_drive code={code}
+
+.control
+save v(in) v(outp) v(outn)
+tran 0.5n 700n
+set wr_singlescale
+set wr_vecnames
+wrdata formula.txt v(in) v(outp) v(outn)
+.endc

@@ -1,0 +1,21 @@
+balun input-referred noise at 433 MHz, trim at code 8
+.include bench/fixture.sp
+.param vcm=0.95 code=8
+
+vdd vdd 0 {vdd}
+vref vcmref 0 {vcm}
+vsig sig vcmref dc 0 ac 1
+iref 0 iref 50u
+xdut in outp outn vcm iref trim3 trim2 trim1 trim0 vdd 0 balun_core
+xfix sig in outp outn vcm vcmref 0 fixture
+xtrim trim3 trim2 trim1 trim0 vdd 0 trim_drive code={code}
+
+.control
+noise v(outp,outn) vsig lin 1 433meg 433meg
+setplot noise1
+let vn_in_nv = inoise_spectrum * 1e9
+let vn_out_nv = onoise_spectrum * 1e9
+echo "vn_in_nv = $&vn_in_nv"
+echo "vn_out_nv = $&vn_out_nv"
+.endc
+.end

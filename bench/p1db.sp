@@ -1,0 +1,25 @@
+balun input 1 dB compression at 433 MHz, trim at code 8
+.include bench/fixture.sp
+.param vcm=0.95 code=8 amplitude=10m
+
+vdd vdd 0 {vdd}
+vref vcmref 0 {vcm}
+vsig sig vcmref dc 0 sin(0 {amplitude} 433meg)
+iref 0 iref 50u
+xdut in outp outn vcm iref trim3 trim2 trim1 trim0 vdd 0 balun_core
+xfix sig in outp outn vcm vcmref 0 fixture
+xtrim trim3 trim2 trim1 trim0 vdd 0 trim_drive code={code}
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach millivolts 010 020 040 060 080 100 150 200 250 300 400 500
+  alterparam amplitude = {$millivolts}m
+  reset
+  save v(in) v(outp) v(outn)
+  tran 10p 30n
+  set wave = p1db_{$millivolts}.txt
+  wrdata $wave v(in) v(outp) v(outn)
+end
+.endc
+.end

@@ -1,0 +1,15 @@
+import os
+import subprocess
+import sys
+
+import deck
+
+try:
+    deck.simulate("trim", deck.body("trim.sp"))
+except deck.SimulationError as error:
+    deck.fail(error)
+
+# the sixteen waveforms go to the measurement code, which prints the figures
+result = subprocess.run([sys.executable, "-m", "measure", "trim", os.environ["SIGNOFF_DIR"],
+                         "--freq", "433e6", "--start", "10e-9"], cwd=deck.ROOT)
+sys.exit(result.returncode)

@@ -1,0 +1,20 @@
+.param vcm=0.95 code=8
+
+vdd vdd 0 {vdd}
+vref vcmref 0 {vcm}
+vsig sig vcmref dc 0 ac 1
+iref 0 iref 50u
+xdut in outp outn vcm iref trim3 trim2 trim1 trim0 vdd 0 balun_core
+xfix sig in outp outn vcm vcmref 0 fixture
+xtrim trim3 trim2 trim1 trim0 vdd 0 trim_drive code={code}
+
+.control
+foreach code {codes}
+  alterparam code = $code
+  reset
+  save v(outp) v(outn)
+  ac lin 1 433meg 433meg
+  let imbalance = db(v(outp)) - db(v(outn))
+  echo "imbalance_code{$code}_db = $&imbalance"
+end
+.endc

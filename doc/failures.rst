@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each entry is a failure met while the first whole circuit was built, with its cause and the fix
+that is in the design now. Figures are from ngspice on the schematic.
+
+Phase error over the limit with the planned device table
+--------------------------------------------------------
+
+With the sizes of the plan (lvt pair 30/0.5, pfet mirror 100/0.3, tail units 32/1) the phase
+error at 433 MHz was 4.3 degrees at tt and 6.5 degrees at slow_hot, against 4 degrees.
+
+Cause: in each splitting OTA the tail node admittance (the units' drain capacitance and output
+conductance, and the tail gates' coupling into vbn) takes part of the input current, so the driven
+device of the pair carries about 25 % more signal current than the coupled one. In ota_split_p the
+driven device sits on the mirror side and in ota_split_n on the output side, so the mirror's lag
+weighs differently on the two outputs and a common-mode term in quadrature appears at both. With
+an ideal tail current source the error fell to 0.2 degrees, which confirmed the cause.
+
+Fix: tail units of 16/0.5 (half the drain capacitance at the same vdsat), a wider and shorter
+splitting pair (50/0.35) for more gm against the tail admittance, pfet mirrors of 70/0.2 for a
+mirror pole near 2.5 GHz, and a 3 pF MIM decap on vbn. The error is now at most 1.27 degrees
+(slow_hot).
+
+Gain lost to the spare inputs
+-----------------------------
+
+The first vcm filter (about 18 kohm and 1 pF) left the splitting OTAs' spare gates on a soft node.
+Their gate capacitance returns part of the tail swing to that node, which then carried about 6 % of
+the input in phase and cut the gain by 0.5 dB at 10 MHz and 433 MHz alike.
+
+Cause: a capacitive divider between the spare gates and the filter capacitor, which no filter
+corner can remove.
+
+Fix: 10 pF of MOS decap (six nfet_01v8 of 100/2) on the spare-gate node, which brings the divider
+below 1 %. The gain against the 10 MHz formula now agrees within 0.02 dB at tt.
+
+Gain too high after the resizing
+--------------------------------
+
+After the pair and mirror were resized the gain was 7.3 dB at tt against the typical row's 5.5 to
+6.5 dB.
+
+Cause: the wider splitting pair raised gm1 to 4.1 mS while the load pair kept its width.
+
+Fix: the load pair was widened to 80/0.35, which raises gm3 to 3.4 mS and puts the gain at 6.04 dB
+at tt.
+
+Tail units left without their bias
+----------------------------------
+
+The first bias tree was sized for a unit of 32/1. When the OTA tails moved to 16/0.5 each unit
+carried 41 uA instead of 75 uA, because the reference no longer matched the units.
+
+Cause: the reference of a mirror must share the units' length and finger width.
+
+Fix: the reference, its cascode and the copy are now 10.4/0.5 in five fingers, and the trim DAC's
+eighths are 2/0.5, so every device on vbn has the units' length. A unit carries 76 uA at tt and
+74 to 79 uA at the other corners.
+
+No compression within the first p1db sweep
+------------------------------------------
+
+The first p1db sweep stopped at 250 mV and the gain had not fallen 1 dB, so the bench gave no
+figure.
+
+Cause: the load OTAs leave their square-law region before the splitting OTAs, so the gain first
+expands (by 1.3 dB at 200 mV at tt) and falls only above about 300 mV.
+
+Fix: the sweep now reaches 500 mV. The 1 dB compression point is 345 to 369 mV over the corners.

@@ -1,0 +1,20 @@
+from .errors import MeasureError
+from .fit import BalunFigures, Sine, balun_figures, fit_sine, gain_db, imbalance_db
+from .sweep import Compression, best_code, input_p1db
+from .waveform import Waveform, parse_waveform, read_waveform
+
+__all__ = [
+    "BalunFigures",
+    "Compression",
+    "MeasureError",
+    "Sine",
+    "Waveform",
+    "balun_figures",
+    "best_code",
+    "fit_sine",
+    "gain_db",
+    "imbalance_db",
+    "input_p1db",
+    "parse_waveform",
+    "read_waveform",
+]

@@ -1,0 +1,159 @@
+import argparse
+import math
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+from .errors import MeasureError
+from .fit import balun_figures, gain_db, imbalance_db
+from .sweep import MIN_AMPLITUDES, TRIM_CODES, best_code, input_p1db
+from .waveform import read_waveform
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasureError(f"{message} (see python3 -m measure --help)")
+
+
+def main(argv=None) -> int:
+    try:
+        arguments = _parser().parse_args(argv)
+        lines = [f"{name} = {_number(value)}" for name, value in arguments.handler(arguments)]
+    except MeasureError as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 2
+
+    print("\n".join(lines))
+    return 0
+
+
+def _parser() -> argparse.ArgumentParser:
+    parser = _Parser(prog="measure", description="Figures from ngspice wrdata waveforms.")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    tran = commands.add_parser("tran", help="gain, imbalance, phase error and input level of one file")
+    tran.add_argument("file", type=Path, metavar="FILE")
+    tran.set_defaults(handler=_tran)
+
+    gain = commands.add_parser("gain", help="differential gain of one file")
+    gain.add_argument("file", type=Path, metavar="FILE")
+    gain.set_defaults(handler=_gain)
+
+    trim = commands.add_parser("trim", help="best trim code from DIR/trim_00.txt .. trim_15.txt")
+    trim.add_argument("directory", type=Path, metavar="DIR")
+    trim.set_defaults(handler=_trim)
+
+    p1db = commands.add_parser("p1db", help="input 1 dB compression point from DIR/p1db_*.txt")
+    p1db.add_argument("directory", type=Path, metavar="DIR")
+    p1db.set_defaults(handler=_p1db)
+
+    for command in (tran, gain, trim, p1db):
+        command.add_argument("--freq", type=float, required=True, help="signal frequency (Hz)")
+        command.add_argument("--start", type=float, required=True, help="start of the fit window (s)")
+        command.add_argument("--in", dest="vin", default="v(in)", help="input column (default v(in))")
+        command.add_argument("--outp", default="v(outp)", help="positive output column (default v(outp))")
+        command.add_argument("--outn", default="v(outn)", help="negative output column (default v(outn))")
+    return parser
+
+
+# commands
+def _tran(arguments):
+    wave = read_waveform(arguments.file)
+    columns = _columns(wave, arguments)
+    with _about(wave.source):
+        figures = balun_figures(*columns, arguments.freq, arguments.start)
+    return [
+        ("gain_db", figures.gain_db),
+        ("imbalance_db", figures.imbalance_db),
+        ("phase_error_deg", figures.phase_error_deg),
+        ("in_mv", figures.in_amplitude * 1e3),
+    ]
+
+
+def _gain(arguments):
+    wave = read_waveform(arguments.file)
+    columns = _columns(wave, arguments)
+    with _about(wave.source):
+        gain = gain_db(*columns, arguments.freq, arguments.start)
+    return [("gain_db", gain)]
+
+
+def _trim(arguments):
+    directory = _directory(arguments.directory)
+    paths = {code: directory / f"trim_{code:02d}.txt" for code in TRIM_CODES}
+    missing = [str(code) for code, path in paths.items() if not path.is_file()]
+    if missing:
+        raise MeasureError(f"{directory}: no trim file for code {', '.join(missing)}")
+
+    imbalances = {}
+    for code, path in paths.items():
+        wave = read_waveform(path)
+        columns = wave.time, wave.column(arguments.outp), wave.column(arguments.outn)
+        with _about(wave.source):
+            imbalances[code] = imbalance_db(*columns, arguments.freq, arguments.start)
+
+    code, magnitude = best_code(imbalances)
+    return [
+        ("imbalance_db", magnitude),
+        ("best_code", code),
+        ("imbalance_code0_db", imbalances[0]),
+        ("imbalance_code8_db", imbalances[8]),
+        ("imbalance_code15_db", imbalances[15]),
+    ]
+
+
+def _p1db(arguments):
+    directory = _directory(arguments.directory)
+    paths = sorted(directory.glob("p1db_*.txt"))
+    if len(paths) < MIN_AMPLITUDES:
+        raise MeasureError(f"{directory}: {len(paths)} p1db_*.txt files, at least {MIN_AMPLITUDES} needed")
+
+    amplitudes, gains = [], []
+    for path in paths:
+        wave = read_waveform(path)
+        columns = _columns(wave, arguments)
+        with _about(wave.source):
+            figures = balun_figures(*columns, arguments.freq, arguments.start)
+        amplitudes.append(figures.in_amplitude * 1e3)
+        gains.append(figures.gain_db)
+
+    with _about(directory):
+        compression = input_p1db(amplitudes, gains)
+    return [("in_p1db_mv", compression.in_p1db_mv), ("gain_small_db", compression.gain_small_db)]
+
+
+# helpers
+def _columns(wave, arguments):
+    return (
+        wave.time,
+        wave.column(arguments.vin),
+        wave.column(arguments.outp),
+        wave.column(arguments.outn),
+    )
+
+
+@contextmanager
+def _about(source):
+    try:
+        yield
+    except MeasureError as error:
+        raise MeasureError(f"{source}: {error}") from None
+
+
+def _directory(path: Path) -> Path:
+    if not path.is_dir():
+        raise MeasureError(f"{path}: no such directory")
+    return path
+
+
+def _number(value) -> str:
+    if isinstance(value, int):
+        return str(value)
+    if not math.isfinite(value):
+        raise MeasureError("a figure is not a finite number")
+    text = f"{value:.6f}"
+    return "0.000000" if float(text) == 0 else text
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+class MeasureError(Exception):
+    """A waveform or a request that cannot give a figure."""

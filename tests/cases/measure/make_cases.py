@@ -1,0 +1,106 @@
+# generates the waveform files beside it, apart from the short hand-written broken files
+import math
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+F433 = 433e6
+COMMON_MODE = 0.9
+
+
+def irregular_time(begin, end, mean_step):
+    # steps of 0.4 to 1.6 times the mean follow a golden-ratio sequence rather than a random generator to keep the files reproducible
+    steps = []
+    total = begin
+    while total < end:
+        step = mean_step * (0.4 + 1.2 * ((len(steps) * 0.6180339887) % 1.0))
+        steps.append(step)
+        total += step
+    return begin + np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    # same layout as ngspice wrdata at its default precision, trailing blanks included
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in data]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def cosine(time, freq, amplitude, phase_deg, offset=0.0):
+    return amplitude * np.cos(2 * np.pi * freq * time + math.radians(phase_deg)) + offset
+
+
+def balun_pair():
+    time = irregular_time(8e-9, 10e-9 + 8.5 / F433, 1 / F433 / 100)
+    lines = write(HERE / "balun_433.txt", {
+        "time": time,
+        "v(in)": cosine(time, F433, 0.05, 20.0, 0.002),
+        "v(outp)": cosine(time, F433, 1.10 * 0.05, 20.0, COMMON_MODE),
+        "v(outn)": cosine(time, F433, 0.95 * 0.05, 20.0 + 183.0, COMMON_MODE + 0.003),
+    })
+
+    # cut mid-number in the last row, with no newline after it
+    cut = "\n".join(lines[:60]) + "\n" + lines[60][: len(lines[60]) - 7]
+    (HERE / "truncated.txt").write_text(cut)
+
+
+def short_record():
+    time = irregular_time(8e-9, 10e-9 + 2.6 / F433, 1 / F433 / 100)
+    write(HERE / "short_periods.txt", {
+        "time": time,
+        "v(in)": cosine(time, F433, 0.05, 0.0),
+        "v(outp)": cosine(time, F433, 0.05, 0.0, COMMON_MODE),
+        "v(outn)": cosine(time, F433, 0.05, 180.0, COMMON_MODE),
+    })
+
+
+def gain_10mhz():
+    freq = 10e6
+    time = irregular_time(150e-9, 200e-9 + 4.5 / freq, 1 / freq / 100)
+    write(HERE / "gain_10mhz.txt", {
+        "time": time,
+        "v(in)": cosine(time, freq, 0.02, 0.0),
+        "v(outp)": cosine(time, freq, 0.02, 0.0, COMMON_MODE),
+        "v(outn)": cosine(time, freq, 0.02, 180.0, COMMON_MODE),
+    })
+
+
+def trim_sweep(directory, imbalance):
+    for code in range(16):
+        time = irregular_time(9.8e-9, 10e-9 + 3.3 / F433, 1 / F433 / 40)
+        ratio = 10 ** (imbalance(code) / 40)
+        write(HERE / directory / f"trim_{code:02d}.txt", {
+            "time": time,
+            "v(outp)": cosine(time, F433, 0.1 * ratio, 0.0, COMMON_MODE),
+            "v(outn)": cosine(time, F433, 0.1 / ratio, 180.0, COMMON_MODE),
+        })
+
+
+def compression_sweep():
+    # each output follows in / sqrt(1 + (in / 150 mV)^2), plus a third harmonic that grows with drive
+    knee = 0.150
+    for amplitude_mv in (10, 25, 50, 65, 80, 95, 110):
+        amplitude = amplitude_mv * 1e-3
+        fundamental = amplitude / math.sqrt(1 + (amplitude / knee) ** 2)
+        third = 0.1 * amplitude * (amplitude / knee) ** 2
+        time = irregular_time(9.5e-9, 10e-9 + 4.2 / F433, 1 / F433 / 60)
+        write(HERE / "p1db" / f"p1db_{amplitude_mv:03d}.txt", {
+            "time": time,
+            "v(in)": cosine(time, F433, amplitude, 0.0),
+            "v(outp)": cosine(time, F433, fundamental, 0.0, COMMON_MODE) + cosine(time, 3 * F433, third, 0.0),
+            "v(outn)": cosine(time, F433, fundamental, 180.0, COMMON_MODE) + cosine(time, 3 * F433, third, 180.0),
+        })
+
+
+if __name__ == "__main__":
+    balun_pair()
+    short_record()
+    gain_10mhz()
+    trim_sweep("trim_rising", lambda code: 0.15 * (code - 4.3))
+    trim_sweep("trim_falling", lambda code: -0.12 * (code - 10.4))
+    compression_sweep()
