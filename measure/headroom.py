@@ -1,33 +1,16 @@
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from .errors import MeasureError
+from .waveform import Table, parse_table, read_text
 
 MIN_POINTS = 3
 
 
 class EdgeOutsideSweep(MeasureError):
     """The window reaches an end of the sweep, so that edge is not known."""
-
-
-@dataclass(frozen=True)
-class Sweep:
-    source: str
-    names: tuple[str, ...]
-    data: np.ndarray
-
-    @property
-    def scale(self) -> np.ndarray:
-        return self.data[:, 0]
-
-    def column(self, name: str) -> np.ndarray:
-        key = name.lower()
-        if key not in self.names:
-            raise MeasureError(f"{self.source}: no column '{name}'")
-        return self.data[:, self.names.index(key)]
 
 
 @dataclass(frozen=True)
@@ -48,60 +31,12 @@ class Window:
 
 
 # wrdata file
-def read_sweep(path) -> Sweep:
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
-    return parse_sweep(text, str(path))
+def read_sweep(path) -> Table:
+    return parse_sweep(read_text(path), str(path))
 
 
-def parse_sweep(text: str, source: str = "sweep") -> Sweep:
-    if not text.strip():
-        raise MeasureError(f"{source}: empty file")
-
-    # wrdata ends every row with a newline, so a missing one means the write was cut short
-    if not text.endswith("\n"):
-        raise MeasureError(f"{source}: last line is cut off (truncated file)")
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    (_, header), rows = lines[0], lines[1:]
-
-    # header
-    names = tuple(name.lower() for name in header)
-    if _is_number(names[0]):
-        raise MeasureError(f"{source}: no header line of vector names (set wr_vecnames before wrdata)")
-    duplicates = sorted({name for name in names if names.count(name) > 1})
-    if duplicates:
-        raise MeasureError(f"{source}: duplicate column {', '.join(duplicates)}")
-    if len(rows) < MIN_POINTS:
-        raise MeasureError(f"{source}: {len(rows)} data rows, at least {MIN_POINTS} needed")
-
-    # rows
-    data = np.empty((len(rows), len(names)))
-    for index, (number, fields) in enumerate(rows):
-        if len(fields) != len(names):
-            raise MeasureError(f"{source}: line {number}: {len(fields)} fields, expected {len(names)}")
-        for column, field in enumerate(fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasureError(f"{source}: line {number}: '{field}' is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{source}: line {number}: '{field}' is not a finite number")
-            data[index, column] = value
-
-    stalled = np.flatnonzero(np.diff(data[:, 0]) <= 0)
-    if stalled.size:
-        number = rows[stalled[0] + 1][0]
-        raise MeasureError(f"{source}: line {number}: sweep value does not increase")
-
-    return Sweep(source, names, data)
+def parse_sweep(text: str, source: str = "sweep") -> Table:
+    return parse_table(text, source, min_rows=MIN_POINTS)
 
 
 # saturation margins
@@ -202,11 +137,3 @@ def _checked(sweep, margins, names):
     if np.any(np.diff(sweep) <= 0):
         raise MeasureError("sweep values must increase")
     return sweep, margins, names
-
-
-def _is_number(text: str) -> bool:
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True

@@ -1,11 +1,11 @@
 import math
 from collections.abc import Mapping
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from .errors import MeasureError
+from .waveform import parse_table, read_text
 
 MIN_POINTS = 3
 
@@ -36,16 +36,7 @@ class LoopMargin:
 
 
 def read_ac(path) -> AcSweep:
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
-    return parse_ac(text, str(path))
+    return parse_ac(read_text(path), str(path))
 
 
 def parse_ac(text: str, source: str = "ac sweep") -> AcSweep:
@@ -53,55 +44,12 @@ def parse_ac(text: str, source: str = "ac sweep") -> AcSweep:
 
     Each vector takes two columns under its name twice, real part then imaginary part.
     """
-    if not text.strip():
-        raise MeasureError(f"{source}: empty file")
-    if not text.endswith("\n"):
-        raise MeasureError(f"{source}: last line is cut off (truncated file)")
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    (_, header), rows = lines[0], lines[1:]
-
-    # header
-    header = [name.lower() for name in header]
-    if _is_number(header[0]):
-        raise MeasureError(f"{source}: no header line of vector names (set wr_vecnames before wrdata)")
-    if header[0] != "frequency":
-        raise MeasureError(f"{source}: first column is '{header[0]}', expected 'frequency'")
-    pairs = header[1:]
-    if not pairs or len(pairs) % 2:
-        raise MeasureError(f"{source}: {len(pairs)} columns after frequency, expected a real and an imaginary column for each vector")
-    names = tuple(pairs[0::2])
-    for real, imaginary in zip(pairs[0::2], pairs[1::2]):
-        if real != imaginary:
-            raise MeasureError(f"{source}: columns '{real}' and '{imaginary}' do not form one complex vector")
-    duplicates = sorted({name for name in names if names.count(name) > 1})
-    if duplicates:
-        raise MeasureError(f"{source}: duplicate vector {', '.join(duplicates)}")
-    if len(rows) < MIN_POINTS:
-        raise MeasureError(f"{source}: {len(rows)} data rows, at least {MIN_POINTS} needed")
-
-    # rows
-    values = np.empty((len(rows), len(header)))
-    for index, (number, fields) in enumerate(rows):
-        if len(fields) != len(header):
-            raise MeasureError(f"{source}: line {number}: {len(fields)} fields, expected {len(header)}")
-        for column, field in enumerate(fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasureError(f"{source}: line {number}: '{field}' is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{source}: line {number}: '{field}' is not a finite number")
-            values[index, column] = value
-
-    freq = values[:, 0]
+    table = parse_table(text, source, scale="frequency", min_rows=MIN_POINTS, paired=True)
+    names = table.names[1::2]
+    freq = table.scale
     if freq[0] <= 0:
-        raise MeasureError(f"{source}: line {rows[0][0]}: frequency must be positive")
-    stalled = np.flatnonzero(np.diff(freq) <= 0)
-    if stalled.size:
-        raise MeasureError(f"{source}: line {rows[stalled[0] + 1][0]}: frequency does not increase")
-
-    data = values[:, 1::2] + 1j * values[:, 2::2]
+        raise MeasureError(f"{source}: first frequency must be positive")
+    data = table.data[:, 1::2] + 1j * table.data[:, 2::2]
     return AcSweep(source, names, freq, data)
 
 
@@ -189,11 +137,3 @@ def smallest_margin(margins) -> tuple[str, float]:
             raise MeasureError(f"phase margin of {name} is not a finite number")
     name = min(margins, key=margins.get)
     return name, float(margins[name])
-
-
-def _is_number(text: str) -> bool:
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True

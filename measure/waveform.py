@@ -8,10 +8,16 @@ from .errors import MeasureError
 
 
 @dataclass(frozen=True)
-class Waveform:
+class Table:
+    """Columns of one ngspice wrdata file, the sweep variable first."""
+
     source: str
     names: tuple[str, ...]
     data: np.ndarray
+
+    @property
+    def scale(self) -> np.ndarray:
+        return self.data[:, 0]
 
     @property
     def time(self) -> np.ndarray:
@@ -25,20 +31,36 @@ class Waveform:
         return self.data[:, self.names.index(key)]
 
 
-def read_waveform(path) -> Waveform:
+Waveform = Table
+
+
+def read_text(path) -> str:
     path = Path(path)
     try:
-        text = path.read_text(encoding="ascii")
+        return path.read_text(encoding="ascii")
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
     except UnicodeDecodeError:
         raise MeasureError(f"{path}: not a text file") from None
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
-    return parse_waveform(text, str(path))
+
+
+def read_waveform(path) -> Waveform:
+    return parse_waveform(read_text(path), str(path))
 
 
 def parse_waveform(text: str, source: str = "waveform") -> Waveform:
+    return parse_table(text, source, scale="time", min_rows=2)
+
+
+def parse_table(text: str, source: str, scale=None, min_rows=2, paired=False) -> Table:
+    """Parse wrdata output written with wr_singlescale and wr_vecnames.
+
+    SCALE names the first column where it must have that name; the values of the first column
+    must rise. With PAIRED, each name heads two columns (real and imaginary part), as wrdata writes
+    a complex vector, and the names are checked for repeats once the pairs are taken apart.
+    """
     if not text.strip():
         raise MeasureError(f"{source}: empty file")
 
@@ -53,13 +75,15 @@ def parse_waveform(text: str, source: str = "waveform") -> Waveform:
     names = tuple(name.lower() for name in header)
     if _is_number(names[0]):
         raise MeasureError(f"{source}: no header line of vector names (set wr_vecnames before wrdata)")
-    if names[0] != "time":
-        raise MeasureError(f"{source}: first column is '{header[0]}', expected 'time'")
-    duplicates = sorted({name for name in names if names.count(name) > 1})
-    if duplicates:
-        raise MeasureError(f"{source}: duplicate column {', '.join(duplicates)}")
-    if len(rows) < 2:
-        raise MeasureError(f"{source}: fewer than two data rows")
+    if scale is not None and names[0] != scale:
+        raise MeasureError(f"{source}: first column is '{header[0]}', expected '{scale}'")
+    if paired:
+        _pairs(names, source)
+    else:
+        _no_repeats(names, source, "column")
+    if len(rows) < min_rows:
+        word = "fewer than two" if min_rows == 2 else f"{len(rows)}"
+        raise MeasureError(f"{source}: {word} data rows" + ("" if min_rows == 2 else f", at least {min_rows} needed"))
 
     # rows
     data = np.empty((len(rows), len(names)))
@@ -78,9 +102,26 @@ def parse_waveform(text: str, source: str = "waveform") -> Waveform:
     stalled = np.flatnonzero(np.diff(data[:, 0]) <= 0)
     if stalled.size:
         number = rows[stalled[0] + 1][0]
-        raise MeasureError(f"{source}: line {number}: time does not increase")
+        raise MeasureError(f"{source}: line {number}: {scale or 'sweep value'} does not increase")
 
-    return Waveform(source, names, data)
+    return Table(source, names, data)
+
+
+def _pairs(names, source):
+    pairs = names[1:]
+    if not pairs or len(pairs) % 2:
+        raise MeasureError(f"{source}: {len(pairs)} columns after {names[0]}, expected a real and an "
+                           f"imaginary column for each vector")
+    for real, imaginary in zip(pairs[0::2], pairs[1::2]):
+        if real != imaginary:
+            raise MeasureError(f"{source}: columns '{real}' and '{imaginary}' do not form one complex vector")
+    _no_repeats(pairs[0::2], source, "vector")
+
+
+def _no_repeats(names, source, kind):
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{source}: duplicate {kind} {', '.join(repeated)}")
 
 
 def _is_number(text: str) -> bool:
