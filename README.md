@@ -63,7 +63,7 @@ The CI run is `bash .ci/run` on a fresh clone (it runs `make test`), and the cor
 splitting OTA's systematic output current (its pair drains sit 0.4 V apart) shifts the load pair's
 operating point in the core, while the formula's OTA benches hold each output at vcm.
 
-The whole CI run took 70 s of wall time on 8 cores, against the plan's estimate of 12 to
+The whole CI run took 79 s of wall time on 8 cores (an earlier run of the same sources took 70 s), against the plan's estimate of 12 to
 15 minutes for the finished design with its layout, model and flow.
 
 ## Use
