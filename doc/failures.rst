@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the first whole circuit was built, with its cause and the fix
-that is in the design now. Figures are from ngspice on the schematic.
+that is in the design now. The figures of each failure are from single-bench design runs
+(signoff sim at one corner) on the schematic, and the figures after each fix from the CI run that
+the README names.
 
 Phase error over the limit with the planned device table
 --------------------------------------------------------
