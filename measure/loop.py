@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .errors import MeasureError
-from .waveform import parse_table, read_text
+from .waveform import column_index, parse_table, read_text
 
 MIN_POINTS = 3
 
@@ -21,11 +21,7 @@ class AcSweep:
     data: np.ndarray
 
     def column(self, name: str) -> np.ndarray:
-        key = name.lower()
-        if key not in self.names:
-            found = ", ".join(self.names)
-            raise MeasureError(f"{self.source}: no column '{name}' (columns: {found})")
-        return self.data[:, self.names.index(key)]
+        return self.data[:, column_index(self.names, name, self.source)]
 
 
 @dataclass(frozen=True)

@@ -24,14 +24,17 @@ class Table:
         return self.data[:, 0]
 
     def column(self, name: str) -> np.ndarray:
-        key = name.lower()
-        if key not in self.names:
-            found = ", ".join(self.names)
-            raise MeasureError(f"{self.source}: no column '{name}' (columns: {found})")
-        return self.data[:, self.names.index(key)]
+        return self.data[:, column_index(self.names, name, self.source)]
 
 
 Waveform = Table
+
+
+def column_index(names, name, source) -> int:
+    key = name.lower()
+    if key not in names:
+        raise MeasureError(f"{source}: no column '{name}' (columns: {', '.join(names)})")
+    return names.index(key)
 
 
 def read_text(path) -> str:
@@ -82,8 +85,7 @@ def parse_table(text: str, source: str, scale=None, min_rows=2, paired=False) ->
     else:
         _no_repeats(names, source, "column")
     if len(rows) < min_rows:
-        word = "fewer than two" if min_rows == 2 else f"{len(rows)}"
-        raise MeasureError(f"{source}: {word} data rows" + ("" if min_rows == 2 else f", at least {min_rows} needed"))
+        raise MeasureError(f"{source}: {len(rows)} data rows, at least {min_rows} needed")
 
     # rows
     data = np.empty((len(rows), len(names)))

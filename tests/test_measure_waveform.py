@@ -57,7 +57,7 @@ def test_case_file_reads():
         (GOOD.split("\n", 1)[1], "no header line"),
         (GOOD.replace(" time ", " v(x) "), "first column is 'v(x)', expected 'time'"),
         (GOOD.replace("V(OUTP)", "v(in)"), "duplicate column v(in)"),
-        ("\n".join(GOOD.splitlines()[:2]) + "\n", "fewer than two data rows"),
+        ("\n".join(GOOD.splitlines()[:2]) + "\n", "1 data rows, at least 2 needed"),
     ],
 )
 def test_broken_text_fails(text, message):
