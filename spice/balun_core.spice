@@ -36,15 +36,4 @@ xcl1 vss vcm_load vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.
 * bias decap, to keep the tails' drain-gate coupling from moving vbn
 xc_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
-* wire loads
-cw_in in vss 20f
-cw_outp outp vss 20f
-cw_outn outn vss 20f
-cw_vbn vbn vss 40f
-cw_tail_p tail_p vss 5f
-cw_tail_n tail_n vss 5f
-cw_vcm vcm vss 10f
-cw_vcm_split vcm_split vss 10f
-cw_vcm_load vcm_load vss 10f
-
 .ends balun_core

@@ -18,12 +18,4 @@ xm5 vcas ncopy vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=
 * narrow diode, puts the reference at the tails' vds (0.27 V at tt, 0.22 V cold, 0.31 V hot)
 xm6 vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
-* wiring
-cw_iref iref vss 5f
-cw_vbn vbn vss 10f
-cw_nx nx vss 3f
-cw_vcas vcas vss 5f
-cw_ncopy ncopy vss 5f
-cw_vdd vdd vss 10f
-
 .ends

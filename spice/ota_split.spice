@@ -18,8 +18,4 @@ xt6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=1
 xt7 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 xt8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
-* wire loads
-cw_mirror mirror vss 6f
-cw_tail tail vss 8f
-
 .ends ota_split

@@ -51,21 +51,4 @@ xdump3 vdd trim3_b segment3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48
 xinvn3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinvp3 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* wiring
-cw_vbn vbn vss 15f
-cw_out out vss 15f
-cw_vdd vdd vss 15f
-cw_trim0 trim0 vss 3f
-cw_trim0_b trim0_b vss 2f
-cw_segment0 segment0 vss 2f
-cw_trim1 trim1 vss 3f
-cw_trim1_b trim1_b vss 2f
-cw_segment1 segment1 vss 3f
-cw_trim2 trim2 vss 3f
-cw_trim2_b trim2_b vss 2f
-cw_segment2 segment2 vss 5f
-cw_trim3 trim3 vss 3f
-cw_trim3_b trim3_b vss 2f
-cw_segment3 segment3 vss 8f
-
 .ends
