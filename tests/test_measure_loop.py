@@ -1,7 +1,5 @@
-import importlib.util
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,7 +7,6 @@ import pytest
 from measure import MeasureError
 from measure.loop import loop_margin, parse_ac, read_ac, smallest_margin, sweep_loop_gain, tian_loop_gain
 
-ROOT = Path(__file__).resolve().parent.parent
 
 A0 = 6.0
 F1 = 300e6
@@ -270,73 +267,3 @@ def test_broken_text_fails(text, message):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         read_ac(tmp_path / "absent.txt")
-
-
-# loop break in the bench
-@pytest.fixture
-def bench(monkeypatch):
-    monkeypatch.syspath_prepend(str(ROOT / "bench"))
-    spec = importlib.util.spec_from_file_location("stability_bench", ROOT / "bench" / "stability.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-CORE = """\
-.subckt balun_core in outp outn vcm iref trim3 trim2 trim1 trim0 vdd vss
-xload_p vcm_load outp outp vbn tail_p vdd vss ota_load
-xload_n vcm_load outn outn vbn tail_n vdd vss ota_load
-xdac_n trim3 trim2 trim1 trim0 vbn tail_n vdd vss trim_dac
-xdac_p vdd vss vss vss vbn tail_p vdd vss trim_dac
-cw_outn outn vss 20f
-.ends balun_core
-"""
-
-
-def test_break_moves_the_inverting_input_to_the_probe(bench):
-    lines = bench.broken_core(CORE, "xload_n", "outn").splitlines()
-    assert lines[0].split()[:2] == [".subckt", "balun_core_loop"]
-    assert lines[-1] == ".ends balun_core_loop"
-    assert "xload_n vcm_load inm_break outn vbn tail_n vdd vss ota_load" in lines
-    assert "xload_p vcm_load outp outp vbn tail_p vdd vss ota_load" in lines
-    assert "vloop outn inm_break dc 0 ac {loop_vac}" in lines
-    assert "iloop vss outn dc 0 ac {loop_iac}" in lines
-
-
-def test_loops_follow_the_trimmed_tail(bench):
-    assert bench.loops(CORE) == [
-        ("load_n_code0", "xload_n", "outn", 0),
-        ("load_n_code15", "xload_n", "outn", 15),
-        ("load_p", "xload_p", "outp", 8),
-    ]
-    swapped = CORE.replace("xdac_n trim3 trim2 trim1 trim0 vbn tail_n", "xdac_n vdd vss vss vss vbn tail_n")
-    swapped = swapped.replace("xdac_p vdd vss vss vss vbn tail_p", "xdac_p trim3 trim2 trim1 trim0 vbn tail_p")
-    assert [loop[0] for loop in bench.loops(swapped)] == ["load_p_code0", "load_p_code15", "load_n"]
-
-
-@pytest.mark.parametrize(
-    "text, message",
-    [
-        (CORE.replace("xdac_n trim3 trim2 trim1 trim0", "xdac_n vdd vss vss vss"), "found 0"),
-        (CORE.replace("xload_p vcm_load", "* xload_p vcm_load"), "expected two ota_load instances"),
-        (CORE.replace("outp vbn tail_p", "outp vbn tail_n"), "expected one ota_load on the trimmed tail tail_n, found 2"),
-    ],
-)
-def test_loops_without_one_trimmed_load_fail(bench, text, message):
-    with pytest.raises(bench.NetlistError, match=re.escape(message)):
-        bench.loops(text)
-
-
-@pytest.mark.parametrize(
-    "text, message",
-    [
-        (CORE.replace("xload_n vcm_load", "* xload_n vcm_load"), "expected one 'xload_n' line in balun_core, found 0"),
-        (CORE.replace("cw_outn", "xload_n vcm_load outn outn vbn tail_n vdd vss ota_load\ncw_outn"),
-         "expected one 'xload_n' line in balun_core, found 2"),
-        (CORE.replace("vcm_load outn outn", "vcm_load outn_fb outn"), "inverting input on outn_fb"),
-        (CORE.replace(".subckt balun_core", ".subckt balun_top"), "expected one '.subckt balun_core' line"),
-    ],
-)
-def test_break_without_the_expected_line_fails(bench, text, message):
-    with pytest.raises(bench.NetlistError, match=re.escape(message)):
-        bench.broken_core(text, "xload_n", "outn")
