@@ -2,17 +2,28 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := tran433 ac trim noise idd formula vcm headroom stability p1db
 
-.PHONY: sim test pytest signoff mc
+.PHONY: sim test pytest signoff mc layout
 
 sim:
 	signoff sim signoff/balun.toml $(TYPICAL_BENCHES) --corner tt -j 2
 
-test: pytest signoff
+test: pytest layout signoff
+
+# the drawn core; signoff extracts and checks it
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/balun_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/balun_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@if grep -q '^Error' build/layout/magic.log || [ ! -s build/layout/balun_core.gds ]; then \
+		tail -n 20 build/layout/magic.log; echo "layout: magic did not write build/layout/balun_core.gds" >&2; exit 1; fi
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # 1000 mismatch samples of the yield bench at slow_cold, outside CI
