@@ -18,7 +18,8 @@ except deck.SimulationError as error:
     deck.fail(error)
 
 result = subprocess.run([sys.executable, "-m", "measure", "gain", str(Path(os.environ["SIGNOFF_DIR"]) / "formula.txt"),
-                         "--freq", "10e6", "--start", "200e-9"], cwd=deck.ROOT, capture_output=True, text=True)
+                         "--freq", "10e6", "--start", "200e-9", "--stop", "700e-9"], cwd=deck.ROOT,
+                        capture_output=True, text=True)
 if result.returncode != 0:
     deck.fail(result.stderr.strip())
 measured = deck.figures(result.stdout, ["gain_db"])["gain_db"]

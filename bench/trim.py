@@ -11,5 +11,5 @@ except deck.SimulationError as error:
 
 # the sixteen waveforms go to the measurement code, which prints the figures
 result = subprocess.run([sys.executable, "-m", "measure", "trim", os.environ["SIGNOFF_DIR"],
-                         "--freq", "433e6", "--start", "10e-9"], cwd=deck.ROOT)
+                         "--freq", "433e6", "--start", "10e-9", "--stop", "30e-9"], cwd=deck.ROOT)
 sys.exit(result.returncode)

@@ -1,7 +1,7 @@
 from .errors import MeasureError
 from .fit import BalunFigures, Sine, balun_figures, fit_sine, gain_db, imbalance_db
 from .sweep import Compression, best_code, input_p1db
-from .waveform import Waveform, parse_waveform, read_waveform
+from .waveform import Waveform, check_stop, parse_waveform, read_waveform
 
 __all__ = [
     "BalunFigures",
@@ -11,6 +11,7 @@ __all__ = [
     "Waveform",
     "balun_figures",
     "best_code",
+    "check_stop",
     "fit_sine",
     "gain_db",
     "imbalance_db",

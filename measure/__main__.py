@@ -7,7 +7,7 @@ from pathlib import Path
 from .errors import MeasureError
 from .fit import balun_figures, gain_db, imbalance_db
 from .sweep import MIN_AMPLITUDES, TRIM_CODES, best_code, input_p1db
-from .waveform import read_waveform
+from .waveform import check_stop, read_waveform
 
 
 class _Parser(argparse.ArgumentParser):
@@ -50,6 +50,8 @@ def _parser() -> argparse.ArgumentParser:
     for command in (tran, gain, trim, p1db):
         command.add_argument("--freq", type=float, required=True, help="signal frequency (Hz)")
         command.add_argument("--start", type=float, required=True, help="start of the fit window (s)")
+        command.add_argument("--stop", type=float, required=True,
+                             help="stop time of the bench's transient, where every record must end (s)")
         command.add_argument("--in", dest="vin", default="v(in)", help="input column (default v(in))")
         command.add_argument("--outp", default="v(outp)", help="positive output column (default v(outp))")
         command.add_argument("--outn", default="v(outn)", help="negative output column (default v(outn))")
@@ -60,6 +62,7 @@ def _parser() -> argparse.ArgumentParser:
 def _tran(arguments):
     wave = read_waveform(arguments.file)
     columns = _columns(wave, arguments)
+    _check_stop(wave, arguments)
     with _about(wave.source):
         figures = balun_figures(*columns, arguments.freq, arguments.start)
     return [
@@ -73,6 +76,7 @@ def _tran(arguments):
 def _gain(arguments):
     wave = read_waveform(arguments.file)
     columns = _columns(wave, arguments)
+    _check_stop(wave, arguments)
     with _about(wave.source):
         gain = gain_db(*columns, arguments.freq, arguments.start)
     return [("gain_db", gain)]
@@ -89,6 +93,7 @@ def _trim(arguments):
     for code, path in paths.items():
         wave = read_waveform(path)
         columns = wave.time, wave.column(arguments.outp), wave.column(arguments.outn)
+        _check_stop(wave, arguments)
         with _about(wave.source):
             imbalances[code] = imbalance_db(*columns, arguments.freq, arguments.start)
 
@@ -112,6 +117,7 @@ def _p1db(arguments):
     for path in paths:
         wave = read_waveform(path)
         columns = _columns(wave, arguments)
+        _check_stop(wave, arguments)
         with _about(wave.source):
             figures = balun_figures(*columns, arguments.freq, arguments.start)
         amplitudes.append(figures.in_amplitude * 1e3)
@@ -123,6 +129,13 @@ def _p1db(arguments):
 
 
 # helpers
+def _check_stop(wave, arguments):
+    if not arguments.stop > arguments.start:
+        raise MeasureError(f"stop time {arguments.stop * 1e9:g} ns does not lie after the fit start "
+                           f"{arguments.start * 1e9:g} ns")
+    check_stop(wave, arguments.stop)
+
+
 def _columns(wave, arguments):
     return (
         wave.time,

@@ -53,6 +53,23 @@ def read_waveform(path) -> Waveform:
     return parse_waveform(read_text(path), str(path))
 
 
+def check_stop(wave: Waveform, stop: float) -> None:
+    """Refuse a record whose last sample does not lie at STOP, the stop time of the bench's transient."""
+    if not (math.isfinite(stop) and stop > 0):
+        raise MeasureError(f"stop time must be positive, got {stop:g}")
+
+    # ngspice puts its last point on the stop time itself, so only print rounding should part
+    # the two. Half a median step still catches a record that has lost one whole row.
+    end = wave.time[-1]
+    tolerance = 0.5 * float(np.median(np.diff(wave.time)))
+    if end < stop - tolerance:
+        raise MeasureError(f"{wave.source}: record ends at {end * 1e9:.6g} ns, short of the stop time "
+                           f"{stop * 1e9:.6g} ns (truncated waveform)")
+    if end > stop + tolerance:
+        raise MeasureError(f"{wave.source}: record ends at {end * 1e9:.6g} ns, past the stop time "
+                           f"{stop * 1e9:.6g} ns (the bench and its --stop disagree)")
+
+
 def parse_waveform(text: str, source: str = "waveform") -> Waveform:
     return parse_table(text, source, scale="time", min_rows=2)
 

@@ -10,7 +10,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = "tests/cases/measure"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?\d+(?:\.\d+)?)$")
-AT_433 = ["--freq", "433e6", "--start", "10e-9"]
+AT_433 = ["--freq", "433e6", "--start", "10e-9", "--stop", "30e-9"]
+
+# trim and p1db records are shorter
+SHORT_433 = ["--freq", "433e6", "--start", "10e-9", "--stop", "20e-9"]
+AT_10 = ["--freq", "10e6", "--start", "200e-9", "--stop", "650e-9"]
 
 
 def run(*arguments):
@@ -63,8 +67,20 @@ def test_tran_exchanged_outputs():
     assert exchanged["gain_db"] == pytest.approx(straight["gain_db"], abs=2e-6)
 
 
+def test_fit_starts_after_the_start_up():
+    settled = figures("tran", f"{CASES}/startup_433.txt", *AT_433)
+    known = figures("tran", f"{CASES}/balun_433.txt", *AT_433)
+    for name in ("gain_db", "imbalance_db", "phase_error_deg"):
+        assert settled[name] == pytest.approx(known[name], abs=1e-4)
+
+    # the same file fitted from its first sample reads the start-up too
+    whole = figures("tran", f"{CASES}/startup_433.txt", "--freq", "433e6", "--start", "0", "--stop", "30e-9")
+    assert abs(whole["gain_db"] - known["gain_db"]) > 0.5
+    assert abs(whole["phase_error_deg"] - known["phase_error_deg"]) > 2.0
+
+
 def test_gain_at_10_mhz():
-    values = figures("gain", f"{CASES}/gain_10mhz.txt", "--freq", "10e6", "--start", "200e-9")
+    values = figures("gain", f"{CASES}/gain_10mhz.txt", *AT_10)
     assert list(values) == ["gain_db"]
     assert values["gain_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
 
@@ -77,7 +93,7 @@ def test_gain_at_10_mhz():
     ],
 )
 def test_trim(directory, law, code):
-    values = figures("trim", f"{CASES}/{directory}", *AT_433)
+    values = figures("trim", f"{CASES}/{directory}", *SHORT_433)
     assert list(values) == [
         "imbalance_db",
         "best_code",
@@ -92,7 +108,7 @@ def test_trim(directory, law, code):
 
 
 def test_p1db():
-    values = figures("p1db", f"{CASES}/p1db", *AT_433)
+    values = figures("p1db", f"{CASES}/p1db", *SHORT_433)
     assert list(values) == ["in_p1db_mv", "gain_small_db"]
 
     # outputs follow in / sqrt(1 + (in / 150 mV)^2), referred to the 10 mV point
@@ -105,9 +121,9 @@ def test_p1db():
     "arguments",
     [
         ["tran", f"{CASES}/balun_433.txt", *AT_433],
-        ["gain", f"{CASES}/gain_10mhz.txt", "--freq", "10e6", "--start", "200e-9"],
-        ["trim", f"{CASES}/trim_falling", *AT_433],
-        ["p1db", f"{CASES}/p1db", *AT_433],
+        ["gain", f"{CASES}/gain_10mhz.txt", *AT_10],
+        ["trim", f"{CASES}/trim_falling", *SHORT_433],
+        ["p1db", f"{CASES}/p1db", *SHORT_433],
     ],
 )
 def test_printed_lines_parse(arguments):
@@ -121,62 +137,86 @@ def test_printed_lines_parse(arguments):
 
 # failures
 @pytest.mark.parametrize(
-    "name, message",
+    "name, stop, message",
     [
-        ("absent.txt", "no such file"),
-        ("empty.txt", "empty file"),
-        ("truncated.txt", "last line is cut off"),
-        ("short_periods.txt", "only 2 whole periods"),
-        ("garbled.txt", "line 4: 'overflow' is not a number"),
-        ("missing_column.txt", "no column 'v(outn)'"),
-        ("nan_value.txt", "line 4: 'nan' is not a finite number"),
-        ("short_row.txt", "line 3: 3 fields, expected 4"),
-        ("time_backwards.txt", "line 4: time does not increase"),
-        ("no_header.txt", "no header line"),
+        ("absent.txt", "30e-9", "no such file"),
+        ("empty.txt", "30e-9", "empty file"),
+        ("truncated.txt", "30e-9", "last line is cut off"),
+        ("cut_on_row.txt", "30e-9", "record ends at 19.894 ns, short of the stop time 30 ns"),
+        ("balun_433.txt", "20e-9", "record ends at 30 ns, past the stop time 20 ns"),
+        ("short_periods.txt", "16e-9", "only 2 whole periods"),
+        ("garbled.txt", "30e-9", "line 4: 'overflow' is not a number"),
+        ("missing_column.txt", "30e-9", "no column 'v(outn)'"),
+        ("nan_value.txt", "30e-9", "line 4: 'nan' is not a finite number"),
+        ("short_row.txt", "30e-9", "line 3: 3 fields, expected 4"),
+        ("time_backwards.txt", "30e-9", "line 4: time does not increase"),
+        ("no_header.txt", "30e-9", "no header line"),
     ],
 )
 @pytest.mark.parametrize("command", ["tran", "gain"])
-def test_broken_file_fails(command, name, message):
-    assert_fails(run(command, f"{CASES}/{name}", *AT_433), message)
+def test_broken_file_fails(command, name, stop, message):
+    assert_fails(run(command, f"{CASES}/{name}", "--freq", "433e6", "--start", "10e-9", "--stop", stop), message)
+
+
+def test_cut_record_would_read_without_its_stop():
+    # four whole periods remain after the cut, so only the stop time tells it from a whole record
+    values = figures("tran", f"{CASES}/cut_on_row.txt", "--freq", "433e6", "--start", "10e-9", "--stop", "19.894e-9")
+    assert values["phase_error_deg"] == pytest.approx(3.0, abs=0.05)
 
 
 def test_missing_trim_code_fails(tmp_path):
     for code in range(16):
         if code != 9:
             shutil.copy(ROOT / CASES / "trim_rising" / f"trim_{code:02d}.txt", tmp_path)
-    assert_fails(run("trim", tmp_path, *AT_433), "no trim file for code 9")
+    assert_fails(run("trim", tmp_path, *SHORT_433), "no trim file for code 9")
 
 
-def test_broken_trim_file_fails(tmp_path):
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("truncated.txt", "trim_12.txt: last line is cut off"),
+        ("cut_on_row.txt", "trim_12.txt: record ends at 19.894 ns, short of the stop time 20 ns"),
+    ],
+)
+def test_broken_trim_file_fails(tmp_path, case, message):
     for code in range(16):
         shutil.copy(ROOT / CASES / "trim_rising" / f"trim_{code:02d}.txt", tmp_path)
-    shutil.copy(ROOT / CASES / "truncated.txt", tmp_path / "trim_12.txt")
-    assert_fails(run("trim", tmp_path, *AT_433), "trim_12.txt: last line is cut off")
+    shutil.copy(ROOT / CASES / case, tmp_path / "trim_12.txt")
+    assert_fails(run("trim", tmp_path, *SHORT_433), message)
+
+
+def test_cut_p1db_file_fails(tmp_path):
+    for path in (ROOT / CASES / "p1db").glob("p1db_*.txt"):
+        shutil.copy(path, tmp_path)
+    shutil.copy(ROOT / CASES / "cut_on_row.txt", tmp_path / "p1db_050.txt")
+    assert_fails(run("p1db", tmp_path, *SHORT_433), "p1db_050.txt: record ends at 19.894 ns, short of the stop time 20 ns")
 
 
 def test_p1db_without_fall_fails(tmp_path):
     for amplitude_mv in (10, 25, 50):
         shutil.copy(ROOT / CASES / "p1db" / f"p1db_{amplitude_mv:03d}.txt", tmp_path)
-    assert_fails(run("p1db", tmp_path, *AT_433), "gain did not fall 1 dB up to 49.9")
+    assert_fails(run("p1db", tmp_path, *SHORT_433), "gain did not fall 1 dB up to 49.9")
 
 
 def test_p1db_with_too_few_files_fails(tmp_path):
     shutil.copy(ROOT / CASES / "p1db" / "p1db_010.txt", tmp_path)
-    assert_fails(run("p1db", tmp_path, *AT_433), "1 p1db_*.txt files, at least 3 needed")
+    assert_fails(run("p1db", tmp_path, *SHORT_433), "1 p1db_*.txt files, at least 3 needed")
 
 
 @pytest.mark.parametrize("command", ["trim", "p1db"])
 def test_missing_directory_fails(command):
-    assert_fails(run(command, f"{CASES}/absent", *AT_433), "no such directory")
+    assert_fails(run(command, f"{CASES}/absent", *SHORT_433), "no such directory")
 
 
 @pytest.mark.parametrize(
     "arguments, message",
     [
-        (["tran", f"{CASES}/balun_433.txt", "--start", "10e-9"], "--freq"),
-        (["tran", f"{CASES}/balun_433.txt", "--freq", "fast", "--start", "10e-9"], "invalid float value"),
-        (["tran", f"{CASES}/balun_433.txt", "--freq=-433e6", "--start", "10e-9"], "frequency must be positive"),
-        (["tran", f"{CASES}/balun_433.txt", "--freq", "433e6", "--start", "1e-9"], "before the first sample"),
+        (["tran", f"{CASES}/balun_433.txt", "--start", "10e-9", "--stop", "30e-9"], "--freq"),
+        (["tran", f"{CASES}/balun_433.txt", "--freq", "433e6", "--start", "10e-9"], "--stop"),
+        (["tran", f"{CASES}/balun_433.txt", "--freq", "fast", "--start", "10e-9", "--stop", "30e-9"], "invalid float value"),
+        (["tran", f"{CASES}/balun_433.txt", "--freq=-433e6", "--start", "10e-9", "--stop", "30e-9"], "frequency must be positive"),
+        (["tran", f"{CASES}/balun_433.txt", "--freq", "433e6", "--start", "1e-9", "--stop", "30e-9"], "before the first sample"),
+        (["tran", f"{CASES}/balun_433.txt", "--freq", "433e6", "--start", "40e-9", "--stop", "30e-9"], "does not lie after the fit start"),
         (["sweep", "x"], "invalid choice"),
         ([], "required"),
     ],

@@ -57,6 +57,15 @@ def test_too_few_periods_fails():
         fit_sine(time, cosine(time, 1.0, 0.0), F433, 0.0)
 
 
+def test_fit_ignores_what_lies_before_start(time):
+    # a different sine before START, as a start-up would leave
+    values = np.where(time < START, cosine(time, 0.6, 75.0, 0.4), cosine(time, 0.3, 40.0, 0.1))
+    sine = fit_sine(time, values, F433, START)
+    assert sine.amplitude == pytest.approx(0.3, rel=1e-3)
+    assert math.degrees(sine.phase) == pytest.approx(40.0, abs=0.05)
+    assert sine.offset == pytest.approx(0.1, abs=1e-4)
+
+
 def test_start_before_first_sample_fails(time):
     with pytest.raises(MeasureError, match="before the first sample"):
         fit_sine(time, cosine(time, 1.0, 0.0), F433, 1e-9)

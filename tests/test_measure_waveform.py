@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import MeasureError, parse_waveform, read_waveform
+from measure import MeasureError, check_stop, parse_waveform, read_waveform
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 
@@ -73,3 +73,31 @@ def test_missing_file_fails(tmp_path):
 def test_directory_fails(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
         read_waveform(tmp_path)
+
+
+# stop time
+def test_record_on_its_stop_time_passes():
+    check_stop(parse_waveform(GOOD), 35e-12)
+    check_stop(parse_waveform(GOOD), 35.0001e-12)
+
+
+@pytest.mark.parametrize(
+    "stop, message",
+    [
+        (47e-12, "record ends at 0.035 ns, short of the stop time 0.047 ns"),
+        (23e-12, "record ends at 0.035 ns, past the stop time 0.023 ns"),
+        (0.0, "stop time must be positive"),
+        (float("nan"), "stop time must be positive"),
+    ],
+)
+def test_record_off_its_stop_time_fails(stop, message):
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        check_stop(parse_waveform(GOOD), stop)
+
+
+def test_record_short_by_one_row_fails():
+    wave = read_waveform(CASES / "balun_433.txt")
+    check_stop(wave, 30e-9)
+    shorter = parse_waveform("\n".join((CASES / "balun_433.txt").read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="short of the stop time 30 ns"):
+        check_stop(shorter, 30e-9)

@@ -17,7 +17,11 @@ def irregular_time(begin, end, mean_step):
         step = mean_step * (0.4 + 1.2 * ((len(steps) * 0.6180339887) % 1.0))
         steps.append(step)
         total += step
-    return begin + np.concatenate(([0.0], np.cumsum(steps)))
+
+    # the last point lands on the stop time, as ngspice's does
+    time = begin + np.concatenate(([0.0], np.cumsum(steps)))
+    time[-1] = end
+    return time
 
 
 def write(path, columns):
@@ -32,11 +36,11 @@ def write(path, columns):
 
 
 def cosine(time, freq, amplitude, phase_deg, offset=0.0):
-    return amplitude * np.cos(2 * np.pi * freq * time + math.radians(phase_deg)) + offset
+    return amplitude * np.cos(2 * np.pi * freq * time + np.radians(phase_deg)) + offset
 
 
 def balun_pair():
-    time = irregular_time(8e-9, 10e-9 + 8.5 / F433, 1 / F433 / 100)
+    time = irregular_time(8e-9, 30e-9, 1 / F433 / 100)
     lines = write(HERE / "balun_433.txt", {
         "time": time,
         "v(in)": cosine(time, F433, 0.05, 20.0, 0.002),
@@ -48,9 +52,27 @@ def balun_pair():
     cut = "\n".join(lines[:60]) + "\n" + lines[60][: len(lines[60]) - 7]
     (HERE / "truncated.txt").write_text(cut)
 
+    # cut after the last whole row before 19.9 ns, so every line is complete and four periods remain
+    rows = 1 + int(np.count_nonzero(time <= 19.9e-9))
+    (HERE / "cut_on_row.txt").write_text("\n".join(lines[:rows]) + "\n")
+
+
+def startup_pair():
+    # the pair of balun_433.txt from 10 ns on, after a start-up in which the outputs' envelope
+    # grows from zero, outn lags by up to 25 degrees more and both outputs settle from 100 mV higher
+    settle = 10e-9
+    time = irregular_time(0.0, 30e-9, 1 / F433 / 100)
+    left = np.clip(1 - time / settle, 0.0, 1.0) ** 2
+    write(HERE / "startup_433.txt", {
+        "time": time,
+        "v(in)": cosine(time, F433, 0.05, 20.0, 0.002),
+        "v(outp)": (1 - left) * cosine(time, F433, 1.10 * 0.05, 20.0) + COMMON_MODE + 0.1 * left,
+        "v(outn)": (1 - left) * cosine(time, F433, 0.95 * 0.05, 20.0 + 183.0 - 25.0 * left) + COMMON_MODE + 0.003 + 0.1 * left,
+    })
+
 
 def short_record():
-    time = irregular_time(8e-9, 10e-9 + 2.6 / F433, 1 / F433 / 100)
+    time = irregular_time(8e-9, 16e-9, 1 / F433 / 100)
     write(HERE / "short_periods.txt", {
         "time": time,
         "v(in)": cosine(time, F433, 0.05, 0.0),
@@ -61,7 +83,7 @@ def short_record():
 
 def gain_10mhz():
     freq = 10e6
-    time = irregular_time(150e-9, 200e-9 + 4.5 / freq, 1 / freq / 100)
+    time = irregular_time(150e-9, 650e-9, 1 / freq / 100)
     write(HERE / "gain_10mhz.txt", {
         "time": time,
         "v(in)": cosine(time, freq, 0.02, 0.0),
@@ -72,7 +94,7 @@ def gain_10mhz():
 
 def trim_sweep(directory, imbalance):
     for code in range(16):
-        time = irregular_time(9.8e-9, 10e-9 + 3.3 / F433, 1 / F433 / 40)
+        time = irregular_time(9.8e-9, 20e-9, 1 / F433 / 40)
         ratio = 10 ** (imbalance(code) / 40)
         write(HERE / directory / f"trim_{code:02d}.txt", {
             "time": time,
@@ -88,7 +110,7 @@ def compression_sweep():
         amplitude = amplitude_mv * 1e-3
         fundamental = amplitude / math.sqrt(1 + (amplitude / knee) ** 2)
         third = 0.1 * amplitude * (amplitude / knee) ** 2
-        time = irregular_time(9.5e-9, 10e-9 + 4.2 / F433, 1 / F433 / 60)
+        time = irregular_time(9.5e-9, 20e-9, 1 / F433 / 60)
         write(HERE / "p1db" / f"p1db_{amplitude_mv:03d}.txt", {
             "time": time,
             "v(in)": cosine(time, F433, amplitude, 0.0),
@@ -99,6 +121,7 @@ def compression_sweep():
 
 if __name__ == "__main__":
     balun_pair()
+    startup_pair()
     short_record()
     gain_10mhz()
     trim_sweep("trim_rising", lambda code: 0.15 * (code - 4.3))
