@@ -5,7 +5,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from .errors import MeasureError
-from .fit import balun_figures, gain_db, imbalance_db
+from .fit import balun_figures, gain_db, imbalance_db, phase_departure_deg
 from .sweep import MIN_AMPLITUDES, TRIM_CODES, best_code, input_p1db
 from .waveform import check_stop, read_waveform
 
@@ -89,21 +89,25 @@ def _trim(arguments):
     if missing:
         raise MeasureError(f"{directory}: no trim file for code {', '.join(missing)}")
 
-    imbalances = {}
+    imbalances, departures = {}, {}
     for code, path in paths.items():
         wave = read_waveform(path)
         columns = wave.time, wave.column(arguments.outp), wave.column(arguments.outn)
         _check_stop(wave, arguments)
         with _about(wave.source):
             imbalances[code] = imbalance_db(*columns, arguments.freq, arguments.start)
+            departures[code] = phase_departure_deg(*columns, arguments.freq, arguments.start)
 
     code, magnitude = best_code(imbalances)
     return [
         ("imbalance_db", magnitude),
         ("best_code", code),
+        ("phase_error_deg", abs(departures[code])),
         ("imbalance_code0_db", imbalances[0]),
         ("imbalance_code8_db", imbalances[8]),
         ("imbalance_code15_db", imbalances[15]),
+        ("phase_error_code0_deg", abs(departures[0])),
+        ("phase_error_code15_deg", abs(departures[15])),
     ]
 
 

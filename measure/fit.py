@@ -81,6 +81,13 @@ def imbalance_db(time, voutp, voutn, freq: float, start: float) -> float:
     return _ratio_db(positive, negative)
 
 
+def phase_departure_deg(time, voutp, voutn, freq: float, start: float) -> float:
+    """Signed departure of the phase of outp over outn from 180 degrees, within +/-180."""
+    positive = _fit(time, voutp, freq, start, "outp")
+    negative = _fit(time, voutn, freq, start, "outn")
+    return _departure_deg(positive, negative)
+
+
 def balun_figures(time, vin, voutp, voutn, freq: float, start: float) -> BalunFigures:
     source = _fit(time, vin, freq, start, "in")
     positive = _fit(time, voutp, freq, start, "outp")

@@ -86,25 +86,33 @@ def test_gain_at_10_mhz():
 
 
 @pytest.mark.parametrize(
-    "directory, law, code",
+    "directory, law, departure, code",
     [
-        ("trim_rising", lambda code: 0.15 * (code - 4.3), 4),
-        ("trim_falling", lambda code: -0.12 * (code - 10.4), 10),
+        ("trim_rising", lambda code: 0.15 * (code - 4.3), lambda code: 0.3 * (code - 2.5), 4),
+        ("trim_falling", lambda code: -0.12 * (code - 10.4), lambda code: -0.25 * (code - 12), 10),
     ],
 )
-def test_trim(directory, law, code):
+def test_trim(directory, law, departure, code):
     values = figures("trim", f"{CASES}/{directory}", *SHORT_433)
     assert list(values) == [
         "imbalance_db",
         "best_code",
+        "phase_error_deg",
         "imbalance_code0_db",
         "imbalance_code8_db",
         "imbalance_code15_db",
+        "phase_error_code0_deg",
+        "phase_error_code15_deg",
     ]
     assert values["best_code"] == code
     assert values["imbalance_db"] == pytest.approx(abs(law(code)), abs=1e-3)
     for reported in (0, 8, 15):
         assert values[f"imbalance_code{reported}_db"] == pytest.approx(law(reported), abs=1e-3)
+
+    # the phase is read at the code that the imbalance picks, as a magnitude
+    assert values["phase_error_deg"] == pytest.approx(abs(departure(code)), abs=0.01)
+    for reported in (0, 15):
+        assert values[f"phase_error_code{reported}_deg"] == pytest.approx(abs(departure(reported)), abs=0.01)
 
 
 def test_p1db():

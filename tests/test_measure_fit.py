@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import MeasureError, balun_figures, fit_sine, gain_db, imbalance_db
+from measure import MeasureError, balun_figures, fit_sine, gain_db, imbalance_db, phase_departure_deg
 
 F433 = 433e6
 START = 10e-9
@@ -143,6 +143,19 @@ def test_gain_fits_the_difference(time):
 def test_imbalance_alone(time):
     _, voutp, voutn = balun(time, 1.0, 2.0, 180.0)
     assert imbalance_db(time, voutp, voutn, F433, START) == pytest.approx(-20 * math.log10(2.0), abs=0.005)
+
+
+@pytest.mark.parametrize("negative_phase_deg, departure_deg", [(182.5, -2.5), (177.5, 2.5), (185.0, -5.0)])
+def test_phase_departure_alone(time, negative_phase_deg, departure_deg):
+    _, voutp, voutn = balun(time, 1.0, 0.8, negative_phase_deg)
+    assert phase_departure_deg(time, voutp, voutn, F433, START) == pytest.approx(departure_deg, abs=0.02)
+    assert phase_departure_deg(time, voutn, voutp, F433, START) == pytest.approx(-departure_deg, abs=0.02)
+
+
+def test_phase_departure_of_flat_output_fails(time):
+    _, voutp, _ = balun(time)
+    with pytest.raises(MeasureError, match="outn has no component"):
+        phase_departure_deg(time, voutp, np.full_like(time, 0.9), F433, START)
 
 
 def test_flat_input_fails(time):

@@ -92,14 +92,15 @@ def gain_10mhz():
     })
 
 
-def trim_sweep(directory, imbalance):
+def trim_sweep(directory, imbalance, departure):
+    # outn lags outp by 180 degrees less the code's phase departure
     for code in range(16):
         time = irregular_time(9.8e-9, 20e-9, 1 / F433 / 40)
         ratio = 10 ** (imbalance(code) / 40)
         write(HERE / directory / f"trim_{code:02d}.txt", {
             "time": time,
             "v(outp)": cosine(time, F433, 0.1 * ratio, 0.0, COMMON_MODE),
-            "v(outn)": cosine(time, F433, 0.1 / ratio, 180.0, COMMON_MODE),
+            "v(outn)": cosine(time, F433, 0.1 / ratio, 180.0 - departure(code), COMMON_MODE),
         })
 
 
@@ -124,6 +125,6 @@ if __name__ == "__main__":
     startup_pair()
     short_record()
     gain_10mhz()
-    trim_sweep("trim_rising", lambda code: 0.15 * (code - 4.3))
-    trim_sweep("trim_falling", lambda code: -0.12 * (code - 10.4))
+    trim_sweep("trim_rising", lambda code: 0.15 * (code - 4.3), lambda code: 0.3 * (code - 2.5))
+    trim_sweep("trim_falling", lambda code: -0.12 * (code - 10.4), lambda code: -0.25 * (code - 12))
     compression_sweep()

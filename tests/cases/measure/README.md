@@ -16,5 +16,5 @@ Every generated record ends exactly on its stop time, as an ngspice transient do
 | truncated.txt | 30 ns | balun_433.txt cut in the middle of a number |
 | short_periods.txt | 16 ns | 2.6 periods after 10 ns |
 | gain_10mhz.txt | 650 ns | 6 dB at 10 MHz |
-| trim_rising/, trim_falling/ | 20 ns | 16 codes with known imbalance laws |
+| trim_rising/, trim_falling/ | 20 ns | 16 codes with known imbalance and phase departure laws |
 | p1db/ | 20 ns | 7 input levels on a known compression law |
