@@ -4,10 +4,11 @@ balun differential bandwidth, trim at code 8
 
 vdd vdd 0 {vdd}
 vref vcmref 0 {vcm}
+vif ifnode 0 {vcm}
 vsig sig vcmref dc 0 ac 1
 iref 0 iref 50u
 xdut in outp outn vcm iref trim3 trim2 trim1 trim0 vdd 0 balun_core
-xfix sig in outp outn vcm vcmref 0 fixture
+xfix sig in outp outn vcm vcmref ifnode 0 fixture_if
 xtrim trim3 trim2 trim1 trim0 vdd 0 trim_drive code={code}
 
 .control

@@ -1,6 +1,6 @@
 * source, vcm reference and mixer port around balun_core
 
-.subckt fixture sig in outp outn vcm vcmref vss rvcm=10k
+.subckt fixture_if sig in outp outn vcm vcmref ifnode vss rvcm=10k
 
 * lna output, its own noise left out of the noise figure
 rsource sig in 200 noisy=0
@@ -8,15 +8,22 @@ rsource sig in 200 noisy=0
 * radio's vcm reference, the largest source impedance allowed at the vcm pin
 rvcm vcmref vcm {rvcm}
 
-* mixer rf port
+* mixer rf port, switch sources on the if side
 xrmix outp outn vss sky130_fd_pr__res_high_po w=1.41 l=17
-xswp1 outp vss vcm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xswp2 outp vss vcm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xswn1 outn vss vcm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xswn2 outn vss vcm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswp1 outp vss ifnode vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswp2 outp vss ifnode vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswn1 outn vss ifnode vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswn2 outn vss ifnode vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcmixp outp vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcmixn outn vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
+.ends fixture_if
+
+* seven-pin form for decks that bring no if node
+* the if node then gets its own source at the deck's vcm parameter
+.subckt fixture sig in outp outn vcm vcmref vss rvcm=10k
+vif ifnode vss {vcm}
+xport sig in outp outn vcm vcmref ifnode vss fixture_if rvcm={rvcm}
 .ends fixture
 
 * trim pins from the register, static levels
