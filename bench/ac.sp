@@ -12,7 +12,13 @@ xfix sig in outp outn vcm vcmref ifnode 0 fixture_if
 xtrim trim3 trim2 trim1 trim0 vdd 0 trim_drive code={code}
 
 .control
-save v(in) v(outp) v(outn)
+save v(in) v(outp) v(outn) v(vcmref)
+op
+let out_cm_v = (v(outp) + v(outn)) / 2
+let out_cm_shift_mv = (out_cm_v - v(vcmref)) * 1000
+echo "out_cm_v = $&out_cm_v"
+echo "out_cm_shift_mv = $&out_cm_shift_mv"
+
 ac dec 40 1meg 10g
 let gain = db((v(outp) - v(outn)) / v(in))
 meas ac low find gain at=10meg > /dev/null

@@ -9,11 +9,17 @@ import deck
 # the 4 kohm mixer port loads each side with half its value
 MIXER_HALF_OHM = 2e3
 
+SCHEMATIC = deck.ROOT / "spice" / "balun_core.spice"
+BIAS = ["split_p_sink_ua", "split_n_sink_ua", "split_mirror_ratio", "split_mirror_v"]
+
 try:
-    ota = deck.figures(deck.simulate("formula_ota", deck.body("formula_ota.sp"),
-                                     netlist=deck.ROOT / "spice" / "balun_core.spice"),
+    ota = deck.figures(deck.simulate("formula_ota", deck.body("formula_ota.sp"), netlist=SCHEMATIC),
                        ["gm1", "gm3", "go_split", "go_load"])
     deck.simulate("formula_core", deck.body("formula_core.sp"))
+
+    # the splitting otas' systematic output current in the core, which the ota benches do not see;
+    # its device probes need the schematic's names
+    bias = deck.figures(deck.simulate("formula_bias", deck.body("formula_bias.sp"), netlist=SCHEMATIC), BIAS)
 except deck.SimulationError as error:
     deck.fail(error)
 
@@ -32,3 +38,5 @@ print(f"gain_measured_db = {measured:.6f}")
 print(f"gain_formula_db = {formula:.6f}")
 for name in ("gm1", "gm3", "go_split", "go_load"):
     print(f"{name}_ms = {ota[name] * 1e3:.6f}")
+for name in BIAS:
+    print(f"{name} = {bias[name]:.6f}")
