@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := tran433 ac trim noise idd formula vcm headroom stability p1db
 
-.PHONY: sim test pytest signoff mc
+.PHONY: sim test pytest signoff mc vcm-filters
 
 sim:
 	signoff sim signoff/balun.toml $(TYPICAL_BENCHES) --corner tt -j 2
@@ -18,3 +18,11 @@ signoff:
 # 1000 mismatch samples of the yield bench at slow_cold, outside CI
 mc:
 	signoff sim signoff/balun.toml yield --corner slow_cold --samples 1000 -j 8
+
+# the vcm and tran433 benches at typical on a copy of the core without its vcm filters, outside CI
+vcm-filters:
+	rm -rf build/vcm-filters
+	mkdir -p build/vcm-filters
+	cp -r bench measure signoff spice tests build/vcm-filters/
+	patch -s -d build/vcm-filters -p1 < tests/variants/no_vcm_filters.patch
+	cd build/vcm-filters && signoff sim signoff/balun.toml vcm tran433 --corner tt -j 2
