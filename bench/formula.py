@@ -10,22 +10,22 @@ import deck
 MIXER_HALF_OHM = 2e3
 
 SCHEMATIC = deck.ROOT / "spice" / "balun_core.spice"
-BIAS = ["split_p_sink_ua", "split_n_sink_ua", "split_mirror_ratio", "split_mirror_v"]
+BIAS = ["split_p_sink_ua", "split_n_sink_ua", "split_pair_ratio", "split_mirror_ratio", "split_mirror_v"]
 
 try:
     ota = deck.figures(deck.simulate("formula_ota", deck.body("formula_ota.sp"), netlist=SCHEMATIC),
                        ["gm1", "gm3", "go_split", "go_load"])
     deck.simulate("formula_core", deck.body("formula_core.sp"))
 
-    # the splitting otas' systematic output current in the core, which the ota benches do not see;
-    # its device probes need the schematic's names
+    # the splitting otas' systematic output current in the core, which the ota benches miss
+    # the device probes need the schematic's names, so this deck always runs on the schematic
     bias = deck.figures(deck.simulate("formula_bias", deck.body("formula_bias.sp"), netlist=SCHEMATIC), BIAS)
 except deck.SimulationError as error:
     deck.fail(error)
 
-result = subprocess.run([sys.executable, "-m", "measure", "gain", str(Path(os.environ["SIGNOFF_DIR"]) / "formula.txt"),
-                         "--freq", "10e6", "--start", "200e-9", "--stop", "700e-9"], cwd=deck.ROOT,
-                        capture_output=True, text=True)
+wave = Path(os.environ["SIGNOFF_DIR"]) / "formula.txt"
+result = subprocess.run([sys.executable, "-m", "measure", "gain", str(wave), "--freq", "10e6", "--start", "200e-9",
+                         "--stop", "700e-9"], cwd=deck.ROOT, capture_output=True, text=True)
 if result.returncode != 0:
     deck.fail(result.stderr.strip())
 measured = deck.figures(result.stdout, ["gain_db"])["gain_db"]
