@@ -1,10 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first whole circuit was built, with its cause and the fix
-that is in the design now. The figures of each failure are from single-bench design runs
-(signoff sim at one corner) on the schematic, and the figures after each fix from the CI run that
-the README names.
+Each entry is a failure met while the first whole circuit was built or reviewed, with its cause
+and the fix that is in the design now, or the reason there is none. The figures of each failure
+are from single-bench design runs (signoff sim at one corner) on the schematic, and the figures
+after each fix from the CI run that the README names.
 
 Phase error over the limit with the planned device table
 --------------------------------------------------------
@@ -70,3 +70,52 @@ Cause: the load OTAs leave their square-law region before the splitting OTAs, so
 expands (by 1.3 dB at 200 mV at tt) and falls only above about 300 mV.
 
 Fix: the sweep now reaches 500 mV. The 1 dB compression point is 345 to 369 mV over the corners.
+
+Systematic output current of the splitting OTA
+----------------------------------------------
+
+Each splitting OTA sinks 76.1 uA from its output at slow_cold and sources 26.8 uA at fast_hot
+(D2 in the design review). Three resizings of ota_split were tried against it, each keeping the
+pair of two devices, the mirror of two devices and the eight tail units. Each was a local edit of
+spice/ota_split.spice, run with the formula bench at slow_cold and fast_hot and with tran433 at the
+four corners, one bench and one corner a run. None of them is committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ota_split
+     - sink current, slow_cold / fast_hot (uA)
+     - gain, tt / slow_cold / slow_hot / fast_hot (dB)
+     - phase error, tt / slow_cold / slow_hot / fast_hot (deg)
+   * - as built: pair 50/0.35, mirror 70/0.2 in 4 fingers
+     - 76.1 / -26.8
+     - 6.04 / 6.55 / 6.12 / 5.91
+     - 0.87 / 1.23 / 1.27 / 0.65
+   * - 1: mirror 105/0.3 in 4 fingers
+     - 78.8 / -8.5
+     - 5.93 / 6.39 / 5.92 / 5.68
+     - 1.34 / 1.78 / 1.91 / 1.19
+   * - 2: pair 71.4/0.5 in 2 fingers
+     - 72.1 / -25.6
+     - 6.01 / 6.57 / 6.13 / 5.87
+     - 0.91 / 1.36 / 1.33 / 0.69
+   * - 3: mirror 140/0.2 in 8 fingers
+     - 71.6 / -41.5
+     - 5.95 / 6.45 / 6.00 / 5.95
+     - 1.05 / 1.36 / 1.52 / 0.84
+
+Cause: the current follows the distance from the mirror diode to the output. The diode sits at vdd
+less the pfet's VSG, which puts it at 0.478 V at slow_cold and 1.119 V at fast_hot, while the load
+OTA holds the output near vcm. At slow_cold the diode-side pair device runs at a VDS of 0.26 V
+(diode 0.478 V, tail 0.219 V in the headroom bench), close to the knee of its output
+characteristic. Of the 76.1 uA, 43 uA come from the pair (ratio 1.149) and 33 uA from the mirror
+(ratio 0.883). The longer mirror of attempt 1 copies more exactly (0.906) but its higher VSG drops
+the diode to 0.422 V, which costs more in the pair than it saves. The longer pair of attempt 2
+lowers the current by 4 uA, all of it in the pair, since its mirror ratio stays at 0.883. The
+wider mirror of attempt 3 raises the diode to 0.527 V at slow_cold and to 1.183 V at fast_hot, so
+it trades one corner against the other.
+
+Outcome: no size is changed. No attempt cuts the current by more than 6 % at slow_cold, and two of
+them raise it or the phase error elsewhere. Removing it would need the mirror diode to follow the
+output across the corners, which the five-transistor OTA cannot do. The model's block benches
+therefore take each OTA's operating point from the core.
