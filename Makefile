@@ -20,6 +20,7 @@ mc:
 	signoff sim signoff/balun.toml yield --corner slow_cold --samples 1000 -j 8
 
 # the vcm and tran433 benches at typical on a copy of the core without its vcm filters, outside CI
+# their rows miss on that copy, so make ends with an error after the figures are printed
 vcm-filters:
 	rm -rf build/vcm-filters
 	mkdir -p build/vcm-filters

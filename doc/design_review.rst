@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. Findings R1 to
 R10 came from that review and were fixed in the plan before the first circuit was drawn. V1 came
-from a second reading of the plan and the specification. Each finding is kept here with the test
-or run that covers it. Figures are from ngspice on the schematic, in the CI run and the corner run
-that the README names. No row has run on an extracted netlist yet.
+from a second reading of the plan and the specification, and S2, S3 and S10 from a review of the
+built schematic. Each finding is kept here with the test or run that covers it. Figures are from
+ngspice on the schematic, in the CI run and the corner run that the README names, except where an
+entry names its own command. Single-bench runs are written as ``signoff sim signoff/balun.toml
+BENCH --corner CORNER``. No row has run on an extracted netlist yet.
 
 Findings
 --------
@@ -108,10 +110,51 @@ Findings
      - The fixture drives vcm from 10 kohm, the largest source impedance allowed, with a
        ground-referred signal, and its noise is in the noise bench. In the core, vcm reaches the
        spare gates and the load references through separate RC filters, and the spare-gate node
-       carries 10 pF of MOS decap. Without the filters, at 10 kohm, the gain fell by 2.7 dB and the
-       phase error rose to 3.4 deg at tt.
-     - vcm_phase and vcm_gain (own rows): the output phase moves by at most 0.0074 deg and the gain
-       by 0.00007 dB between an ideal vcm and 10 kohm (CI run). noise includes the 10 kohm source.
+       carries 10 pF of MOS decap. With the filters removed and 10 kohm behind vcm, the gain at tt
+       falls from 6.04 to 3.34 dB, the phase error rises from 0.87 to 10.2 deg and the imbalance
+       reaches 6.2 dB (tran433). The same copy moves by 2.79 dB and 9.4 deg between an ideal vcm
+       and 10 kohm (vcm bench). Both come from ``make vcm-filters``, which runs the two benches on
+       a patched copy of the core.
+     - vcm_phase and vcm_gain (own rows): the output phase moves by at most 0.0080 deg and the gain
+       by 0.00003 dB between an ideal vcm and 10 kohm, both at fast_hot (vcm bench at the four
+       corners). noise includes the 10 kohm source.
+   * - S2
+     - At slow_cold each splitting OTA's mirror diode sits at 0.478 V and its output at 0.915 V.
+       The pair's output-side device carries 1.149 times the diode side's current and the 70/0.2
+       mirror copies 0.883 of it, so each splitting OTA sinks 76.1 uA from its output, which the
+       load OTA supplies. At fast_hot the diode sits at 1.119 V, above the output, and each
+       splitting OTA sources 26.8 uA. OTA benches that hold the output at vcm miss the core's
+       10 MHz gain by 0.54 dB at slow_cold.
+     - serious
+     - D2 below is corrected. The current follows the distance from the mirror diode (vdd less the
+       pfet's VSG) to the output, which the load OTA holds near vcm, and that distance runs from
+       -0.44 V to +0.15 V over the corners. Three resizings of ota_split were tried, and none cut
+       the current by more than 6 % at slow_cold (Design failures, Systematic output current of
+       the splitting OTA), so the sizes stay. The model's block benches must take each OTA's
+       operating point from the core.
+     - The formula bench prints the sink current of both splitting OTAs, the pair and mirror
+       ratios and the diode voltage at every corner. gain_formula is 0.017 dB at tt, where it is
+       judged, and 0.54, 0.27 and 0.13 dB at slow_cold, slow_hot and fast_hot (formula bench).
+       model_agreement is pending with the model.
+   * - S3
+     - A tran433 waveform cut on a row boundary at 19.9 ns instead of 30 ns was read with exit 0
+       and the same figures, because four whole periods remained after the fit start.
+     - serious
+     - Every bench passes the stop time of its transient to the measurement code (``--stop``),
+       which refuses a record whose last sample lies more than half a median time step short of
+       it or past it. ngspice puts its last point on the stop time, so one lost row is caught.
+     - pytest: a 30 ns record cut after its last whole row before 19.9 ns fails in the tran,
+       gain, trim and p1db commands, and a record with a start-up transient ahead of the fit
+       window reads back the settled pair.
+   * - S10
+     - The phase_error row judges code 8 alone, while the trim leaves each part at its best code.
+       At slow_hot code 0 gives 3.66 deg against 1.27 deg at code 8 (trim bench).
+     - moderate
+     - An own row, phase_error_trimmed, holds the phase error at the best code of each corner's
+       trim search to 4 deg at every corner. The trim bench also prints the phase error at codes 0
+       and 15.
+     - phase_error_trimmed: at most 1.47 deg, at slow_cold with best code 7 (trim bench at the
+       four corners). Code 0 gives up to 3.67 deg (slow_cold) and code 15 at most 0.14 deg.
 
 Changes made while designing
 ----------------------------
@@ -125,8 +168,39 @@ in the other, the mirror's lag weighs differently on the two outputs. The fix is
 (16/0.5), a wider splitting pair (50/0.35), faster mirrors (70/0.2) and a 3 pF MIM decap on vbn.
 The phase error is now at most 1.27 deg (phase_error row, slow_hot).
 
-D2. Each splitting OTA's pair drains sit about 0.4 V apart (mirror diode against output), so the
-OTA sources a systematic current of up to about 45 uA at slow_cold into the output node. The load
-OTA sinks it, which unbalances the load pair and lowers its conductance in the core. The gain
-stays within its rows at every corner, but the formula's OTA benches, which hold each output at
-vcm, do not see it, so the formula agrees only at tt.
+D2. At slow_cold each splitting OTA's mirror diode sits at 0.478 V and its output at 0.915 V,
+0.44 V apart. The pair's output-side device, at the larger VDS, carries 1.149 times the current of
+the diode side, and the 70/0.2 mirror copies 0.883 of the diode current to the output. Each
+splitting OTA therefore sinks 76.1 uA from its output node, and the load OTA supplies it, which
+unbalances the load pair and lowers its conductance in the core. The sign reverses where the
+diode sits above the output: at fast_hot (diode 1.119 V, output 0.966 V) each splitting OTA
+sources 26.8 uA. At tt it sinks 22.3 uA and at slow_hot 35.2 uA. The gain stays within its rows
+at every corner, but the formula's OTA benches hold each output at vcm and do not see the current,
+so the formula agrees only at tt. These figures come from the formula bench at each corner, and
+the output voltages from the ac bench.
+
+Output common mode
+------------------
+
+The outputs sit at vcm plus the load OTAs' offset, which the splitting OTAs' systematic current
+(D2) shifts. They lie below vcm at three corners and above it at fast_hot. The figures are the
+ac bench's operating point at each corner, with vcm at 0.95 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - output common mode
+     - distance from vcm
+   * - tt
+     - 0.940 V
+     - -10.0 mV
+   * - slow_cold
+     - 0.915 V
+     - -34.5 mV
+   * - slow_hot
+     - 0.931 V
+     - -19.0 mV
+   * - fast_hot
+     - 0.966 V
+     - +16.3 mV
