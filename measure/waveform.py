@@ -59,7 +59,7 @@ def check_stop(wave: Waveform, stop: float) -> None:
         raise MeasureError(f"stop time must be positive, got {stop:g}")
 
     # ngspice puts its last point on the stop time itself, so only print rounding should part
-    # the two. Half a median step still catches a record that has lost one whole row.
+    # the two. Half a median step catches a record that has lost one row of ordinary length.
     end = wave.time[-1]
     tolerance = 0.5 * float(np.median(np.diff(wave.time)))
     if end < stop - tolerance:
