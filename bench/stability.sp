@@ -27,10 +27,11 @@ xc_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 vdd vdd 0 {vdd}
 vref vcmref 0 {vcm}
+vif ifnode 0 {vcm}
 vsig sig vcmref dc 0
 iref 0 iref 50u
 xdut in outp outn vcm iref trim3 trim2 trim1 trim0 vdd 0 balun_loop
-xfix sig in outp outn vcm vcmref 0 fixture
+xfix sig in outp outn vcm vcmref ifnode 0 fixture
 xtrim trim3 trim2 trim1 trim0 vdd 0 trim_drive code={code}
 
 * the trimmed load at both ends of the trim, then the other load at the reset code

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import MeasureError, balun_figures, fit_sine, gain_db, imbalance_db
+from measure import MeasureError, balun_figures, fit_sine, gain_db, imbalance_db, phase_departure_deg
 
 F433 = 433e6
 START = 10e-9
@@ -55,6 +55,15 @@ def test_too_few_periods_fails():
     time = np.linspace(0.0, 2.99 / F433, 1001)
     with pytest.raises(MeasureError, match="only 2 whole periods of 433 MHz"):
         fit_sine(time, cosine(time, 1.0, 0.0), F433, 0.0)
+
+
+def test_fit_ignores_what_lies_before_start(time):
+    # a different sine before START, as a start-up would leave
+    values = np.where(time < START, cosine(time, 0.6, 75.0, 0.4), cosine(time, 0.3, 40.0, 0.1))
+    sine = fit_sine(time, values, F433, START)
+    assert sine.amplitude == pytest.approx(0.3, rel=1e-3)
+    assert math.degrees(sine.phase) == pytest.approx(40.0, abs=0.05)
+    assert sine.offset == pytest.approx(0.1, abs=1e-4)
 
 
 def test_start_before_first_sample_fails(time):
@@ -134,6 +143,19 @@ def test_gain_fits_the_difference(time):
 def test_imbalance_alone(time):
     _, voutp, voutn = balun(time, 1.0, 2.0, 180.0)
     assert imbalance_db(time, voutp, voutn, F433, START) == pytest.approx(-20 * math.log10(2.0), abs=0.005)
+
+
+@pytest.mark.parametrize("negative_phase_deg, departure_deg", [(182.5, -2.5), (177.5, 2.5), (185.0, -5.0)])
+def test_phase_departure_alone(time, negative_phase_deg, departure_deg):
+    _, voutp, voutn = balun(time, 1.0, 0.8, negative_phase_deg)
+    assert phase_departure_deg(time, voutp, voutn, F433, START) == pytest.approx(departure_deg, abs=0.02)
+    assert phase_departure_deg(time, voutn, voutp, F433, START) == pytest.approx(-departure_deg, abs=0.02)
+
+
+def test_phase_departure_of_flat_output_fails(time):
+    _, voutp, _ = balun(time)
+    with pytest.raises(MeasureError, match="outn has no component"):
+        phase_departure_deg(time, voutp, np.full_like(time, 0.9), F433, START)
 
 
 def test_flat_input_fails(time):
