@@ -105,31 +105,603 @@ cellname create balun_core
 load balun_core
 snap internal
 
-# tail group stand-in, until the drawn group is merged
-proc tail_group {x0 y0} {
-    set width 96.0
-    set height 40.0
-    set x1 [expr {$x0 + $width}]
-    set top [expr {$y0 + $height}]
-    set result [dict create width $width height $height]
-    set y [expr {$top - 0.5}]
-    foreach net {tail_p split_p_tail split_n_tail tail_n vbn} {
-        track $x0 $x1 $y 0.5
-        tag $net metal2 [expr {$x0 + 1}] $y
-        dict set result $net $y
-        set y [expr {$y - 1.0}]
+namespace eval tails {
+    variable ox 0
+    variable oy 0
+    variable reach
+    variable serial
+
+    # x is measured from the group's axis and y from its bottom edge
+    variable width 72.0
+    variable height 36.2
+    variable ring_x 30.6
+
+    variable split_rows {29.85 26.65}
+    variable load_rows {23.45 15.75}
+    variable dac_row 20.25
+    variable switch_row 11.85
+    variable ring_lines {9.6 14.1 17.3 21.8 25.0 28.2 31.4}
+
+    # inverter rings (p-tap above, n-well below) and the bias mirror's n-well, as bottom and top lines
+    variable invn_ring {8.0 9.6}
+    variable invp_ring {5.05 7.05}
+    variable mirror_ring {3.4 8.6}
+    variable invn_inner 7.6
+    variable invp_inner 8.3
+    variable invp_outer 29.8
+    variable mirror_half 6.3
+
+    variable buses {tail_p 35.95 split_p_tail 34.95 split_n_tail 33.95 tail_n 32.95 vbn 31.95}
+    variable vss_y 2.3
+    variable vdd_y 0.9
+
+    variable columns {seg0 0 seg1 1 seg2 2 seg3 3 vbn 4 split 5 tail 6 vdd 7}
+}
+
+proc tails::paint {layer x1 y1 x2 y2} {
+    variable ox
+    variable oy
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    rect $layer [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]
+}
+
+proc tails::erase_rect {layer x1 y1 x2 y2} {
+    variable ox
+    variable oy
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    box [i [expr {$x1 + $ox}]] [i [expr {$y1 + $oy}]] [i [expr {$x2 + $ox}]] [i [expr {$y2 + $oy}]]
+    erase $layer
+}
+
+proc tails::place {name type x y args} {
+    variable ox
+    variable oy
+    device $name sky130_fd_pr__$type [expr {$x + $ox}] [expr {$y + $oy}] {*}$args
+}
+
+proc tails::ring {kind x1 y1 x2 y2} {
+    variable ox
+    variable oy
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    ${kind}_ring [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]
+}
+
+proc tails::net_label {name x y layer} {
+    variable ox
+    variable oy
+    box [i [expr {$x + $ox}]] [i [expr {$y + $oy}]] [i [expr {$x + $ox}]] [i [expr {$y + $oy}]]
+    label $name c $layer
+}
+
+proc tails::next_name {prefix} {
+    variable serial
+    if {![info exists serial($prefix)]} {
+        set serial($prefix) 0
     }
-    track $x0 $x1 [expr {$y0 + 0.5}] 1.0
-    dict set result vdd [expr {$y0 + 0.5}]
-    track $x0 $x1 [expr {$y0 + 2.0}] 1.0
-    dict set result vss [expr {$y0 + 2.0}]
+    return ${prefix}_[incr serial($prefix)]
+}
+
+# vias
+proc tails::via_track {x y} {
+    variable ox
+    variable oy
+    via1 [expr {$x + $ox}] [expr {$y + $oy}]
+}
+
+proc tails::via_met3 {x y} {
+    variable ox
+    variable oy
+    via2 [expr {$x + $ox}] [expr {$y + $oy}]
+}
+
+# via1 on a horizontal met1 strap, with met2 leaving along the strap or across it
+proc tails::via_strap {x y {leave along}} {
+    paint metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    if {$leave eq "along"} {
+        paint metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    } else {
+        paint metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+    paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc tails::stack {x y} {
+    paint metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    via_met3 $x $y
+}
+
+# wires
+proc tails::track {y x1 x2 {height 0.3}} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    paint metal2 [expr {$x1 - 0.16}] [expr {$y - $height / 2}] [expr {$x2 + 0.16}] [expr {$y + $height / 2}]
+}
+
+proc tails::stripe {x y1 y2} {
+    paint metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
+proc tails::wire3 {x y1 y2} {
+    paint metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+proc tails::jumper {x y1 y2} {
+    paint metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+# side columns, met1 outside the rings, drawn once every attach point is known
+proc tails::column_x {side name} {
+    variable columns
+    variable ring_x
+    return [expr {$side * ($ring_x + 0.8 + 0.6 * [dict get $columns $name])}]
+}
+
+proc tails::attach {side name y {from {}} {height 0.3}} {
+    variable reach
+    set x [column_x $side $name]
+    if {$from ne ""} {
+        track $y $from $x $height
+    }
+    via_track $x $y
+    lappend reach($side,$name) $y
+}
+
+proc tails::draw_columns {} {
+    variable reach
+    foreach key [array names reach] {
+        lassign [split $key ,] side name
+        set ys [lsort -real $reach($key)]
+        set x [column_x $side $name]
+        paint metal1 [expr {$x - 0.13}] [expr {[lindex $ys 0] - 0.16}] \
+            [expr {$x + 0.13}] [expr {[lindex $ys end] + 0.16}]
+    }
+}
+
+# far end of a track that leaves towards side
+proc tails::far_end {side xs} {
+    set xs [lsort -real $xs]
+    return [expr {$side < 0 ? [lindex $xs end] : [lindex $xs 0]}]
+}
+
+# l 0.5 dummy with its gate contacted on top and every terminal at vss
+proc tails::dummy {x yo nf ring_y} {
+    place [next_name dummy] nfet_01v8 $x $yo w 2 l 0.5 nf $nf guard 0 botc 0
+    set half [expr {$nf == 1 ? 0.51 : 0.905}]
+    paint metal1 [expr {$x - $half}] [expr {$yo + 0.745}] [expr {$x + $half}] [expr {$yo + 1.235}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        stripe [expr {$x + 0.79 * ($j - $nf / 2.0)}] $ring_y [expr {$yo - 1.0}]
+    }
+}
+
+# top gate pads of a row joined on met1 and taken out to vbn on both sides
+proc tails::gate_strap {yo half_length} {
+    paint metal1 [expr {-$half_length}] [expr {$yo + 1.005}] $half_length [expr {$yo + 1.295}]
+    foreach side {-1 1} {
+        set x [expr {$side * ($half_length - 0.3)}]
+        via_strap $x [expr {$yo + 1.15}]
+        paint metal2 $x [expr {$yo + 0.99}] [column_x $side vbn] [expr {$yo + 1.31}]
+        attach $side vbn [expr {$yo + 1.15}]
+    }
+}
+
+# row of 8-finger tail units; order lists p or n for each unit from left to right
+proc tails::unit_row {yo order prefix column} {
+    set ring_y [expr {$yo - 1.65}]
+    set count [llength $order]
+    set first [expr {-3.5 * ($count - 1)}]
+    set slot(p) [expr {$yo + 0.295}]
+    set slot(n) [expr {$yo - 0.605}]
+    set extent(p) {}
+    set extent(n) {}
+
+    for {set k 0} {$k < $count} {incr k} {
+        set side [lindex $order $k]
+        set x [expr {$first + 7.0 * $k}]
+        place [next_name ${prefix}_$side] nfet_01v8 $x $yo w 2 l 0.5 nf 8 guard 0 botc 0
+        for {set j 0} {$j <= 8} {incr j} {
+            set stripe_x [expr {$x - 3.16 + 0.79 * $j}]
+            if {$j % 2 == 0} {
+                stripe $stripe_x $ring_y [expr {$yo - 1.0}]
+            } else {
+                via_track $stripe_x $slot($side)
+                lappend extent($side) $stripe_x
+            }
+        }
+    }
+
+    set dummy_x [expr {-$first + 3.305 + 0.4 + 0.935}]
+    dummy [expr {-$dummy_x}] $yo 2 $ring_y
+    dummy $dummy_x $yo 2 $ring_y
+
+    gate_strap $yo [expr {-$first + 2.995}]
+
+    attach -1 $column $slot(p) [far_end -1 $extent(p)]
+    attach 1 $column $slot(n) [far_end 1 $extent(n)]
+}
+
+# eighths of both dacs around the bias reference
+proc tails::dac_row {} {
+    variable dac_row
+    set yo $dac_row
+    set ring_y [expr {$yo - 2.95}]
+
+    # drain slots; the bit-0 slot is shared by seg0 on each side and nx in the middle
+    set slot {0p 0.535 0n 0.535 3p 0.075 3n -0.385 2p -0.845 2n -1.6 1p -2.06 1n -2.52}
+    set pattern {3p 3n 3n 3p 2p 2n 2n 2p 3p 3n 3n 3p 1p 1n 0p}
+
+    foreach side {-1 1} {
+        set position 0
+        foreach segment $pattern {
+            set bit [string index $segment 0]
+            set dac [string index $segment 1]
+            if {$side > 0} {
+                set dac [expr {$dac eq "p" ? "n" : "p"}]
+            }
+            set x [expr {$side * (3.06 + 1.4 * $position)}]
+            incr position
+            place [next_name dac_${dac}_seg$bit] nfet_01v8 $x $yo w 2 l 0.5 nf 1 guard 0 botc 0
+
+            # the drain is the stripe away from the axis
+            set drain_x [expr {$x + $side * 0.395}]
+            set source_x [expr {$x - $side * 0.395}]
+            set y [expr {$yo + [dict get $slot $bit$dac]}]
+            stripe $source_x $ring_y [expr {$yo - 1.0}]
+            if {$y < $yo - 1.0} {
+                stripe $drain_x $y [expr {$yo - 1.0}]
+            }
+            via_track $drain_x $y
+            lappend extent($bit$dac) $drain_x
+        }
+    }
+    foreach side {-1 1} {
+        dummy [expr {$side * (3.06 + 1.4 * 15)}] $yo 1 $ring_y
+    }
+
+    # segment tracks out to their columns, p to the left and n to the right
+    foreach {key offset} $slot {
+        set bit [string index $key 0]
+        set side [expr {[string index $key 1] eq "p" ? -1 : 1}]
+        attach $side seg$bit [expr {$yo + $offset}] [far_end $side $extent($key)] 0.26
+    }
+
+    # bias reference, drains on nx; its 2.08 um fingers sit 0.04 um lower so that its
+    # gate pads line up with the eighths' strap
+    set ref_y [expr {$yo - 0.04}]
+    place bias_reference nfet_01v8 0 $ref_y w 2.08 l 0.5 nf 5 guard 0 botc 0
+    set nx_y [expr {$yo + 0.535}]
+    for {set j 0} {$j <= 5} {incr j} {
+        set x [expr {-1.975 + 0.79 * $j}]
+        if {$j % 2 == 0} {
+            stripe $x $ring_y [expr {$ref_y - 1.0}]
+        } else {
+            via_track $x $nx_y
+        }
+    }
+    track $nx_y -1.185 1.975 0.26
+
+    gate_strap $yo [expr {3.06 + 1.4 * 14 + 0.23}]
+
+    # vbn and nx leave the row on met3 for the bias devices below
+    stack -0.9 [expr {$yo + 1.15}]
+    via_met3 0.9 $nx_y
+}
+
+# switch geometry: l 0.15, 3 um fingers, gate pads alternating bottom and top
+proc tails::half_width {nf} {
+    return [expr {$nf == 1 ? 0.365 : 0.24 * $nf + 0.145}]
+}
+
+proc tails::stripe_offsets {nf} {
+    if {$nf == 1} {
+        return {-0.22 0.22}
+    }
+    set offsets {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend offsets [expr {-0.24 * $nf + 0.48 * $j}]
+    }
+    return $offsets
+}
+
+# one switch with its top and bottom gate pads joined through a side bar
+proc tails::switch_cell {name x yc nf bar} {
+    place $name nfet_01v8 $x $yc w 3 l 0.15 nf $nf guard 0
+    set half [half_width $nf]
+    set inner [expr {$x + $bar * ($half + 0.13)}]
+    set outer [expr {$x + $bar * ($half + 0.36)}]
+    set far [expr {$x - $bar * ($half - 0.05)}]
+    paint metal1 $outer [expr {$yc - 1.95}] $inner [expr {$yc + 1.89}]
+    paint metal1 $outer [expr {$yc + 1.66}] $far [expr {$yc + 1.89}]
+    paint metal1 $outer [expr {$yc - 1.95}] $far [expr {$yc - 1.66}]
+}
+
+# steering switches and inverters of one dac; side -1 is xdac_p, +1 is xdac_n
+proc tails::dac_half {side} {
+    variable switch_row
+    variable invn_ring
+    variable invp_ring
+    variable invn_inner
+    variable invp_inner
+    variable invp_outer
+    variable ring_x
+    set yc $switch_row
+    lassign $invn_ring invn_bottom invn_top
+    lassign $invp_ring invp_bottom invp_top
+    set dac [expr {$side < 0 ? "p" : "n"}]
+    set slot {vdd 1.15 tail 0.69 seg3 0.23 seg2 -0.23 seg1 -0.69 seg0 -1.15}
+    set gate_y [expr {$yc - 1.805}]
+    set invn_y [expr {$invn_top - 0.765}]
+    set invp_y [expr {$invp_top - 1.0}]
+    set edge 8.2
+    set result {}
+
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set nf [expr {1 << $bit}]
+        set half [half_width $nf]
+        set dump_x [expr {$side * ($edge + $half)}]
+        set out_x [expr {$side * ($edge + 3 * $half + 0.5)}]
+        set edge [expr {$edge + 4 * $half + 1.5}]
+
+        switch_cell dac_${dac}_out$bit $out_x $yc $nf $side
+        switch_cell dac_${dac}_dump$bit $dump_x $yc $nf [expr {-$side}]
+        set offsets [stripe_offsets $nf]
+        for {set j 0} {$j < [llength $offsets]} {incr j} {
+            set offset [expr {-$side * [lindex $offsets $j]}]
+            if {$j % 2 == 0} {
+                set out_net seg$bit
+                set dump_net seg$bit
+            } else {
+                set out_net tail
+                set dump_net vdd
+            }
+            via_track [expr {$out_x + $offset}] [expr {$yc + [dict get $slot $out_net]}]
+            via_track [expr {$dump_x + $offset}] [expr {$yc + [dict get $slot $dump_net]}]
+            lappend extent($out_net) [expr {$out_x + $offset}]
+            lappend extent($dump_net) [expr {$dump_x + $offset}]
+        }
+
+        # trim and its inverse on met3, over the out and dump gates
+        set trim_x [expr {$out_x - $side * ($half - 0.2)}]
+        set inverse_x [expr {$dump_x + $side * ($half - 0.2)}]
+        stack $trim_x $gate_y
+        stack $inverse_x $gate_y
+
+        set drain_x [expr {$trim_x - $side * 0.22}]
+        set source_x [expr {$trim_x + $side * 0.22}]
+        place dac_${dac}_invn$bit nfet_01v8 $trim_x $invn_y w 0.42 l 0.15 nf 1 guard 0 topc 0
+        stripe $source_x [expr {$invn_y + 0.3}] $invn_top
+        stack $trim_x [expr {$invn_y - 0.33}]
+        via_track $drain_x [expr {$invn_y + 0.155}]
+        track [expr {$invn_y + 0.155}] $drain_x $inverse_x 0.26
+        via_met3 $inverse_x [expr {$invn_y + 0.155}]
+
+        place dac_${dac}_invp$bit pfet_01v8 $trim_x $invp_y w 0.84 l 0.15 nf 1 guard 0 botc 0
+        stripe $source_x $invp_bottom [expr {$invp_y - 0.5}]
+        stack $trim_x [expr {$invp_y + 0.56}]
+        via_track $drain_x [expr {$invp_y - 0.18}]
+        track [expr {$invp_y - 0.18}] $drain_x $inverse_x 0.26
+        via_met3 $inverse_x [expr {$invp_y - 0.18}]
+
+        wire3 $inverse_x [expr {$invp_y - 0.38}] [expr {$gate_y + 0.2}]
+        if {$dac eq "p"} {
+            wire3 $trim_x 0 [expr {$gate_y + 0.2}]
+            dict set result trim$bit $trim_x
+        } else {
+            # xdac_n is held at code 8: bit 3 ties to the n-well ring, the rest to the p-tap ring
+            wire3 $trim_x [expr {$invp_y + 0.36}] [expr {$gate_y + 0.2}]
+            if {$bit == 3} {
+                paint metal1 [expr {$trim_x - 0.16}] [expr {$invp_y + 0.65}] [expr {$trim_x + 0.16}] [expr {$invp_top - 0.1}]
+            } else {
+                paint metal1 [expr {$trim_x - 0.16}] [expr {$invn_bottom + 0.1}] [expr {$trim_x + 0.16}] [expr {$invn_y - 0.43}]
+            }
+        }
+    }
+
+    foreach net {vdd tail seg3 seg2 seg1 seg0} {
+        attach $side $net [expr {$yc + [dict get $slot $net]}] [far_end $side $extent($net)] 0.26
+    }
+
+    # inverter rings; the p-tap ring meets the switch row's ring in a tee, where the
+    # kit's ring leaves its side contact 0.13 um from the through contact, so that end is cut back
+    set tee_x [expr {$side * $invn_inner}]
+    ring vss [expr {$side * $ring_x}] $invn_bottom $tee_x $invn_top
+    erase_rect psc [expr {$tee_x - 0.1}] [expr {$invn_top - 0.3}] [expr {$tee_x + 0.1}] [expr {$invn_top - 0.1}]
+    foreach layer {psd locali} {
+        paint $layer [expr {$tee_x - 0.085}] [expr {$invn_top - 0.35}] [expr {$tee_x + 0.085}] [expr {$invn_top - 0.05}]
+    }
+    ring vdd [expr {$side * $invp_outer}] $invp_bottom [expr {$side * $invp_inner}] $invp_top
+    return $result
+}
+
+# cascode, copy and diode of the bias tree between the two dacs
+proc tails::bias_devices {} {
+    variable switch_row
+    variable ring_lines
+    variable mirror_ring
+    variable mirror_half
+    variable dac_row
+    set yc $switch_row
+    lassign $ring_lines switch_bottom switch_top
+    lassign $mirror_ring mirror_bottom mirror_top
+
+    # copy (xm3): gate on vbn at the top, drains on ncopy
+    set copy_x -4.74
+    set copy_y [expr {$yc + 0.4}]
+    place bias_copy nfet_01v8 $copy_x $copy_y w 2.08 l 0.5 nf 5 guard 0 botc 0
+    set ncopy_y [expr {$copy_y - 0.155}]
+    for {set j 0} {$j <= 5} {incr j} {
+        set x [expr {$copy_x - 1.975 + 0.79 * $j}]
+        if {$j % 2 == 0} {
+            stripe $x $switch_bottom [expr {$copy_y - 1.0}]
+        } else {
+            via_track $x $ncopy_y
+        }
+    }
+    track $ncopy_y [expr {$copy_x - 1.185}] [expr {$copy_x + 1.975}] 0.26
+
+    # cascode (xm2): gate on vcas at the bottom, drains up into the vbn strap, sources on nx
+    set cascode_y [expr {$yc - 0.1}]
+    place bias_cascode nfet_01v8 0 $cascode_y w 2.08 l 0.5 nf 5 guard 0 topc 0
+    set vbn_top [expr {$copy_y + 1.335}]
+    set nx_y [expr {$cascode_y + 0.155}]
+    for {set j 0} {$j <= 5} {incr j} {
+        set x [expr {-1.975 + 0.79 * $j}]
+        if {$j % 2 == 0} {
+            stripe $x [expr {$cascode_y + 1.0}] $vbn_top
+        } else {
+            via_track $x $nx_y
+        }
+    }
+    track $nx_y -1.185 1.975 0.26
+    paint metal1 [expr {$copy_x - 1.81}] [expr {$copy_y + 1.045}] 1.3 $vbn_top
+    stack -0.9 [expr {$copy_y + 1.19}]
+    via_met3 0.9 $nx_y
+    wire3 -0.9 [expr {$copy_y + 1.19}] [expr {$dac_row + 1.15}]
+    wire3 0.9 $nx_y [expr {$dac_row + 0.535}]
+
+    # diode (xm6) on vcas, sharing the cascode's bottom gate strap
+    set diode_x 3.41
+    set diode_y [expr {$yc - 0.3}]
+    place bias_diode nfet_01v8 $diode_x $diode_y w 1.8 l 1 nf 1 guard 0 topc 0
+    set vcas_y [expr {$cascode_y - 1.19}]
+    paint metal1 -1.81 [expr {$cascode_y - 1.335}] [expr {$diode_x + 0.2}] [expr {$cascode_y - 1.045}]
+    stripe [expr {$diode_x - 0.645}] [expr {$cascode_y - 1.1}] [expr {$diode_y - 0.7}]
+    stripe [expr {$diode_x + 0.645}] [expr {$diode_y + 1.0}] $switch_top
+
+    # mirror (xm4, xm5) in the n-well below, reached by two met2 jumpers
+    set mirror_y [expr {$mirror_top - 2.6}]
+    place bias_mirror pfet_01v8 -3.0 $mirror_y w 4 l 1 nf 4 guard 0 botc 0
+    place bias_output pfet_01v8 3.0 $mirror_y w 4 l 1 nf 4 guard 0 botc 0
+    set strap_y [expr {$mirror_y + 2.17}]
+    set output_y [expr {$mirror_y - 0.18}]
+    paint metal1 -5.415 [expr {$mirror_y + 2.025}] 5.415 [expr {$mirror_y + 2.315}]
+    foreach center {-3.0 3.0} {
+        for {set j 0} {$j <= 4} {incr j} {
+            set x [expr {$center - 2.58 + 1.29 * $j}]
+            if {$j % 2 == 0} {
+                stripe $x $mirror_bottom [expr {$mirror_y - 2.1}]
+            } elseif {$center < 0} {
+                stripe $x [expr {$mirror_y + 1.7}] [expr {$mirror_y + 2.1}]
+            } else {
+                via_track $x $output_y
+            }
+        }
+    }
+    track $output_y 1.71 4.29 0.26
+    ring vdd -$mirror_half $mirror_bottom $mirror_half $mirror_top
+
+    set ncopy_x [expr {$copy_x + 0.395}]
+    jumper $ncopy_x $strap_y $ncopy_y
+    via_strap $ncopy_x $strap_y across
+    set vcas_x 2.4
+    via_strap $vcas_x $vcas_y across
+    jumper $vcas_x $output_y $vcas_y
+}
+
+# metal resistor from iref to vbn below the right vbn column, which lands on its top end
+proc tails::bias_strap {} {
+    variable reach
+    set x [column_x 1 vbn]
+    set y 6.3
+    place bias_strap res_generic_m1 $x $y w 0.5 l 5 guard 0
+    lappend reach(1,vbn) [expr {$y + 2.7}]
+    stack $x [expr {$y - 2.64}]
+    wire3 $x 0 [expr {$y - 2.44}]
+    return $x
+}
+
+proc tails::um {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc tail_group {x0 y0} {
+    set tails::ox [expr {$x0 + $tails::width / 2}]
+    set tails::oy $y0
+    array unset tails::reach
+    array unset tails::serial
+    set half [expr {$tails::width / 2}]
+
+    # splitting tails, common centroid over two rows
+    lassign $tails::split_rows upper lower
+    tails::unit_row $upper {p n p n p n p n} split split
+    tails::unit_row $lower {n p n p n p n p} split split
+
+    # load tails above and below the dac row
+    lassign $tails::load_rows upper lower
+    tails::unit_row $upper {p n p n} load tail
+    tails::unit_row $lower {n p n p} load tail
+    tails::dac_row
+
+    # switches, inverters and the rest of the bias tree
+    set trims [tails::dac_half -1]
+    tails::dac_half 1
+    tails::bias_devices
+
+    # one p-tap ring per nfet row, sharing edges
+    set lines $tails::ring_lines
+    for {set k 0} {$k < [llength $lines] - 1} {incr k} {
+        tails::ring vss -$tails::ring_x [lindex $lines $k] $tails::ring_x [lindex $lines [expr {$k + 1}]]
+    }
+
+    set iref_x [tails::bias_strap]
+
+    # buses
+    set result [dict create width $tails::width height $tails::height]
+    foreach {name y} $tails::buses {
+        tails::paint metal2 -$half [expr {$y - 0.25}] $half [expr {$y + 0.25}]
+        tails::net_label $name 0 $y metal2
+        dict set result $name [tails::um [expr {$y0 + $y}]]
+    }
+    foreach {name y} [list vss $tails::vss_y vdd $tails::vdd_y] {
+        tails::paint metal2 -$half [expr {$y - 0.5}] $half [expr {$y + 0.5}]
+        tails::net_label $name 0 $y metal2
+        dict set result $name [tails::um [expr {$y0 + $y}]]
+    }
+    foreach side {-1 1} {
+        set p [expr {$side < 0}]
+        tails::attach $side vbn [dict get $tails::buses vbn]
+        tails::attach $side split [dict get $tails::buses [expr {$p ? "split_p_tail" : "split_n_tail"}]]
+        tails::attach $side tail [dict get $tails::buses [expr {$p ? "tail_p" : "tail_n"}]]
+        tails::attach $side vdd $tails::vdd_y
+    }
+    tails::draw_columns
+
+    # rails: p-tap ring sides down to vss, n-well rings down to vdd
+    lassign $tails::invn_ring invn_bottom
+    set invp_bottom [lindex $tails::invp_ring 0]
+    set mirror_bottom [lindex $tails::mirror_ring 0]
+    foreach side {-1 1} {
+        foreach x [list $tails::ring_x $tails::invn_inner] {
+            set x [expr {$side * $x}]
+            tails::paint metal1 [expr {$x - 0.15}] $tails::vss_y [expr {$x + 0.15}] $invn_bottom
+            tails::via_track $x $tails::vss_y
+        }
+        foreach {x top} [list $tails::invp_outer $invp_bottom $tails::invp_inner $invp_bottom \
+                $tails::mirror_half $mirror_bottom] {
+            set x [expr {$side * $x}]
+            tails::paint metal1 [expr {$x - 0.15}] $tails::vdd_y [expr {$x + 0.15}] $top
+            tails::via_track $x $tails::vdd_y
+        }
+    }
+
+    # pins at the bottom edge
+    set pins {}
+    foreach bit {3 2 1 0} {
+        lappend pins trim$bit [dict get $trims trim$bit]
+    }
+    lappend pins iref $iref_x
+    foreach {name x} $pins {
+        set x [expr {$tails::ox + $x}]
+        pin $name metal3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y0 + 0.3}]
+        dict set result ${name}_x [tails::um $x]
+    }
     return $result
 }
 
 # floor plan
 set pitch 2.0
 set order {A B B A A B B A}
-set tails [tail_group -48.0 0.0]
+set tails [tail_group -36.0 0.0]
 set group_top [dict get $tails height]
 set pair_y [expr {$group_top + 8.9}]
 set mirror_y [expr {$pair_y + 15.5}]
@@ -367,7 +939,12 @@ track -40.7 40.7 $vcm_y
 set mim_y [expr {$decap_y + 18.85}]
 device c_vbn sky130_fd_pr__cap_mim_m3_1 0 $mim_y w 38 l 38 wmax 40 lmax 40
 
-# supply rails
+# supply rails, reached by the tail group's buses
+foreach sign {-1 1} {
+    track [expr {$sign * 36}] [expr {$sign * 47.0}] [dict get $tails vss] 1.0
+    track [expr {$sign * 36}] [expr {$sign * 45.5}] [dict get $tails vdd] 1.0
+}
+track -43.8 -36 [dict get $tails vbn] 0.5
 foreach sign {-1 1} {
     set vss_x [expr {$sign * 46.5}]
     set vdd_x [expr {$sign * 45}]
