@@ -1,0 +1,110 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PAGE = "Corners\n=======\n\n.. begin mc figures\n.. end mc figures\n\nAfter.\n"
+
+# code 0 and code 15 give +1.4 and -1.3 dB without mismatch, so the last sample is out of reach
+UNTRIMMED = (-0.3, -0.1, 0.2, 1.6)
+OWN_ENDS = ((1.2, -1.5), (1.3, -1.4), (1.6, -1.1), (3.0, 0.2))
+
+
+def yield_run(tmp_path, untrimmed=UNTRIMMED, shares=(0.75, 0.75), nominal_code0=None, drop=None):
+    folder = tmp_path / "mc"
+    for index, (value, (code0, code15)) in enumerate(zip(untrimmed, OWN_ENDS), start=1):
+        figures = {
+            "trimmable": int(-1.3 <= value <= 1.4),
+            "brackets": int(code15 <= 0 <= code0),
+            "untrimmed_db": value,
+            "code0_db": code0,
+            "code15_db": code15,
+            "code0_nominal_db": (nominal_code0 or {}).get(index, 1.4),
+            "code15_nominal_db": -1.3,
+        }
+        if drop and drop[0] == index:
+            del figures[drop[1]]
+        sample = folder / "spec" / "yield" / f"slow_cold_sample_{index}"
+        sample.mkdir(parents=True)
+        (sample / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+    count = len(untrimmed)
+    (folder / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        f'trim_yield,"slow_cold, mean of {count} samples",{shares[0]},,schematic\n'
+        f'trim_bracket,"slow_cold, mean of {count} samples",{shares[1]},,schematic\n')
+    (tmp_path / "mc.seconds").write_text("42\n")
+    page = tmp_path / "corners.rst"
+    page.write_text(PAGE)
+    return folder, page
+
+
+def report(folder, page):
+    return subprocess.run([sys.executable, "doc/corners.py", "mc", str(folder), "--command", "signoff sim x",
+                           "--document", str(page)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def rows(page):
+    found = {}
+    for line in page.read_text().splitlines():
+        parts = line.strip().split("  ")
+        if len(parts) > 1 and not line.strip().startswith("="):
+            found[parts[0]] = parts[-1].strip()
+    return found
+
+
+def test_known_samples_read_back(tmp_path):
+    folder, page = yield_run(tmp_path)
+    result = report(folder, page)
+    assert result.returncode == 0, result.stderr
+    table = rows(page)
+    assert table["share trimmable (trim_yield, at least 0.95)"] == "0.750"
+    assert table["share whose own codes 0 and 15 bracket zero (trim_bracket)"] == "0.750"
+    assert table["untrimmed imbalance at code 8, mean"] == "+0.350 dB"
+    # sample deviation, n - 1 in the denominator
+    assert table["untrimmed imbalance at code 8, sigma"] == "0.858 dB"
+    assert table["code 0 imbalance without mismatch"] == "+1.400 dB"
+    assert table["code 15 imbalance without mismatch"] == "-1.300 dB"
+    assert table["samples not trimmable"] == "4"
+    assert table["samples whose own codes do not bracket zero"] == "4"
+    assert "42 s of wall time" in page.read_text()
+    assert page.read_text().endswith("\n.. end mc figures\n\nAfter.\n")
+
+
+def test_sample_without_a_figure_fails(tmp_path):
+    folder, page = yield_run(tmp_path, drop=(3, "untrimmed_db"))
+    result = report(folder, page)
+    assert result.returncode == 2
+    assert "untrimmed_db" in result.stderr
+    assert page.read_text() == PAGE
+
+
+def test_share_that_disagrees_with_signoff_fails(tmp_path):
+    folder, page = yield_run(tmp_path, shares=(1.0, 0.75))
+    result = report(folder, page)
+    assert result.returncode == 2
+    assert "trim_yield" in result.stderr
+    assert page.read_text() == PAGE
+
+
+def test_nominal_end_that_moves_between_samples_fails(tmp_path):
+    folder, page = yield_run(tmp_path, nominal_code0={2: 1.45})
+    result = report(folder, page)
+    assert result.returncode == 2
+    assert "code0_nominal_db" in result.stderr
+
+
+def test_unfinished_run_fails(tmp_path):
+    folder, page = yield_run(tmp_path)
+    (tmp_path / "mc.seconds").unlink()
+    result = report(folder, page)
+    assert result.returncode == 2
+    assert page.read_text() == PAGE
+
+
+def test_page_without_markers_fails(tmp_path):
+    folder, page = yield_run(tmp_path)
+    page.write_text("Corners\n=======\n")
+    result = report(folder, page)
+    assert result.returncode == 2
+    assert page.read_text() == "Corners\n=======\n"
