@@ -27,7 +27,8 @@ Findings
        uses pfet mirrors of 70/0.2, whose lower threshold leaves the mirror diode at 0.48 V at
        slow_cold.
      - cm_headroom at slow_cold: 138 mV, window 0.81 to 1.13 V (CI run). At fast_hot the margin
-       is 197 mV (corner run). The crossings run is still pending.
+       is 197 mV (corner run). In the crossings run (make crossings, doc/corners.rst) every device
+       stays saturated at all twelve crossings, the narrowest margin being 87 mV at sf_cold_1v62.
    * - R2
      - A window judged by a 1 dB gain drop hid a tail in triode, because gm1 and gm3 fall
        together.
@@ -53,7 +54,8 @@ Findings
        area than planned, to keep the mirror pole near 2.5 GHz for the phase error (D1 below).
      - trim_yield and trim_bracket at slow_cold: 1.00 of 100 samples each. The untrimmed
        imbalance has a sigma of 0.21 dB at slow_cold against a trim reach of +1.40 and -1.32 dB
-       (corner run). The 1000-sample run (make mc) is pending.
+       (corner run). In the 1000-sample run (make mc, doc/corners.rst) every sample is trimmable
+       and the sigma is 0.205 dB.
    * - R5
      - One length could not serve both the output conductance and the bandwidth, so gain_typical
        or bandwidth failed.

@@ -71,7 +71,11 @@ The whole CI run took 79 s of wall time on 8 cores (an earlier run of the same s
     make sim     # every bench at typical on the whole circuit, figures printed
     make test    # the measurement tests, then signoff run on every configuration in signoff/
 
-`make mc` runs the yield bench with 1000 mismatch samples at slow_cold, outside CI.
+Two longer runs stay outside CI and write their figures into doc/corners.rst. `make mc` runs the
+yield bench with 1000 mismatch samples at slow_cold. `make crossings` runs the block benches and
+the whole core's benches at the locked corners and at twelve crossings of process, supply,
+temperature and passives, from bench/crossings.toml. `make blocks` runs only the block benches at
+the locked corners and prints their figures.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice 45,
 Python 3 with numpy, and pytest. Only SIGNOFF PASS, the last line of a `signoff run`, is signed off.
@@ -103,10 +107,10 @@ sit over the devices) must be reserved in the 0.02 mm2 area target.
 | folder | contents |
 |---|---|
 | spice/ | ota_split, ota_load, trim_dac, bias_tree and balun_core, one hand-written subcircuit a file |
-| bench/ | ngspice decks, one a row; fixture.sp holds the source, the vcm reference and the mixer load; the command benches are Python scripts around bench/deck.py |
+| bench/ | ngspice decks, one a row; fixture.sp holds the source, the vcm reference and the mixer load; the command benches are Python scripts around bench/deck.py; block_*.sp are the block benches and crossings.toml the configuration of the crossings run |
 | measure/ | sine fit, gain, imbalance, phase, trim search, compression, loop gain and headroom window, with tests in tests/ |
 | signoff/ | balun.limits.toml (locked copy), balun.toml, pending |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, and corners and crossings with corners.py, which writes that page's tables |
 | tests/ | pytest suite, cases/ (inputs written here), faults/ (deliberate test-bug patches) |
 
 ## Test cases that fail
