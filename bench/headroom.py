@@ -235,16 +235,24 @@ def run(name, vcm, vectors, start, stop, netlist=None):
     return sweep
 
 
-def agreement(schematic, signed):
+def agreement(schematic, signed, low, high):
+    """Largest difference of the output dc levels, in mV, over the window from LOW to HIGH volts of vcm."""
     if signed.scale.shape != schematic.scale.shape or np.max(np.abs(signed.scale - schematic.scale)) > STEP / 100:
         raise MeasureError(f"{signed.source}: its sweep points differ from {schematic.source}")
-    error_mv = 1000 * max(np.max(np.abs(signed.column(name) - schematic.column(name))) for name in TERMINALS[:2])
-    supply = schematic.column("i(vdd)")
-    current = np.max(np.abs(signed.column("i(vdd)") - supply)) / np.max(np.abs(supply))
+
+    # the margins are read inside the window only; beyond its edges the devices leave saturation and
+    # magnify the small current difference between the kit's multi-finger and single-finger models
+    inside = (schematic.scale >= low - STEP / 2) & (schematic.scale <= high + STEP / 2)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the window {low:g} to {high:g} V holds fewer than two sweep points")
+    error_mv = 1000 * max(np.max(np.abs(signed.column(name)[inside] - schematic.column(name)[inside]))
+                          for name in TERMINALS[:2])
+    supply = schematic.column("i(vdd)")[inside]
+    current = np.max(np.abs(signed.column("i(vdd)")[inside] - supply)) / np.max(np.abs(supply))
     if error_mv > AGREEMENT_MV or current > AGREEMENT_CURRENT:
         raise MeasureError(f"the netlist under sign-off moves the dc point by {error_mv:.3g} mV and "
-                           f"{100 * current:.3g}% of supply current from the schematic's, so the "
-                           f"schematic's margins do not stand for it")
+                           f"{100 * current:.3g}% of supply current from the schematic's inside the window, "
+                           f"so the schematic's margins do not stand for it")
     return float(error_mv)
 
 
@@ -285,7 +293,7 @@ def main():
         # the probes need the schematic's device names, which extraction renumbers, so the netlist
         # under sign-off is swept as well and must give the schematic's dc point at its terminals
         signed = run("headroom_netlist", vcm, list(TERMINALS), start, stop)
-        error_mv = agreement(sweep, signed)
+        error_mv = agreement(sweep, signed, found.low_v, found.high_v)
     except MeasureError as error:
         deck.fail(str(error))
 

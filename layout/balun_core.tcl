@@ -976,6 +976,14 @@ rect metal3 -43.8 [expr {$vbn_y - 0.3}] -43.2 [expr {$vbn_y + 0.3}]
 via3 -43.5 $vbn_y
 via2 -43.5 $vbn_y
 
+# substrate ring round the core, tied to both vss rails
+set ring_top [expr {$vcm_y + 1.5}]
+vss_ring -48.5 -1.5 48.5 $ring_top
+foreach x {-46.5 46.5} {
+    riser $x -1.5 0 1.0
+    drop $x -1.5
+}
+
 # ports
 pin in metal3 -0.25 0 0.25 0.5
 pin outp metal2 -47.5 [expr {$pair_y - 2.2}] -47.0 [expr {$pair_y - 1.8}]
