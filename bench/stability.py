@@ -19,18 +19,18 @@ LOOPS = (
 )
 FILES = {"load_p_code0": "p_code0", "load_p_code15": "p_code15", "load_n": "n_code8"}
 
-# nets of the extracted core and the node of the schematic loop that carries their wiring
+# nets of the extracted core, named after the schematic's, and the loop's node that carries their wiring
 WIRED = {
     "outp": "outp",
     "outn": "outn",
-    "lp_mirror": "xdut.xload_p.mirror",
-    "ln_mirror": "xdut.xload_n.mirror",
-    "sp_mirror": "xdut.xsplit_p.mirror",
-    "sn_mirror": "xdut.xsplit_n.mirror",
+    "xload_p_mirror": "xdut.xload_p.mirror",
+    "xload_n_mirror": "xdut.xload_n.mirror",
+    "xsplit_p_mirror": "xdut.xsplit_p.mirror",
+    "xsplit_n_mirror": "xdut.xsplit_n.mirror",
     "tail_p": "xdut.tail_p",
     "tail_n": "xdut.tail_n",
-    "split_p_tail": "xdut.xsplit_p.tail",
-    "split_n_tail": "xdut.xsplit_n.tail",
+    "xsplit_p_tail": "xdut.xsplit_p.tail",
+    "xsplit_n_tail": "xdut.xsplit_n.tail",
 }
 
 

@@ -105,6 +105,7 @@ cellname create balun_core
 load balun_core
 snap internal
 
+# tail group: every device on vbn, the dac switches and the bias tree, drawn under the pairs
 namespace eval tails {
     variable ox 0
     variable oy 0
@@ -992,7 +993,7 @@ pin vcm metal2 -0.5 [expr {$vcm_y - 0.2}] 0.5 [expr {$vcm_y + 0.2}]
 pin vss metal3 -47.0 0 -46.0 0.5
 pin vdd metal3 -45.5 0 -44.5 0.5
 
-# inner nets named for probes and for the extracted capacitances
+# inner nets labelled
 foreach {name center width drain_a gate_a drain_b gate_b source} $columns {
     foreach net [list $drain_a $drain_b] {
         if {[string match *_mirror $net]} {
