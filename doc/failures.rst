@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first whole circuit was built or reviewed, with its cause
-and the fix that is in the design now, or the reason there is none. The figures of each failure
-are from single-bench design runs (signoff sim at one corner) on the schematic, and the figures
-after each fix from the CI run that the README names.
+Each entry is a failure met while the circuit was built, reviewed or drawn, with its cause and
+the fix that is in the design now, or the reason there is none. The figures of each failure are
+from single-bench design runs (signoff sim at one corner), and the figures after each fix from the
+runs that the README names. Each entry says whether its figures come from the schematic or the
+extracted core.
 
 Phase error over the limit with the planned device table
 --------------------------------------------------------
@@ -119,3 +120,43 @@ Outcome: no size is changed. No attempt cuts the current by more than 6 % at slo
 them raise it or the phase error elsewhere. Removing it would need the mirror diode to follow the
 output across the corners, which the five-transistor OTA cannot do. The model's block benches
 therefore take each OTA's operating point from the core.
+
+DC point of the extracted core away from the schematic's
+--------------------------------------------------------
+
+The first run of the headroom bench on the extracted core stopped at its agreement check. Over
+its vcm sweep the outputs of the extracted core lay up to 35.8 mV from the schematic's at tt and
+61.8 mV at slow_cold, so the margins read on the schematic did not stand for the drawn core.
+
+Cause: the schematic still described each lvt pair device as two fingers of 25 um (load pair:
+four of 20 um) and each pfet mirror device as four fingers of 17.5 um, while the layout draws
+eight fingers of 6.25, 10 and 8.75 um. The kit's models give a different current for another
+finger width, and Magic extracts every finger as a device of its own.
+
+Fix: the schematic's pairs and mirrors now have the drawn eight fingers, with the junction areas
+of the drawn units (drain in the middle of each two-finger unit). The outputs then agreed within
+0.014 mV at tt. A smaller difference remains. The kit's model gives a device of nf fingers a
+slightly different current from nf separate fingers, which moves vbn by 2.4 mV at slow_cold. The
+extracted outputs stay within 0.22 mV of the schematic's inside the vcm window at every corner,
+but beyond its upper edge the devices leave saturation and magnify the difference to 12.7 mV at
+vcm = 1.3 V (slow_cold). The headroom bench now compares the dc points inside the window found on
+the schematic, where its margins are read, against the same 1 mV and 1 % limits.
+
+Wiring of the extracted core over the plan's budget
+---------------------------------------------------
+
+The plan allowed each output 60 fF of wiring and each tail node 30 fF. Magic's extraction of the
+drawn core gives 66.5 fF on outp and 66.2 fF on outn, 82 to 84 fF on the load tails, 74 fF on the
+splitting tails, and 37 to 40 fF on the mirror nodes, coupling capacitance counted in full (the
+stability bench prints these figures at every corner).
+
+Cause: most of it sits inside the generated devices, whose drain stripes of metal 1 run beside
+their source stripes over the whole finger (27 fF from each output to vdd in the pfet mirrors,
+and about 3 fF for each 8-finger tail unit), and the tail group's buses run the group's full
+72 um width.
+
+Outcome: no row is lost. Against the schematic, the bandwidth at slow_hot falls from 1964 to
+1619 MHz and the phase error at code 8 rises from 1.23 to 1.57 deg (schematic and extracted corner
+runs), while the plan's bandwidth target of 1.2 GHz and the limits hold. The two outputs differ by 0.24 fF, inside the
+plan's 5 fF, and the two load tails by 1.5 fF. Nothing was changed.
+
