@@ -108,3 +108,13 @@ def test_page_without_markers_fails(tmp_path):
     result = report(folder, page)
     assert result.returncode == 2
     assert page.read_text() == "Corners\n=======\n"
+
+
+def test_configured_netlist_is_named_after_the_configuration(tmp_path):
+    folder, page = yield_run(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace(",schematic\n", ",configured\n"))
+    result = report(folder, page)
+    assert result.returncode == 0, result.stderr
+    text = " ".join(page.read_text().split())
+    assert 'on the netlist extracted from its layout (parasitics "c") of balun_core' in text
