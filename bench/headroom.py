@@ -26,6 +26,8 @@ AGREEMENT_CURRENT = 0.01
 OTA_CELLS = ("ota_split", "ota_load")
 DAC_CELL = "trim_dac"
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+FIRST_FINGER = "f0"
+SPLIT = ("w", "ad", "as", "pd", "ps")
 
 
 @dataclass(frozen=True)
@@ -57,7 +59,7 @@ class Device:
     model: str
 
     def probe(self, parameter):
-        return f"@m.{DUT}.{self.path}.m{self.model}[{parameter}]"
+        return f"@m.{DUT}.{self.path}{FIRST_FINGER}.m{self.model}[{parameter}]"
 
 
 # netlist reading
@@ -96,6 +98,35 @@ def read_cells(path, cells=None):
             else:
                 instances.append(instance)
     return cells
+
+
+def finger_netlist(path, lines=None):
+    """The schematic under PATH as one text, each MOS of nf fingers written as nf single fingers.
+
+    Magic extracts every finger as a device of its own, and the kit's model gives a device of nf
+    fingers a slightly different current from nf single fingers, so the sweep takes them single.
+    """
+    lines = [] if lines is None else lines
+    for line in logical_lines(path):
+        tokens = line.split()
+        if tokens[0] == ".include":
+            finger_netlist((path.parent / tokens[1].strip("'\"")).resolve(), lines)
+            continue
+        positional = [token for token in tokens if "=" not in token]
+        if not (tokens[0].startswith("x") and MOS.match(positional[-1])):
+            lines.append(line)
+            continue
+        parameters = dict(token.split("=", 1) for token in tokens if "=" in token)
+        try:
+            count = int(parameters.get("nf", "1"))
+            single = {key: float(parameters[key]) / count for key in SPLIT if key in parameters}
+        except ValueError:
+            deck.fail(f"{path.name}: cannot split '{line}' into fingers")
+        parameters.update({key: f"{value:.6g}" for key, value in single.items()}, nf="1")
+        for finger in range(count):
+            name = positional[0] + (FIRST_FINGER if finger == 0 else f"f{finger}")
+            lines.append(" ".join([name] + positional[1:] + [f"{key}={value}" for key, value in parameters.items()]))
+    return lines
 
 
 def pins_of(cells, instance):
@@ -235,24 +266,16 @@ def run(name, vcm, vectors, start, stop, netlist=None):
     return sweep
 
 
-def agreement(schematic, signed, low, high):
-    """Largest difference of the output dc levels, in mV, over the window from LOW to HIGH volts of vcm."""
+def agreement(schematic, signed):
     if signed.scale.shape != schematic.scale.shape or np.max(np.abs(signed.scale - schematic.scale)) > STEP / 100:
         raise MeasureError(f"{signed.source}: its sweep points differ from {schematic.source}")
-
-    # the margins are read inside the window only; beyond its edges the devices leave saturation and
-    # magnify the small current difference between the kit's multi-finger and single-finger models
-    inside = (schematic.scale >= low - STEP / 2) & (schematic.scale <= high + STEP / 2)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"the window {low:g} to {high:g} V holds fewer than two sweep points")
-    error_mv = 1000 * max(np.max(np.abs(signed.column(name)[inside] - schematic.column(name)[inside]))
-                          for name in TERMINALS[:2])
-    supply = schematic.column("i(vdd)")[inside]
-    current = np.max(np.abs(signed.column("i(vdd)")[inside] - supply)) / np.max(np.abs(supply))
+    error_mv = 1000 * max(np.max(np.abs(signed.column(name) - schematic.column(name))) for name in TERMINALS[:2])
+    supply = schematic.column("i(vdd)")
+    current = np.max(np.abs(signed.column("i(vdd)") - supply)) / np.max(np.abs(supply))
     if error_mv > AGREEMENT_MV or current > AGREEMENT_CURRENT:
         raise MeasureError(f"the netlist under sign-off moves the dc point by {error_mv:.3g} mV and "
-                           f"{100 * current:.3g}% of supply current from the schematic's inside the window, "
-                           f"so the schematic's margins do not stand for it")
+                           f"{100 * current:.3g}% of supply current from the schematic's, so the "
+                           f"schematic's margins do not stand for it")
     return float(error_mv)
 
 
@@ -274,10 +297,12 @@ def main():
     vectors += list(voltages.values())
 
     # sweep, widened once when the window reaches an end
+    fingers = Path(deck.environment("SIGNOFF_DIR")) / "headroom_fingers.spice"
+    fingers.write_text("\n".join(finger_netlist(CORE)) + "\n")
     try:
         for start, stop in (FIRST_SWEEP, (WIDE_START, vdd)):
             sweep = run(f"headroom_{start * 1000:.0f}_{stop * 1000:.0f}", vcm, vectors + list(TERMINALS),
-                        start, stop, netlist=str(CORE))
+                        start, stop, netlist=str(fingers))
             margins = saturation_margins([sweep.column(device.probe("vds")) for device in saturated],
                                          [sweep.column(device.probe("vdsat")) for device in saturated])
             try:
@@ -293,7 +318,7 @@ def main():
         # the probes need the schematic's device names, which extraction renumbers, so the netlist
         # under sign-off is swept as well and must give the schematic's dc point at its terminals
         signed = run("headroom_netlist", vcm, list(TERMINALS), start, stop)
-        error_mv = agreement(sweep, signed, found.low_v, found.high_v)
+        error_mv = agreement(sweep, signed)
     except MeasureError as error:
         deck.fail(str(error))
 

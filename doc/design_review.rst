@@ -3,11 +3,12 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. Findings R1 to
 R10 came from that review and were fixed in the plan before the first circuit was drawn. V1 came
-from a second reading of the plan and the specification, and S2, S3 and S10 from a review of the
-built schematic. Each finding is kept here with the test or run that covers it. Figures are from
-ngspice on the schematic, in the CI run and the corner run that the README names, except where an
-entry names its own command. Single-bench runs are written as ``signoff sim signoff/balun.toml
-BENCH --corner CORNER``. No row has run on an extracted netlist yet.
+from a second reading of the plan and the specification, and S1 to S10 from a review of the built
+schematic and of the plan for the drawn core, the model, the logic and the flow. Each finding is
+kept here with the test or run that covers it. Figures are from ngspice on the extracted core, in
+the extracted corner run that the README names, except where an entry says schematic or names its
+own command. Single-bench runs are written as ``signoff sim signoff/balun.toml BENCH --corner
+CORNER``.
 
 Findings
 --------
@@ -28,8 +29,9 @@ Findings
      - Every overdrive is budgeted at slow_cold, and vcm is 0.95 V at every corner. The design now
        uses pfet mirrors of 70/0.2, whose lower threshold leaves the mirror diode at 0.48 V at
        slow_cold.
-     - cm_headroom at slow_cold: 138 mV, window 0.81 to 1.13 V (CI run). At fast_hot the margin
-       is 197 mV (corner run). In the crossings run (make crossings, doc/corners.rst) every device
+     - cm_headroom at slow_cold: 136 mV, window 0.81 to 1.14 V, swept on the schematic with its
+       fingers written singly, whose dc point the extracted core's matches within 0.02 mV. At
+       fast_hot the margin is 196 mV. In the crossings run (make crossings, doc/corners.rst) every device
        stays saturated at all twelve crossings, the narrowest margin being 87 mV at sf_cold_1v62.
    * - R2
      - A window judged by a 1 dB gain drop hid a tail in triode, because gm1 and gm3 fall
@@ -45,9 +47,9 @@ Findings
      - serious
      - Current steering. Every segment gate stays at vbn and an nfet pair steers its drain to the
        tail or to vdd.
-     - idd bench from a supply ramp: 2.254 mA at tt, trimmed tail 388 uA at code 8, 311 uA at code
-       0 and 455 uA at code 15 (CI run). The trim bench reaches +1.53 and -1.14 dB at codes 0 and
-       15 at tt.
+     - idd bench from a supply ramp: 2.253 mA at tt on the extracted core (2.262 and 2.246 mA at
+       codes 0 and 15), and on the schematic a trimmed tail of 388 uA at code 8, 311 uA at code 0
+       and 455 uA at code 15. The trim bench reaches +1.54 and -1.13 dB at codes 0 and 15 at tt.
    * - R4
      - The mismatch budget left out the pfet mirror ratio. At the first mirror size the sigma of
        the untrimmed imbalance was 0.36 dB and a 100-sample yield could read below 95 %.
@@ -55,8 +57,8 @@ Findings
      - Mirrors sized for match and the trim made wide enough. The mirrors are 70/0.2 (14 um2), less
        area than planned, to keep the mirror pole near 2.5 GHz for the phase error (D1 below).
      - trim_yield and trim_bracket at slow_cold: 1.00 of 100 samples each. The untrimmed
-       imbalance has a sigma of 0.21 dB at slow_cold against a trim reach of +1.40 and -1.32 dB
-       (corner run). In the 1000-sample run (make mc, doc/corners.rst) every sample is trimmable
+       imbalance has a sigma of 0.20 dB at slow_cold against a trim reach of +1.44 and -1.33 dB
+       on the extracted core. In the 1000-sample run (make mc, doc/corners.rst) every sample is trimmable
        and the sigma is 0.205 dB.
    * - R5
      - One length could not serve both the output conductance and the bandwidth, so gain_typical
@@ -64,45 +66,48 @@ Findings
      - serious
      - Lengths of 0.35 um (pairs), 0.2 um (mirrors) and 0.5 um (tails), and the gain centred by the
        load pair's width (80/0.35 against 50/0.35 for the splitting pair).
-     - gain_typical 6.04 dB at tt, gain 5.91 to 6.55 dB, bandwidth at least 1857 MHz at slow_hot
-       (CI run).
+     - gain_typical 6.04 dB at tt, gain 6.01 to 6.45 dB, bandwidth at least 1619 MHz at
+       slow_hot.
    * - R6
      - The load OTA's inverting input and output are one net in the flat extracted core, so a
        stability bench on the extracted core has nowhere to break the loop.
      - serious
      - Stability is a command bench on the schematic with Tian's probe, three loops in six .ac runs
-       a corner. The extracted output capacitance is added once the core is drawn.
-     - load_stability: at least 74.3 deg at slow_cold (CI run), with the trimmed side at code 15
-       the worst loop. The extracted capacitance is pending with the layout.
+       a corner, its nodes carrying the extracted core's wiring (S9).
+     - load_stability: at least 75.7 deg at slow_cold, with the trimmed side at code 15 the worst
+       loop.
    * - R7
      - The systematic imbalance at code 8 could put the best code on the trim's narrow side.
      - moderate
      - The first trim run found outn above outp at code 8 (0.04 dB at tt, 0.20 dB at slow_cold),
        the opposite of the plan's sign, so the trimmed DAC moved to ota_load_p, where a lower code
        corrects it on the trim's wide side.
-     - imbalance_trimmed at most 0.081 dB, best code 7 or 8 at every corner (CI run).
+     - imbalance_trimmed at most 0.069 dB, best code 7 or 8 at every corner.
    * - R8
      - Codes 0 and 15 run inside a sample keep that sample's mismatch, so the yield read 1.00
        whatever the mismatch.
      - moderate
      - The yield bench runs code 8 with the sample's mismatch and codes 0 and 15 in a second deck
        whose header turns mismatch off, all in .ac at 433 MHz.
-     - yield bench. The nominal code 0 and 15 figures are constant over the samples. The .ac
-       imbalance at code 8 (-0.203 dB at slow_cold) agrees with the transient's (-0.203 dB).
+     - yield bench. The nominal code 0 and 15 figures are constant over the samples. Without
+       mismatch (``signoff sim signoff/balun.toml yield --corner slow_cold --samples 0``) the .ac
+       imbalance at codes 8, 0 and 15 is -0.191, +1.440 and -1.330 dB against -0.191, +1.443 and
+       -1.332 dB from the transients.
    * - R9
      - Benched alone, ota_load carried 300 uA instead of its 375 uA in the core, and the formula
        was 0.86 dB off.
      - moderate
      - The formula's OTA benches put ota_load on a trim_dac at code 8 and feed both OTAs from a
        bias_tree with the core's vbn decap.
-     - gain_formula 0.017 dB at tt (CI run). It is 0.54 dB at slow_cold, a corner that the row
-       does not judge, because of D2 below.
+     - gain_formula 0.011 dB at tt. It is 0.48, 0.23 and 0.09 dB at slow_cold, slow_hot and
+       fast_hot, corners that the row does not judge, because of D2 below.
    * - R10
      - No CPU budget for CI.
      - moderate
      - CPU table in the plan.
-     - The whole CI run took the wall time recorded in the README. The layout, model and flow are
-       not in it yet.
+     - The whole CI run took the wall time recorded in the README, with the layout, its DRC, LVS
+       and extraction, and every bench on the extracted core. The model and flow are not in it
+       yet.
    * - V1
      - vcm acts as a second signal input. The splitting tails move by half the input, the spare
        gates feed that back to vcm through their capacitance, and the load OTAs copy vcm to both
@@ -117,9 +122,21 @@ Findings
        reaches 6.2 dB (tran433). The same copy moves by 2.79 dB and 9.4 deg between an ideal vcm
        and 10 kohm (vcm bench). Both come from ``make vcm-filters``, which runs the two benches on
        a patched copy of the core.
-     - vcm_phase and vcm_gain (own rows): the output phase moves by at most 0.0080 deg and the gain
-       by 0.00003 dB between an ideal vcm and 10 kohm, both at fast_hot (vcm bench at the four
-       corners). noise includes the 10 kohm source.
+     - vcm_phase and vcm_gain (own rows): the output phase moves by at most 0.0082 deg and the gain
+       by 0.00002 dB between an ideal vcm and 10 kohm, both at fast_hot. noise includes the 10 kohm
+       source.
+   * - S1
+     - At slow_cold the outputs sit at 0.915 V, so an 8/0.15 nfet_01v8 mixer switch with its gate
+       at 1.62 V has 445 kohm of on-resistance. A mixer that takes the outputs DC-coupled cannot
+       switch at the low supply, and an offset between the LNA's DC and vcm appears doubled at the
+       output.
+     - serious
+     - The mixer's RF port is AC-coupled and biases its own switches. The datasheet gives both
+       common-mode levels at each corner and the coupling capacitance that keeps the gain within
+       0.1 dB, shown by an interface bench with the switches on at slow_cold.
+     - The next stage's datasheet and interface bench (signoff/pending: datasheet). The fixture's
+       switches now take their sources from an IF node of the bench, not from the vcm pin, and the
+       output common mode at each corner is below.
    * - S2
      - At slow_cold each splitting OTA's mirror diode sits at 0.478 V and its output at 0.915 V.
        The pair's output-side device carries 1.149 times the diode side's current and the 70/0.2
@@ -135,9 +152,9 @@ Findings
        the splitting OTA), so the sizes stay. The model's block benches must take each OTA's
        operating point from the core.
      - The formula bench prints the sink current of both splitting OTAs, the pair and mirror
-       ratios and the diode voltage at every corner. gain_formula is 0.017 dB at tt, where it is
-       judged, and 0.54, 0.27 and 0.13 dB at slow_cold, slow_hot and fast_hot (formula bench).
-       model_agreement is pending with the model.
+       ratios and the diode voltage at every corner. gain_formula is 0.011 dB at tt, where it is
+       judged, and 0.48, 0.23 and 0.09 dB at slow_cold, slow_hot and fast_hot. model_agreement is
+       pending with the model.
    * - S3
      - A tran433 waveform cut on a row boundary at 19.9 ns instead of 30 ns was read with exit 0
        and the same figures, because four whole periods remained after the fit start.
@@ -148,6 +165,51 @@ Findings
      - pytest: a 30 ns record cut after its last whole row before 19.9 ns fails in the tran,
        gain, trim and p1db commands, and a record with a start-up transient ahead of the fit
        window reads back the settled pair.
+   * - S4
+     - A one-pole model built from 10 MHz conductances misses the transistors' 433 MHz gain by about
+       0.37 dB at fast_hot, because the load OTA's mirror pole lowers its admittance between 10 and
+       433 MHz.
+     - serious
+     - The model's block benches measure Gm1 and the load admittance as complex values by .ac at
+       433 MHz at the core's operating point, and the model steps its output pole exactly.
+     - The next stage's model bench (model_agreement, pending).
+   * - S5
+     - Once the core is drawn, every bench simulates the netlist extracted from the GDS, so a fault
+       that patches spice/balun_core.spice alone moves no figure and the faults check fails.
+     - serious
+     - A circuit fault on the core patches the layout script and the schematic alike and rebuilds
+       the GDS (``build = "make layout"``). The model's own circuit fault, which must move a figure
+       of the model, belongs to the next stage.
+     - faults check: the input on ota_split_n's non-inverting pin, planted in both views, gives a
+       phase error of 180 deg on the extracted core. The layout fault (ota_split_p's drains
+       exchanged in the script) fails LVS in signoff/balun_core.toml.
+   * - S6
+     - A trim register that resets to 4'b0000 passes a bench that checks codes only after writes.
+     - serious
+     - The logic bench checks the code right after reset, after a reset in mid-sequence and with
+       wr_en low, against a table.
+     - The next stage's logic bench and its planted fault (pending).
+   * - S7
+     - The stock sky130hd power grid puts its met4 straps 27 um apart, so the trim register at the
+       stock utilisation gets a core too small for the grid and the flow stops.
+     - serious
+     - The flow script sets a core of at least 60 x 60 um.
+     - The next stage's flow (logic_routed, logic_setup, logic_hold, pending).
+   * - S8
+     - The kit's MIM generator clamps a plate to 30 um, so the 38 x 38 um vbn decap would be drawn
+       30 x 30 and fail LVS.
+     - moderate
+     - The layout script passes wmax and lmax of 40 um.
+     - lvs in signoff/balun_core.toml and signoff/balun.toml: the drawn MIM matches 38 x 38 um.
+   * - S9
+     - The stability bench found its loops by parsing the hierarchy of $SIGNOFF_NETLIST, which the
+       flat extracted netlist does not have.
+     - moderate
+     - bench/stability.sp writes the core's top level out with a Tian probe at each load OTA's
+       inverting input, built from the blocks of spice/. The script adds the extracted wiring
+       capacitance of the outputs, the mirror nodes and the tails, read from $SIGNOFF_NETLIST by
+       measure/wiring.py, as capacitors to ground on the same nodes.
+     - load_stability on the drawn core: at least 75.7 deg, at slow_cold (extracted corner run).
    * - S10
      - The phase_error row judges code 8 alone, while the trim leaves each part at its best code.
        At slow_hot code 0 gives 3.66 deg against 1.27 deg at code 8 (trim bench).
@@ -155,38 +217,49 @@ Findings
      - An own row, phase_error_trimmed, holds the phase error at the best code of each corner's
        trim search to 4 deg at every corner. The trim bench also prints the phase error at codes 0
        and 15.
-     - phase_error_trimmed: at most 1.47 deg, at slow_cold with best code 7 (trim bench at the
-       four corners). Code 0 gives up to 3.67 deg (slow_cold) and code 15 at most 0.14 deg.
+     - phase_error_trimmed: at most 1.82 deg, at slow_cold with best code 7. Code 0 gives up to
+       4.46 deg (slow_hot), over the 4 deg that binds the best code only, and code 15 at most
+       0.24 deg.
 
 Changes made while designing
 ----------------------------
 
-Two changes went beyond the plan and have not had an independent review.
+Three changes went beyond the plan and have not had an independent review.
 
 D1. With the planned sizes the phase error was 4.3 deg at tt and 6.5 deg at slow_hot. The tail
 node admittance of each splitting OTA makes its driven device carry more signal current than the
 coupled one, and because the driven device is on the mirror side in one OTA and on the output side
 in the other, the mirror's lag weighs differently on the two outputs. The fix is smaller tail units
 (16/0.5), a wider splitting pair (50/0.35), faster mirrors (70/0.2) and a 3 pF MIM decap on vbn.
-The phase error is now at most 1.27 deg (phase_error row, slow_hot).
+The phase error is at most 1.23 deg on the schematic and 1.57 deg on the extracted core (phase_error
+row, slow_hot, schematic and extracted corner runs). The extracted core's tails carry 74 to 84 fF
+of wiring, its outputs 66 fF and its mirror nodes 37 to 40 fF, so the claim that the error grows
+with that capacitance held in this run, against a reviewer's run that added capacitance to the
+tails and outputs alone and saw it fall.
 
-D2. At slow_cold each splitting OTA's mirror diode sits at 0.478 V and its output at 0.915 V,
-0.44 V apart. The pair's output-side device, at the larger VDS, carries 1.149 times the current of
-the diode side, and the 70/0.2 mirror copies 0.883 of the diode current to the output. Each
-splitting OTA therefore sinks 76.1 uA from its output node, and the load OTA supplies it, which
+D2. At slow_cold each splitting OTA's mirror diode sits at 0.481 V and its output at 0.916 V,
+0.44 V apart. The pair's output-side device, at the larger VDS, carries 1.144 times the current of
+the diode side, and the 70/0.2 mirror copies 0.884 of the diode current to the output. Each
+splitting OTA therefore sinks 74.5 uA from its output node, and the load OTA supplies it, which
 unbalances the load pair and lowers its conductance in the core. The sign reverses where the
-diode sits above the output: at fast_hot (diode 1.119 V, output 0.966 V) each splitting OTA
-sources 26.8 uA. At tt it sinks 22.3 uA and at slow_hot 35.2 uA. The gain stays within its rows
+diode sits above the output: at fast_hot (diode 1.122 V, output 0.967 V) each splitting OTA
+sources 27.2 uA. At tt it sinks 21.7 uA and at slow_hot 34.4 uA. The gain stays within its rows
 at every corner, but the formula's OTA benches hold each output at vcm and do not see the current,
 so the formula agrees only at tt. These figures come from the formula bench at each corner, and
-the output voltages from the ac bench.
+the output voltages from the ac bench. The first review measured 76.1 uA at slow_cold, when the
+schematic still had two-finger pairs and four-finger mirrors.
+
+D3. The schematic's lvt pairs and pfet mirrors now have the eight fingers that the layout draws
+(two-finger units with the drain in the middle), because the kit's models give another current
+for another finger width and the extracted core's dc point otherwise left the schematic's (Design
+failures, DC point of the extracted core away from the schematic's).
 
 Output common mode
 ------------------
 
 The outputs sit at vcm plus the load OTAs' offset, which the splitting OTAs' systematic current
 (D2) shifts. They lie below vcm at three corners and above it at fast_hot. The figures are the
-ac bench's operating point at each corner, with vcm at 0.95 V.
+ac bench's operating point at each corner on the extracted core, with vcm at 0.95 V.
 
 .. list-table::
    :header-rows: 1
@@ -196,13 +269,27 @@ ac bench's operating point at each corner, with vcm at 0.95 V.
      - distance from vcm
    * - tt
      - 0.940 V
-     - -10.0 mV
+     - -9.7 mV
    * - slow_cold
-     - 0.915 V
-     - -34.5 mV
+     - 0.916 V
+     - -33.9 mV
    * - slow_hot
      - 0.931 V
-     - -19.0 mV
+     - -18.6 mV
    * - fast_hot
-     - 0.966 V
-     - +16.3 mV
+     - 0.967 V
+     - +16.6 mV
+
+Minor findings
+--------------
+
+The second review's minor list is closed as follows. The fit start is tested with a start-up
+transient ahead of the fit window (S3). The output common mode follows the corner run (above).
+The vcm-filter figures come from ``make vcm-filters`` (V1). The fixture's switches take their
+sources from an IF node of the bench. bench/block_trim_dac.sp and bench/block_bias_tree.sp are run
+by ``make crossings`` and ``make blocks`` (doc/corners.rst). The supply current does change with
+the code, from 2.262 mA at code 0 to 2.246 mA at code 15 at tt (0.7 %, idd bench), because a
+dumped segment runs at a higher VDS than a steered one. One trim step moves the imbalance by about
+0.18 dB at tt (+1.54 to -1.13 dB over 15 steps, trim bench). Every dummy sits on its own diffusion,
+and the strap between iref and vbn carries the metal-resistor marker, so LVS keeps the two nets
+apart. The two configurations run one after the other in CI, and the README gives the wall time.

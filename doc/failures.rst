@@ -135,12 +135,13 @@ finger width, and Magic extracts every finger as a device of its own.
 
 Fix: the schematic's pairs and mirrors now have the drawn eight fingers, with the junction areas
 of the drawn units (drain in the middle of each two-finger unit). The outputs then agreed within
-0.014 mV at tt. A smaller difference remains. The kit's model gives a device of nf fingers a
-slightly different current from nf separate fingers, which moves vbn by 2.4 mV at slow_cold. The
-extracted outputs stay within 0.22 mV of the schematic's inside the vcm window at every corner,
-but beyond its upper edge the devices leave saturation and magnify the difference to 12.7 mV at
-vcm = 1.3 V (slow_cold). The headroom bench now compares the dc points inside the window found on
-the schematic, where its margins are read, against the same 1 mV and 1 % limits.
+0.014 mV at tt, but the skewed crossings still failed the check (1.86 mV at sf_cold_1v62, make
+crossings). The kit's model gives a device of nf fingers a slightly different current from nf
+separate fingers, which moved vbn by 2.4 mV at slow_cold. With every multi-finger device of a copy
+of the schematic written as single fingers, the dc point equals the extracted core's, so the
+headroom bench now sweeps such a copy, written from spice/ at each run. Its dc point agrees with the
+extracted core's within 0.02 mV over the whole sweep at the four locked corners and the four
+skewed crossings.
 
 Wiring of the extracted core over the plan's budget
 ---------------------------------------------------

@@ -30,65 +30,105 @@ current-steering trim on one load OTA's tail rather than by a transformer.
 
 ## Results
 
-Every figure below is from ngspice on the schematic with estimated wire loads. No layout exists
-yet, so nothing here is from an extracted netlist. The worst corner is taken over tt (1.80 V,
-27 C), slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C) and fast_hot (ff, 1.98 V, 85 C).
-Rows judged at one corner by the specification were also run at all four corners in the corner
-run, whose worst figure is given in the last column.
+The core is drawn (layout/balun_core.tcl) and every bench of signoff/balun.toml simulates the
+netlist that signoff extracts from its GDS with Magic, capacitance only, except the parts named
+below the table. The worst corner is taken over tt (1.80 V, 27 C), slow_cold (ss,
+1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C) and fast_hot (ff, 1.98 V, 85 C). Each figure is given
+for the extracted core and, beside it, for the schematic at the same corner. Rows that the
+specification judges at one corner were run at all four, and the range over the four corners
+follows in parentheses.
 
-| row | limit | result (CI run) | where | all four corners (corner run) |
-|---|---|---|---|---|
-| gain_typical | 5.5 to 6.5 dB | 6.04 dB | tt | 5.91 to 6.55 dB |
-| gain | 4.5 to 8 dB | 5.91 to 6.55 dB | fast_hot, slow_cold | same |
-| bandwidth | at least 800 MHz | 1857 MHz | slow_hot | same |
-| imbalance_trimmed | at most 0.2 dB | 0.081 dB | slow_hot | same |
-| phase_error | at most 4 deg | 1.27 deg | slow_hot | same |
-| noise | at most 12 nV/rtHz | 4.98 nV/rtHz | slow_hot | same |
-| trim_yield | at least 0.95 | 1.00 (100 samples) | slow_cold | 1.00 at every corner |
-| supply_current | at most 2.9 mA | 2.254 mA | tt | 2.21 to 2.27 mA |
-| cm_headroom | at least 50 mV | 138 mV | slow_cold | 133 mV (slow_hot) |
-| load_stability | at least 60 deg | 74.3 deg | slow_cold | same |
-| gain_formula | at most 0.3 dB | 0.017 dB | tt | 0.54 dB (slow_cold) |
-| input_p1db (stretch) | at least 60 mV | 345 mV | slow_cold | same |
-| trim_bracket (own) | at least 0.95 | 1.00 (100 samples) | slow_cold | 1.00 at every corner |
-| vcm_phase (own) | at most 0.5 deg | 0.0074 deg | fast_hot | same |
-| vcm_gain (own) | at most 0.1 dB | 0.00007 dB | tt | same |
-| model_agreement | at most 0.3 dB | not built | | |
-| logic rows | | not built | | |
+| row | limit | extracted core | schematic |
+|---|---|---|---|
+| gain_typical (tt) | 5.5 to 6.5 dB | 6.04 dB (6.01 to 6.45 dB) | 6.02 dB (5.91 to 6.51 dB) |
+| gain | 4.5 to 8 dB | 6.01 dB fast_hot, 6.45 dB slow_cold | 5.91 dB fast_hot, 6.51 dB slow_cold |
+| bandwidth | at least 800 MHz | 1619 MHz, slow_hot | 1964 MHz, slow_hot |
+| imbalance_trimmed | at most 0.2 dB | 0.069 dB, slow_hot | 0.081 dB, slow_hot |
+| phase_error | at most 4 deg | 1.57 deg, slow_hot | 1.23 deg, slow_hot |
+| noise | at most 12 nV/rtHz | 5.01 nV/rtHz, slow_hot | 5.00 nV/rtHz, slow_hot |
+| trim_yield (slow_cold) | at least 0.95 | 1.00 of 100 samples (1.00 at every corner) | 1.00 of 100 samples (1.00 at every corner) |
+| supply_current (tt) | at most 2.9 mA | 2.253 mA (2.213 to 2.264 mA) | 2.253 mA (2.211 to 2.266 mA) |
+| cm_headroom (slow_cold) | at least 50 mV | 136 mV (129 mV at slow_hot) | 136 mV (129 mV at slow_hot) |
+| load_stability | at least 60 deg | 75.7 deg, slow_cold | not run |
+| gain_formula (tt) | at most 0.3 dB | 0.011 dB (0.48 dB at slow_cold) | 0.015 dB (0.52 dB at slow_cold) |
+| input_p1db (stretch) | at least 60 mV | 323 mV, slow_cold | 356 mV, slow_cold |
+| phase_error_trimmed (own) | at most 4 deg | 1.82 deg, slow_cold (best code 7) | 1.41 deg, slow_cold (best code 7) |
+| trim_bracket (own, slow_cold) | at least 0.95 | 1.00 of 100 samples | 1.00 of 100 samples |
+| vcm_phase (own) | at most 0.5 deg | 0.0082 deg, fast_hot | 0.0082 deg, fast_hot |
+| vcm_gain (own) | at most 0.1 dB | 0.00002 dB, fast_hot | 0.00001 dB, fast_hot |
+| gain, drawn core alone (balun_core.toml) | 4.5 to 8 dB | 6.01 dB, fast_hot | |
+| model_agreement | at most 0.3 dB | not built | |
+| logic rows | | not built | |
 
-The CI run is `bash .ci/run` on a fresh clone (it runs `make test`), and the corner run is
-`signoff sim signoff/balun.toml tran433 ac trim noise yield idd headroom stability formula p1db vcm
---corner tt,slow_cold,slow_hot,fast_hot`. Both were made on 2026-12-24 from the same sources. The
-10 MHz gain formula holds at tt, where the specification judges it, but not at slow_cold. There the
-splitting OTA's systematic output current (its pair drains sit 0.4 V apart) shifts the load pair's
-operating point in the core, while the formula's OTA benches hold each output at vcm.
+The extracted figures come from the extracted corner run, `signoff sim signoff/balun.toml tran433
+ac trim noise idd formula vcm headroom stability p1db yield --corner
+tt,slow_cold,slow_hot,fast_hot`, and the schematic figures from the same command with
+`--schematic` (the schematic corner run). Both were made on 2026-12-24 from the sources of the CI
+run, which judges each row at its own corners on the extracted core and gave the same figures. A
+few figures are taken from the schematic on the extracted side too. The headroom bench sweeps the
+schematic, whose device probes extraction renames, with each device's fingers written as separate
+instances as Magic extracts them, and checks that the extracted core's dc point agrees within 1 mV
+(it agrees within 0.02 mV). The stability bench breaks
+the load loops in a testbench built from the block schematics and adds the extracted core's wiring
+capacitance to their nodes, so it has no schematic form. The idd bench takes the load tail
+currents from the schematic and the supply current from the extracted core. The 10 MHz gain
+formula holds at tt, where the specification judges it, but not at slow_cold. There the splitting
+OTAs sink 74.5 uA each from their outputs (the formula bench prints this current at every corner,
+and D2 in doc/design_review.rst has the cause), which shifts the load pair's operating point in
+the core, while the formula's OTA benches hold each output at vcm.
 
-The whole CI run took 79 s of wall time on 8 cores (an earlier run of the same sources took 70 s), against the plan's estimate of 12 to
-15 minutes for the finished design with its layout, model and flow.
+Extraction adds 66.5 fF of wiring to outp and 66.2 fF to outn, 74 to 84 fF to the tail nodes and
+37 to 40 fF to the mirror nodes (stability bench), which is more than the plan's budget and costs
+bandwidth and phase error against the schematic (doc/failures.rst). The drawn core measures
+10991 um2 (balun_core.area_um2 in signoff), against the plan's target of 0.02 mm2. It passes
+DRC (the kit's KLayout deck and Magic's full rules) and LVS in signoff/balun_core.toml.
+
+The whole CI run took WALLTIME of wall time on 8 cores.
+
+## Layout
+
+layout/balun_core.tcl draws the core in Magic from the kit's device generators, in rows of unit
+devices at fixed pitches joined by straps on metal 1 to metal 4. From the bottom up, the core holds:
+
+- the tail group: the two splitting tails' sixteen units interleaved in two rows (ABAB and BABA),
+  the two load tails' eight units and both trim DACs' eighths in one group round the bias
+  reference, then the steering switches, their inverters and the rest of the bias tree;
+- the four lvt pairs in one p-tap ring, each as ABBA ABBA two-finger units with a dummy at each
+  end, the two splitting pairs side by side about the core's axis;
+- the four pfet mirrors in the same order in one n-well;
+- the vcm filters' MOS decaps with the vbn MIM over them and a filter resistor at each side.
+
+outp runs on the left half and outn on the right as mirror images, and in rises on the axis from
+the bottom edge. Metal 3 rails carry vdd and vss up both sides, and a p-tap ring surrounds the
+core. The ports are labelled on metal in the top cell: in, trim3..trim0, iref, vdd and vss at the
+bottom edge, outp and outn at the left and right edges, and vcm at the top.
 
 ## Use
 
     make sim     # every bench at typical on the whole circuit, figures printed
-    make test    # the measurement tests, then signoff run on every configuration in signoff/
+    make layout  # draws the core with Magic into build/layout/balun_core.gds
+    make test    # the measurement tests, the layout, then signoff run on every configuration in signoff/
 
 Two longer runs stay outside CI and write their figures into doc/corners.rst. `make mc` runs the
 yield bench with 1000 mismatch samples at slow_cold. `make crossings` runs the block benches and
 the whole core's benches at the locked corners and at twelve crossings of process, supply,
 temperature and passives, from bench/crossings.toml. `make blocks` runs only the block benches at
-the locked corners and prints their figures.
+the locked corners and prints their figures. `make vcm-filters` runs the vcm and tran433 benches at
+typical on a copy of the schematic without its vcm filters. Its rows miss there, so make ends with
+an error after the figures are printed.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice 45,
-Python 3 with numpy, and pytest. Only SIGNOFF PASS, the last line of a `signoff run`, is signed off.
+Magic with the kit's magicrc under $PDK_ROOT, Python 3 with numpy, and pytest. Only SIGNOFF PASS, the last line of a `signoff run`, is signed off.
 The current verdict is SIGNOFF OPEN, because the rows and parts listed in signoff/pending are not
-built yet (the layout and its extraction, the real-number model, the trim register with its flow,
-and their planted faults).
+built yet (the real-number model, the trim register with its flow, their planted faults and the
+datasheet).
 
 ## Pins and operating conditions
 
 | pin | direction | description |
 |---|---|---|
 | in | input | RF input from the LNA, DC at vcm, 200 ohm source |
-| outp, outn | output | differential output to the mixer's RF port, common mode 10 to 40 mV below vcm |
+| outp, outn | output | differential output to the mixer's RF port, common mode 34 mV below vcm (slow_cold) to 17 mV above it (fast_hot), from the ac bench of the extracted corner run |
 | vcm | input | common-mode reference, 0.95 V at every corner, DC only |
 | iref | input | 50 uA reference current into the pin (the pin sits at about 0.76 V) |
 | trim3..trim0 | input | static CMOS trim code, 8 at reset; a lower code raises outp |
@@ -98,20 +138,22 @@ The vcm pin draws only gate leakage. It may be driven from a source impedance of
 whose own noise (13 nV/rtHz) is part of the noise figure above. The core filters vcm with two RC
 sections, one for the splitting OTAs' spare gates and one for the load OTAs' references, because
 the spare gates return part of the input swing through their gate capacitance. With the filters
-removed and 10 kohm behind vcm, the gain fell by 2.7 dB and the phase error rose to 3.4 degrees at
-tt. The filters' decoupling (about 1400 um2 of MOS capacitance and a 1444 um2 MIM on vbn, which can
-sit over the devices) must be reserved in the 0.02 mm2 area target.
+removed and 10 kohm behind vcm, the gain at tt falls from VCMGAIN0 to VCMGAIN1 dB and the phase
+error rises from VCMPHASE0 to VCMPHASE1 degrees (`make vcm-filters`, schematic). The filters'
+decaps (1400 um2 of MOS gate) and the 38 x 38 um MIM on vbn, drawn over them, take the top 40 um of
+the drawn core.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | spice/ | ota_split, ota_load, trim_dac, bias_tree and balun_core, one hand-written subcircuit a file |
+| layout/ | balun_core.tcl, the Magic script that draws the core with the kit's device generators (`make layout`) |
 | bench/ | ngspice decks, one a row; fixture.sp holds the source, the vcm reference and the mixer load; the command benches are Python scripts around bench/deck.py; block_*.sp are the block benches and crossings.toml the configuration of the crossings run |
-| measure/ | sine fit, gain, imbalance, phase, trim search, compression, loop gain and headroom window, with tests in tests/ |
-| signoff/ | balun.limits.toml (locked copy), balun.toml, pending |
+| measure/ | sine fit, gain, imbalance, phase, trim search, compression, loop gain, headroom window and wiring capacitance, with tests in tests/ |
+| signoff/ | balun.limits.toml and balun_core.limits.toml (locked copies), balun.toml (every row, benches on the extracted core), balun_core.toml (DRC, LVS and the gain row on the drawn core alone), pending |
 | doc/ | design review table, design failures, and corners and crossings with corners.py, which writes that page's tables |
-| tests/ | pytest suite, cases/ (inputs written here), faults/ (deliberate test-bug patches) |
+| tests/ | pytest suite, cases/ (inputs written here), faults/ (deliberate test-bug patches), variants/ (patches for make targets) |
 
 ## Test cases that fail
 
