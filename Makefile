@@ -5,8 +5,8 @@ TYPICAL_BENCHES := tran433 ac trim noise idd formula vcm headroom stability p1db
 BLOCK_BENCHES := ota dac bias
 CROSSING_BENCHES := $(BLOCK_BENCHES) ac tran433 trim noise stability headroom
 LOCKED_CORNERS := tt,slow_cold,slow_hot,fast_hot
-MC_RUN := signoff sim signoff/balun.toml yield --corner slow_cold --samples 1000 -j 4 --out build/mc
-CROSSINGS_RUN := signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 3 --out build/crossings
+MC_RUN := signoff sim signoff/balun.toml yield --corner slow_cold --samples 1000 -j 8 --out build/mc
+CROSSINGS_RUN := signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 8 --out build/crossings
 
 .PHONY: sim test pytest signoff mc crossings blocks layout vcm-filters
 

@@ -58,8 +58,8 @@ Findings
        area than planned, to keep the mirror pole near 2.5 GHz for the phase error (D1 below).
      - trim_yield and trim_bracket at slow_cold: 1.00 of 100 samples each. The untrimmed
        imbalance has a sigma of 0.20 dB at slow_cold against a trim reach of +1.44 and -1.33 dB
-       on the extracted core. In the 1000-sample run (make mc, doc/corners.rst) every sample is trimmable
-       and the sigma is 0.205 dB.
+       on the extracted core. In the 1000-sample run on the extracted core (make mc,
+       doc/corners.rst) every sample is trimmable and the sigma is 0.218 dB.
    * - R5
      - One length could not serve both the output conductance and the bandwidth, so gain_typical
        or bandwidth failed.
