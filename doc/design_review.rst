@@ -31,8 +31,9 @@ Findings
        slow_cold.
      - cm_headroom at slow_cold: 136 mV, window 0.81 to 1.14 V, swept on the schematic with its
        fingers written singly, whose dc point the extracted core's matches within 0.02 mV. At
-       fast_hot the margin is 196 mV. In the crossings run (make crossings, doc/corners.rst) every device
-       stays saturated at all twelve crossings, the narrowest margin being 87 mV at sf_cold_1v62.
+       fast_hot the margin is 196 mV. In the crossings run (make crossings, doc/corners.rst)
+       every device stays saturated at all twelve crossings, the narrowest vcm margin being 88 mV
+       at sf_cold_1v62.
    * - R2
      - A window judged by a 1 dB gain drop hid a tail in triode, because gm1 and gm3 fall
        together.
