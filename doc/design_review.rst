@@ -119,10 +119,10 @@ Findings
        ground-referred signal, and its noise is in the noise bench. In the core, vcm reaches the
        spare gates and the load references through separate RC filters, and the spare-gate node
        carries 10 pF of MOS decap. With the filters removed and 10 kohm behind vcm, the gain at tt
-       falls from 6.04 to 3.34 dB, the phase error rises from 0.87 to 10.2 deg and the imbalance
-       reaches 6.2 dB (tran433). The same copy moves by 2.79 dB and 9.4 deg between an ideal vcm
-       and 10 kohm (vcm bench). Both come from ``make vcm-filters``, which runs the two benches on
-       a patched copy of the core.
+       falls from 6.02 to 2.97 dB, the phase error rises from 0.84 to 11.2 deg and the imbalance
+       reaches 7.3 dB (tran433 on the schematic). The same copy moves by 3.13 dB and 10.5 deg
+       between an ideal vcm and 10 kohm (vcm bench). Both come from ``make vcm-filters``, which
+       runs the two benches on a patched copy of the schematic.
      - vcm_phase and vcm_gain (own rows): the output phase moves by at most 0.0082 deg and the gain
        by 0.00002 dB between an ideal vcm and 10 kohm, both at fast_hot. noise includes the 10 kohm
        source.

@@ -138,8 +138,8 @@ The vcm pin draws only gate leakage. It may be driven from a source impedance of
 whose own noise (13 nV/rtHz) is part of the noise figure above. The core filters vcm with two RC
 sections, one for the splitting OTAs' spare gates and one for the load OTAs' references, because
 the spare gates return part of the input swing through their gate capacitance. With the filters
-removed and 10 kohm behind vcm, the gain at tt falls from VCMGAIN0 to VCMGAIN1 dB and the phase
-error rises from VCMPHASE0 to VCMPHASE1 degrees (`make vcm-filters`, schematic). The filters'
+removed and 10 kohm behind vcm, the gain at tt falls from 6.02 to 2.97 dB and the phase
+error rises from 0.84 to 11.2 degrees (`make vcm-filters` against the schematic corner run). The filters'
 decaps (1400 um2 of MOS gate) and the 38 x 38 um MIM on vbn, drawn over them, take the top 40 um of
 the drawn core.
 
