@@ -39,9 +39,9 @@ def main():
         wiring = read_capacitance(environment("SIGNOFF_NETLIST"), WIRED)
 
         # the extracted wiring goes to ground on the schematic's nodes, a coupling capacitor included
-        lines = [(ROOT / "bench" / "stability.sp").read_text()]
-        lines += [f"cwire_{index} {WIRED[net]} 0 {value:.6g}" for index, (net, value) in enumerate(wiring.items())]
-        simulate("stability", "\n".join(lines), netlist=SCHEMATIC)
+        body = [(ROOT / "bench" / "stability.sp").read_text()]
+        body += [f"cwire_{index} {WIRED[net]} 0 {value:.6g}" for index, (net, value) in enumerate(wiring.items())]
+        simulate("stability", "\n".join(body), netlist=SCHEMATIC)
 
         # ngspice falls back to a transient operating point without an error, so catch it here
         directory = Path(environment("SIGNOFF_DIR"))
