@@ -83,7 +83,9 @@ bandwidth and phase error against the schematic (doc/failures.rst). The drawn co
 10991 um2 (balun_core.area_um2 in signoff), against the plan's target of 0.02 mm2. It passes
 DRC (the kit's KLayout deck and Magic's full rules) and LVS in signoff/balun_core.toml.
 
-The whole CI run took WALLTIME of wall time on 8 cores.
+The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME, CI=true and the shared lock
+beside it) took 402 s of wall time on 8 cores. It ended SIGNOFF OPEN for signoff/balun.toml, with
+only the rows of signoff/pending open, and SIGNOFF PASS for signoff/balun_core.toml.
 
 ## Layout
 
