@@ -32,8 +32,8 @@ current-steering trim on one load OTA's tail rather than by a transformer.
 
 The core is drawn (layout/balun_core.tcl) and every bench of signoff/balun.toml simulates the
 netlist that signoff extracts from its GDS with Magic, capacitance only, except the parts named
-below the table. The worst corner is taken over tt (1.80 V, 27 C), slow_cold (ss,
-1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C) and fast_hot (ff, 1.98 V, 85 C). Each figure is given
+below the table. The worst corner is taken over tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C),
+slow_hot (ss, 1.62 V, 85 C) and fast_hot (ff, 1.98 V, 85 C). Each figure is given
 for the extracted core and, beside it, for the schematic at the same corner. Rows that the
 specification judges at one corner were run at all four, and the range over the four corners
 follows in parentheses.
@@ -68,9 +68,9 @@ run, which judges each row at its own corners on the extracted core and gave the
 few figures are taken from the schematic on the extracted side too. The headroom bench sweeps the
 schematic, whose device probes extraction renames, with each device's fingers written as separate
 instances as Magic extracts them, and checks that the extracted core's dc point agrees within 1 mV
-(it agrees within 0.02 mV). The stability bench breaks
-the load loops in a testbench built from the block schematics and adds the extracted core's wiring
-capacitance to their nodes, so it has no schematic form. The idd bench takes the load tail
+(it agrees within 0.02 mV). The stability bench breaks the load loops in a testbench built from
+the block schematics and adds the extracted core's wiring capacitance to their nodes, so it has no
+schematic form. The idd bench takes the load tail
 currents from the schematic and the supply current from the extracted core. The 10 MHz gain
 formula holds at tt, where the specification judges it, but not at slow_cold. There the splitting
 OTAs sink 74.5 uA each from their outputs (the formula bench prints this current at every corner,
