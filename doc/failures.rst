@@ -124,7 +124,8 @@ therefore take each OTA's operating point from the core.
 DC point of the extracted core away from the schematic's
 --------------------------------------------------------
 
-The first run of the headroom bench on the extracted core stopped at its agreement check. Over
+The first run of the headroom bench on the extracted core (``signoff sim signoff/balun.toml headroom``
+at the four corners) stopped at its agreement check. Over
 its vcm sweep the outputs of the extracted core lay up to 35.8 mV from the schematic's at tt and
 61.8 mV at slow_cold, so the margins read on the schematic did not stand for the drawn core.
 
@@ -137,9 +138,9 @@ Fix: the schematic's pairs and mirrors now have the drawn eight fingers, with th
 of the drawn units (drain in the middle of each two-finger unit). The outputs then agreed within
 0.014 mV at tt, but the skewed crossings still failed the check (1.86 mV at sf_cold_1v62, make
 crossings). The kit's model gives a device of nf fingers a slightly different current from nf
-separate fingers, which moved vbn by 2.4 mV at slow_cold. With every multi-finger device of a copy
-of the schematic written as single fingers, the dc point equals the extracted core's, so the
-headroom bench now sweeps such a copy, written from spice/ at each run. Its dc point agrees with the
+separate fingers. With every multi-finger device of a copy of the schematic written as single
+fingers, the dc point equals the extracted core's, so the headroom bench now sweeps such a copy,
+written from spice/ at each run. Its dc point agrees with the
 extracted core's within 0.02 mV over the whole sweep at the four locked corners and the four
 skewed crossings.
 
