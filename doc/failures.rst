@@ -124,10 +124,10 @@ therefore take each OTA's operating point from the core.
 DC point of the extracted core away from the schematic's
 --------------------------------------------------------
 
-The first run of the headroom bench on the extracted core (``signoff sim signoff/balun.toml headroom``
-at the four corners) stopped at its agreement check. Over
-its vcm sweep the outputs of the extracted core lay up to 35.8 mV from the schematic's at tt and
-61.8 mV at slow_cold, so the margins read on the schematic did not stand for the drawn core.
+The first run of the headroom bench on the extracted core (``signoff sim signoff/balun.toml
+headroom`` at the four corners) stopped at its agreement check. Over its vcm sweep the outputs of
+the extracted core lay up to 35.8 mV from the schematic's at tt and 61.8 mV at slow_cold, so the
+margins read on the schematic did not stand for the drawn core.
 
 Cause: the schematic still described each lvt pair device as two fingers of 25 um (load pair:
 four of 20 um) and each pfet mirror device as four fingers of 17.5 um, while the layout draws
