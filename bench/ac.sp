@@ -31,5 +31,11 @@ let peaking_db = top - low
 echo "bw_mhz = $&bw_mhz"
 echo "gain10_db = $&gain10_db"
 echo "peaking_db = $&peaking_db"
+
+* response for the datasheet's plots, phase error signed from 180 degrees
+let phase_error_deg = 180 / pi * ph(-v(outp) / v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.txt gain phase_error_deg
 .endc
 .end
