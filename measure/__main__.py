@@ -103,9 +103,7 @@ def _trim(arguments):
         ("imbalance_db", magnitude),
         ("best_code", code),
         ("phase_error_deg", abs(departures[code])),
-        ("imbalance_code0_db", imbalances[0]),
-        ("imbalance_code8_db", imbalances[8]),
-        ("imbalance_code15_db", imbalances[15]),
+        *[(f"imbalance_code{each}_db", imbalances[each]) for each in TRIM_CODES],
         ("phase_error_code0_deg", abs(departures[0])),
         ("phase_error_code15_deg", abs(departures[15])),
     ]

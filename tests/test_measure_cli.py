@@ -98,16 +98,14 @@ def test_trim(directory, law, departure, code):
         "imbalance_db",
         "best_code",
         "phase_error_deg",
-        "imbalance_code0_db",
-        "imbalance_code8_db",
-        "imbalance_code15_db",
+        *[f"imbalance_code{each}_db" for each in range(16)],
         "phase_error_code0_deg",
         "phase_error_code15_deg",
     ]
     assert values["best_code"] == code
     assert values["imbalance_db"] == pytest.approx(abs(law(code)), abs=1e-3)
-    for reported in (0, 8, 15):
-        assert values[f"imbalance_code{reported}_db"] == pytest.approx(law(reported), abs=1e-3)
+    for each in range(16):
+        assert values[f"imbalance_code{each}_db"] == pytest.approx(law(each), abs=1e-3)
 
     # the phase is read at the code that the imbalance picks, as a magnitude
     assert values["phase_error_deg"] == pytest.approx(abs(departure(code)), abs=0.01)
