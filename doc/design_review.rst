@@ -135,9 +135,12 @@ Findings
      - The mixer's RF port is AC-coupled and biases its own switches. The datasheet gives both
        common-mode levels at each corner and the coupling capacitance that keeps the gain within
        0.1 dB, shown by an interface bench with the switches on at slow_cold.
-     - The next stage's datasheet and interface bench (signoff/pending: datasheet). The fixture's
-       switches now take their sources from an IF node of the bench, not from the vcm pin, and the
-       output common mode at each corner is below.
+     - ``make interface`` (bench/interface.sp on the extracted core, switches on): at slow_cold
+       the gain at 433 MHz is 6.451 dB into the row testbenches' port and 6.374 dB through two
+       110 x 110 um MIM coupling capacitors. The smallest coupling capacitance that keeps the gain
+       within 0.1 dB is 17.6 pF at slow_cold and 21.5 pF at slow_hot. The datasheet gives these
+       and both common-mode levels at each corner. The fixture's switches take their sources from
+       an IF node of the bench, not from the vcm pin.
    * - S2
      - At slow_cold each splitting OTA's mirror diode sits at 0.478 V and its output at 0.915 V.
        The pair's output-side device carries 1.149 times the diode side's current and the 70/0.2

@@ -1,0 +1,658 @@
+adagio-balun datasheet
+======================
+
+adagio-balun is an electronically trimmed active balun for the receive chain of a 433 MHz
+ISM-band radio on SKY130. It converts the low-noise amplifier's single-ended output into
+differential drive for a voltage-mode double-balanced passive mixer, with 6 dB of differential
+gain from one supply of 1.62 to 1.98 V over -40 to 85 C. The core (balun_core) is built from
+transistors, resistors and capacitors of the sky130A PDK and drawn in Magic. It measures
+10991 um2.
+
+The balun is an OTA power-splitting balun. Two identical five-transistor OTAs (ota_split) are
+driven in antiphase from the one input, and each output is loaded by a diode-connected OTA
+(ota_load), so each side's gain is the splitting OTA's transconductance over the load OTA's
+conductance in parallel with the mixer's port. Gain balance is set by a 4-bit current-steering
+trim DAC (trim_dac) on the tail of ota_load_p. A second trim_dac, tied to code 8, sits on the tail
+of ota_load_n so that both load tails have the same devices.
+
+Block diagram
+-------------
+
+::
+
+                 vcm_split                 vcm_load
+                  |                          |
+      in ---+--[+ ota_split_p -]     [+ ota_load_p -]--+
+            |         |                      |   tail  |
+            |         +---------- outp ------+---------+---- outp
+            |                                    |
+            |                             trim_dac (trim3..trim0)
+            |
+            +--[- ota_split_n +]--vcm_split
+                      |
+                      +---------- outn ------+---------+---- outn
+                                             |   tail  |
+                                     [+ ota_load_n -]--+
+                                      |          |
+                                   vcm_load   trim_dac (code 8)
+
+      vcm --RC--> vcm_split (10 pF MOS decap)     vcm --RC--> vcm_load (1.7 pF MOS decap)
+      iref --> bias_tree --> vbn (3 pF MIM decap) --> every tail unit and DAC segment
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - pin
+     - direction
+     - description
+   * - in
+     - input
+     - RF input from the LNA, DC-coupled, biased at vcm by the LNA
+   * - outp, outn
+     - output
+     - differential output to the mixer's RF port, which must be AC-coupled (see Mixer interface)
+   * - vcm
+     - input
+     - common-mode reference, 0.95 V at every corner, DC only, source impedance up to 10 kohm
+   * - iref
+     - input
+     - 50 uA reference current into the pin (the pin sits at about 0.76 V)
+   * - trim3..trim0
+     - input
+     - static CMOS trim code from the trim register, 8 after reset
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - condition
+     - value
+   * - supply vdd
+     - 1.62 to 1.98 V, one supply
+   * - temperature
+     - -40 to 85 C
+   * - input
+     - 433 MHz from a 200 ohm source whose DC is at vcm
+   * - vcm
+     - 0.95 V, driven from at most 10 kohm
+   * - iref
+     - 50 uA into the pin
+   * - load
+     - the mixer's RF port: 4 kohm of res_high_po across outp and outn, an nfet_01v8 switch pair
+       (W/L 8/0.15 um) and 100 fF of cap_mim_m3_1 on each side
+   * - trim
+     - static levels on trim3..trim0, code 8 at reset
+
+The IP is characterised at four corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 18 14 26
+
+   * - corner
+     - process
+     - supply (V)
+     - temperature (C)
+     - res and cap
+     - sets
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+     - typical figures
+   * - slow_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+     - headroom, gain maximum, trim yield
+   * - slow_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+     - bandwidth, noise
+   * - fast_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+     - gain minimum
+
+Electrical characteristics
+--------------------------
+
+The typical figure is the one at tt, and min and max are taken over the four corners, with the
+corner that sets each in parentheses. The trim is at code 8 and mismatch is off unless a row says
+otherwise. The last column names the testbench and the netlist. Every figure comes from the
+extracted corner run (see Runs), except the input common mode (interface run) and the area.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 9 19 20
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+     - specification
+     - testbench, netlist
+   * - differential gain at 433 MHz
+     - 6.01 (fast_hot)
+     - 6.04
+     - 6.45 (slow_cold)
+     - dB
+     - 4.5 to 8, and 5.5 to 6.5 at tt
+     - tran433, extracted
+   * - differential gain at 10 MHz
+     - 5.67 (fast_hot)
+     - 5.86
+     - 6.40 (slow_cold)
+     - dB
+     -
+     - ac, extracted
+   * - -3 dB bandwidth, from the 10 MHz gain
+     - 1619 (slow_hot)
+     - 1987
+     - 1987 (tt)
+     - MHz
+     - at least 800
+     - ac, extracted
+   * - gain peaking above the 10 MHz gain
+     - 0.07 (slow_cold)
+     - 0.35
+     - 0.72 (fast_hot)
+     - dB
+     -
+     - ac, extracted
+   * - phase error from 180 deg at 433 MHz
+     - 0.77 (fast_hot)
+     - 1.08
+     - 1.57 (slow_hot)
+     - deg
+     - at most 4
+     - tran433, extracted
+   * - amplitude imbalance at 433 MHz, outp over outn
+     - -0.19 (slow_cold)
+     - -0.03
+     - +0.03 (fast_hot)
+     - dB
+     -
+     - tran433, extracted
+   * - imbalance at the best trim code
+     - 0.001 (slow_cold)
+     - 0.028
+     - 0.069 (slow_hot)
+     - dB
+     - at most 0.2
+     - trim, extracted
+   * - phase error at the best trim code
+     - 0.77 (fast_hot)
+     - 1.08
+     - 1.82 (slow_cold)
+     - deg
+     - at most 4
+     - trim, extracted
+   * - input-referred noise density at 433 MHz, 200 ohm source excluded, 10 kohm on vcm included
+     - 3.34 (slow_cold)
+     - 4.17
+     - 5.01 (slow_hot)
+     - nV/rtHz
+     - at most 12
+     - noise, extracted
+   * - input 1 dB compression point, peak
+     - 323 (slow_cold)
+     - 344
+     - 344 (tt)
+     - mV
+     - at least 60
+     - p1db, extracted
+   * - supply current into vdd, iref excluded
+     - 2.213 (slow_hot)
+     - 2.253
+     - 2.264 (fast_hot)
+     - mA
+     - at most 2.9 at tt
+     - idd, extracted
+   * - supply current at codes 0 and 15
+     -
+     - 2.262 and 2.246
+     -
+     - mA
+     -
+     - idd, extracted
+   * - output common mode
+     - 0.916 (slow_cold)
+     - 0.940
+     - 0.967 (fast_hot)
+     - V
+     -
+     - ac, extracted
+   * - input common mode
+     - 0.950
+     - 0.950
+     - 0.950
+     - V
+     -
+     - interface, extracted
+   * - distance from vcm to the nearer edge of the vcm window
+     - 129 (slow_hot)
+     - 167
+     - 195 (fast_hot)
+     - mV
+     - at least 50 at slow_cold
+     - headroom, schematic, dc point matched to the extraction within 0.22 mV
+   * - load OTA phase margin
+     - 75.7 (slow_cold)
+     - 76.2
+     - 78.0 (fast_hot)
+     - deg
+     - at least 60
+     - stability, schematic half-circuits with the extracted wiring capacitance
+   * - share of 100 mismatch samples within the reach of codes 0 and 15
+     - 1.00
+     - 1.00
+     - 1.00
+     -
+     - at least 0.95 at slow_cold
+     - yield, extracted
+   * - sigma of the untrimmed imbalance, 100 mismatch samples
+     - 0.149 (slow_hot)
+     - 0.176
+     - 0.203 (slow_cold)
+     - dB
+     -
+     - yield, extracted
+   * - gain change from an ideal vcm source to 10 kohm
+     - 0.00001 (slow_cold)
+     - 0.00002
+     - 0.00002 (fast_hot)
+     - dB
+     - at most 0.1
+     - vcm, extracted
+   * - phase change from an ideal vcm source to 10 kohm
+     - 0.0054 (slow_hot)
+     - 0.0070
+     - 0.0082 (fast_hot)
+     - deg
+     - at most 0.5
+     - vcm, extracted
+   * - area
+     -
+     - 10991
+     -
+     - um2
+     -
+     - balun_core.area_um2 from signoff run signoff/balun_core.toml, drawn layout
+
+The vcm window (headroom testbench, schematic) lies between 0.783 and 1.422 V at tt and narrows to 0.814 to 1.137 V at slow_cold.
+The 1000-sample run at slow_cold on the extracted core finds a sigma of 0.218 dB for the untrimmed
+imbalance and every sample within the trim's reach.
+
+Trim
+----
+
+The trimmed trim_dac adds binary-weighted segments of 1/8, 2/8, 4/8 and 8/8 of a 75 uA tail unit
+to the tail of ota_load_p. A lower code takes current from that tail, lowers its load OTA's
+conductance and raises outp against outn. At tt the tail carries 311 uA at code 0, 388 uA at
+code 8 and 455 uA at code 15 (idd testbench, load tail currents read from the schematic). Current
+that is steered off goes to vdd, so the supply current hardly depends on the code. It changes by
+0.7 % from code 0 to code 15. Code 8 is the reset code and the untrimmed state.
+
+The table gives the imbalance at 433 MHz (outp over outn) at every code, from the trim testbench of
+the extracted corner run, without mismatch. The best code is 8 at tt, slow_hot and fast_hot and
+7 at slow_cold. One code moves the imbalance by 0.15 to 0.24 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 18
+
+   * - code
+     - tt (dB)
+     - slow_cold (dB)
+     - slow_hot (dB)
+     - fast_hot (dB)
+   * - 0
+     - +1.537
+     - +1.443
+     - +1.475
+     - +1.736
+   * - 1
+     - +1.322
+     - +1.217
+     - +1.265
+     - +1.498
+   * - 2
+     - +1.116
+     - +1.001
+     - +1.062
+     - +1.269
+   * - 3
+     - +0.912
+     - +0.788
+     - +0.861
+     - +1.046
+   * - 4
+     - +0.711
+     - +0.578
+     - +0.663
+     - +0.828
+   * - 5
+     - +0.521
+     - +0.380
+     - +0.475
+     - +0.621
+   * - 6
+     - +0.336
+     - +0.187
+     - +0.293
+     - +0.420
+   * - 7
+     - +0.155
+     - -0.001
+     - +0.113
+     - +0.225
+   * - 8
+     - -0.028
+     - -0.191
+     - -0.069
+     - +0.029
+   * - 9
+     - -0.198
+     - -0.367
+     - -0.237
+     - -0.154
+   * - 10
+     - -0.361
+     - -0.536
+     - -0.399
+     - -0.330
+   * - 11
+     - -0.524
+     - -0.704
+     - -0.560
+     - -0.503
+   * - 12
+     - -0.684
+     - -0.870
+     - -0.720
+     - -0.674
+   * - 13
+     - -0.837
+     - -1.028
+     - -0.872
+     - -0.837
+   * - 14
+     - -0.986
+     - -1.180
+     - -1.019
+     - -0.995
+   * - 15
+     - -1.133
+     - -1.332
+     - -1.165
+     - -1.151
+
+Mixer interface
+---------------
+
+The outputs sit at vcm plus the load OTAs' offset, 0.916 V at slow_cold. An nfet_01v8 mixer switch
+whose gate is at vdd cannot conduct at that level at 1.62 V, so the mixer's RF port must be
+AC-coupled and the mixer must bias its own side of the coupling capacitors low enough for its
+switches. The input is DC-coupled at vcm, and an offset between the LNA's DC and vcm appears at the
+outputs as a differential offset twice as large. The coupling capacitors keep that offset away from
+the mixer.
+
+The interface testbench (bench/interface.sp, run by ``make interface``) drives two copies of the
+extracted core from the same source. One drives the port of the row testbenches directly, with its
+switches off. The other drives the mixer's port through two cap_mim_m3_1 coupling capacitors. On
+that side the port has the same 4 kohm res_high_po and 100 fF MIM capacitors, its switches hold one
+LO phase (one switch of each pair with its gate at vdd, the other with its gate at vss), and the IF
+nodes are biased at 0.3 V through about 200 kohm of res_high_po each. The testbench compares the
+two differential gains at 433 MHz by .ac and searches for the smallest coupling capacitor that
+keeps the AC-coupled gain within 0.1 dB of the DC-coupled one. The search doubles the capacitance
+from a 10 um square upwards and then bisects ten times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - input common mode (V)
+     - 0.950
+     - 0.950
+     - 0.950
+     - 0.950
+   * - output common mode (V)
+     - 0.940
+     - 0.916
+     - 0.931
+     - 0.967
+   * - output common mode less vcm (mV)
+     - -9.7
+     - -33.9
+     - -18.6
+     - +16.6
+   * - mixer's side of the coupling capacitors (V)
+     - 0.300
+     - 0.300
+     - 0.300
+     - 0.300
+   * - on-resistance of one mixer switch (ohm)
+     - 102
+     - 121
+     - 173
+     - 103
+   * - gain, DC-coupled port, switches off (dB)
+     - 6.039
+     - 6.451
+     - 6.070
+     - 6.005
+   * - gain, AC-coupled through 110 x 110 um, switches on (dB)
+     - 5.967
+     - 6.374
+     - 5.981
+     - 5.938
+   * - coupling capacitance of 110 x 110 um (pF)
+     - 24.3
+     - 27.1
+     - 27.1
+     - 21.6
+   * - gain loss through 110 x 110 um (dB)
+     - 0.072
+     - 0.077
+     - 0.090
+     - 0.067
+   * - smallest coupling capacitance for 0.1 dB (pF)
+     - 14.3
+     - 17.6
+     - 21.5
+     - 11.6
+   * - its side (um)
+     - 84.4
+     - 88.5
+     - 98.0
+     - 80.5
+   * - gain loss with 1000 x 1000 um coupling capacitors (dB)
+     - 0.033
+     - 0.037
+     - 0.050
+     - 0.030
+
+All figures are from the interface run on the extracted core. The slow_hot corner needs the most
+capacitance, because its switches have the highest on-resistance and take 0.05 dB of the 0.1 dB
+even with very large coupling capacitors. A coupling capacitor of 110 x 110 um (cap_mim_m3_1)
+keeps the gain within 0.1 dB at every corner, and its own row (coupling_loss in
+bench/interface.toml) holds it there. The two capacitors take 24200 um2, more than twice the area of
+the core, and belong to the mixer.
+
+Plots
+-----
+
+doc/plots.py (``make plots``) runs ``signoff sim signoff/balun.toml ac trim --corner
+tt,slow_cold,slow_hot,fast_hot -j 2 --out build/plots`` on the extracted core (the plots run) and
+draws the pictures below from its run folders. The ac testbench writes its response with wrdata,
+and the trim testbench prints the imbalance at every code. The layout picture is drawn from
+build/layout/balun_core.gds with KLayout's Python module and the PDK's layer colours.
+
+.. figure:: plots/response.png
+   :alt: differential gain and phase error against frequency at the four corners
+
+   Differential gain and phase error from 180 deg against frequency at code 8, extracted core,
+   plots run. The dotted line marks 433 MHz.
+
+.. figure:: plots/trim.png
+   :alt: imbalance against trim code at the four corners
+
+   Imbalance at 433 MHz against trim code, extracted core, plots run, without mismatch.
+
+.. figure:: plots/layout.png
+   :alt: the drawn core
+
+   The drawn core, build/layout/balun_core.gds from ``make layout``.
+
+Layout
+------
+
+layout/balun_core.tcl draws the core in Magic from the PDK's device generators. From the bottom
+up, the core holds the tail group (the splitting tails' units interleaved, the load tails, both
+trim DACs and the bias reference in one common-centroid group, then the steering switches and the
+rest of the bias tree), the four lvt pairs in ABBA units, the four pfet mirrors in one n-well, and
+the vcm filters' MOS decaps with the vbn MIM over them. outp runs on the left half and outn on the
+right as mirror images. vdd and vss rise on metal 3 at both sides, and a p-tap ring surrounds the
+core. The ports are labelled on metal in the top cell: in, trim3..trim0, iref, vdd and vss at the
+bottom edge, outp and outn at the left and right edges, and vcm at the top. The core passes DRC
+(the PDK's KLayout deck and Magic's rules) and LVS in signoff/balun_core.toml.
+
+Real-number model
+-----------------
+
+model/balun_model.sv is a real-number SystemVerilog model of the core for the radio's top-level
+simulations in Icarus. It carries the gain, the imbalance against the trim code, one output pole
+and soft (tanh) compression. Its parameters come from block testbenches of the transistors at the
+corner under test, each OTA at its operating point in the core, and its differential gain at
+433 MHz is compared with the transistors' (the model_agreement row, at most 0.3 dB). Records too
+long for CI, an input IP3 sweep and a trim search, run on the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 60
+
+   * - port
+     - type
+     - meaning
+   * - in
+     - input real
+     - input voltage about vcm (V)
+   * - trim
+     - input logic [3:0]
+     - trim code
+   * - outp, outn
+     - output real
+     - output voltages about the output common mode (V)
+
+Trim register
+-------------
+
+rtl/trim_reg.sv holds the trim code that the radio's register bus writes and drives the core's trim
+pins. It is synthesised for the sky130_fd_sc_hd library and placed and routed by the stock
+OpenROAD flow at the slow and fast corners. A self-checking testbench around the model and a reset
+test in Icarus come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - port
+     - direction
+     - meaning
+   * - clk
+     - input
+     - register bus clock, 50 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - wr_en
+     - input
+     - write strobe, sampled on the rising edge of clk
+   * - wr_data[3:0]
+     - input
+     - new trim code
+   * - trim[3:0]
+     - output
+     - to trim3..trim0 of the core, 4'b1000 after reset
+
+Changes from the published circuit
+----------------------------------
+
+The circuit follows the OTA power-splitting balun of *Active BALUN Based on OTA Device* (master's
+thesis, Mae Fah Luang University, 2012), section 3.1 'Power Split BALUN', in which two OTAs split
+the input in antiphase and two OTAs load the outputs. It differs in four ways.
+
+The published circuit runs from split rails, +-3.3 V for its 0.35 um SiGe BiCMOS version and
++-0.5 V for its 90 nm CMOS version (Table 4.3 in chapter 4). A radio on SKY130 has one supply, so
+adagio-balun runs from vdd alone and takes a common-mode node, vcm, for the spare inputs and the
+load references. vcm reaches them through two RC filters,
+because the spare gates would otherwise return part of the input swing to the vcm pin.
+
+The input pairs are nfet_01v8_lvt. At 1.62 V, slow and -40 C the window for vcm is bounded below
+by the pair's gate-source voltage plus the tail's saturation voltage and above by the mirror's
+diode, and with standard-threshold pairs it closes. With lvt pairs it is 0.814 to 1.137 V.
+
+The published design makes the load OTAs' transconductance twice the splitting OTAs' for unity
+gain into an open output (section 3.1), and biases the load OTAs at 2.2 to 4 times the splitting
+OTAs' current (section 4.4). Here the load tails carry 1/1.6 of the
+splitting tails' current (five 75 uA units against eight at code 8), with a wider load pair, so
+that the splitting transconductance over the load OTA's conductance plus the mixer's 2 kohm per
+side holds 6 dB of differential gain against the mixer's resistive port.
+
+The published balance is tuned by the load OTAs' analog bias currents. adagio-balun adds a 4-bit
+current-steering trim on one load tail, set from static pins, because mismatch sets the untrimmed
+balance. Without the trim, the 1000-sample run at slow_cold gives a sigma of 0.218 dB and a range
+of -1.005 to +0.542 dB for the imbalance at code 8, against the specification's 0.2 dB after trim.
+With it, every sample lies within the reach of codes 0 and 15.
+
+Runs
+----
+
+Every figure on this page names one of these runs. All of them simulate the netlist that signoff
+extracts from build/layout/balun_core.gds (capacitance only) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - run
+     - command
+   * - extracted corner run
+     - ``signoff sim signoff/balun.toml tran433 ac trim noise idd formula vcm headroom stability
+       p1db yield --corner tt,slow_cold,slow_hot,fast_hot`` (the run that the README's results
+       table names)
+   * - interface run
+     - ``make interface``, which runs ``signoff sim bench/interface.toml interface --corner
+       tt,slow_cold,slow_hot,fast_hot -j 2 --out build/interface``
+   * - plots run
+     - ``make plots``, which runs doc/plots.py
+   * - 1000-sample run
+     - ``make mc``, recorded in the corners page (Mismatch at slow_cold)
+   * - area
+     - ``signoff run signoff/balun_core.toml``
