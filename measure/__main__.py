@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .errors import MeasureError
 from .fit import balun_figures, gain_db, imbalance_db, phase_departure_deg
+from .reports import flow_figures
 from .sweep import MIN_AMPLITUDES, TRIM_CODES, best_code, input_p1db
 from .waveform import check_stop, read_waveform
 
@@ -28,7 +29,7 @@ def main(argv=None) -> int:
 
 
 def _parser() -> argparse.ArgumentParser:
-    parser = _Parser(prog="measure", description="Figures from ngspice wrdata waveforms.")
+    parser = _Parser(prog="measure", description="Figures from ngspice wrdata waveforms and flow reports.")
     commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
     tran = commands.add_parser("tran", help="gain, imbalance, phase error and input level of one file")
@@ -46,6 +47,10 @@ def _parser() -> argparse.ArgumentParser:
     p1db = commands.add_parser("p1db", help="input 1 dB compression point from DIR/p1db_*.txt")
     p1db.add_argument("directory", type=Path, metavar="DIR")
     p1db.set_defaults(handler=_p1db)
+
+    flow = commands.add_parser("flow", help="route violations and worst slack from a flow/trim_reg.sh folder")
+    flow.add_argument("directory", type=Path, metavar="DIR")
+    flow.set_defaults(handler=_flow)
 
     for command in (tran, gain, trim, p1db):
         command.add_argument("--freq", type=float, required=True, help="signal frequency (Hz)")
@@ -130,6 +135,10 @@ def _p1db(arguments):
     with _about(directory):
         compression = input_p1db(amplitudes, gains)
     return [("in_p1db_mv", compression.in_p1db_mv), ("gain_small_db", compression.gain_small_db)]
+
+
+def _flow(arguments):
+    return flow_figures(_directory(arguments.directory))
 
 
 # helpers
