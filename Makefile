@@ -8,7 +8,7 @@ LOCKED_CORNERS := tt,slow_cold,slow_hot,fast_hot
 RUN_mc := signoff sim signoff/balun.toml yield --corner slow_cold --samples 1000 -j 8 --out build/mc
 RUN_crossings := signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 8 --out build/crossings
 
-.PHONY: sim test pytest signoff mc crossings blocks layout vcm-filters
+.PHONY: sim test pytest signoff mc crossings blocks layout vcm-filters flow
 
 sim:
 	signoff sim signoff/balun.toml $(TYPICAL_BENCHES) --corner tt -j 2
@@ -52,3 +52,8 @@ vcm-filters:
 	cp -r bench measure signoff spice tests build/vcm-filters/
 	patch -s -d build/vcm-filters -p1 < tests/variants/no_vcm_filters.patch
 	cd build/vcm-filters && signoff sim signoff/balun.toml vcm tran433 --corner tt --schematic -j 2
+
+# trim_reg through the stock OpenROAD flow, outside signoff
+flow:
+	flow/trim_reg.sh build/flow
+	$(PYTHON) -m measure flow build/flow
