@@ -1,0 +1,131 @@
+`timescale 1ps / 1fs
+
+module trim_reg_tb;
+
+  localparam real pi = 3.141592653589793;
+  localparam real freq_hz = 433e6;
+  localparam real input_peak = 5e-3;
+  localparam time clock_half = 10000;
+  localparam time settle = 25000;
+
+  // trim bits of each code
+  function automatic logic [3:0] code_bits(input int code);
+    case (code)
+      0: return 4'b0000;   1: return 4'b0001;   2: return 4'b0010;   3: return 4'b0011;
+      4: return 4'b0100;   5: return 4'b0101;   6: return 4'b0110;   7: return 4'b0111;
+      8: return 4'b1000;   9: return 4'b1001;  10: return 4'b1010;  11: return 4'b1011;
+      12: return 4'b1100; 13: return 4'b1101;  14: return 4'b1110;  15: return 4'b1111;
+      default: return 4'bxxxx;
+    endcase
+  endfunction
+
+  // imbalance of each code in dB, from the trim bench at tt on the extracted core (extracted corner run)
+  function automatic real code_imbalance_db(input int code);
+    case (code)
+      0: return 1.537;    1: return 1.322;    2: return 1.116;    3: return 0.912;
+      4: return 0.711;    5: return 0.521;    6: return 0.336;    7: return 0.155;
+      8: return -0.028;   9: return -0.198;  10: return -0.361;  11: return -0.524;
+      12: return -0.684; 13: return -0.837;  14: return -0.986;  15: return -1.133;
+      default: return 0.0 / 0.0;
+    endcase
+  endfunction
+
+  // half a trim step
+  localparam real tolerance_db = 0.09;
+
+  logic       clk;
+  logic       rst_n;
+  logic       wr_en;
+  logic [3:0] wr_data;
+  logic [3:0] trim;
+  real        vin, outp, outn;
+
+  int failures = 0;
+
+  trim_reg dut (.clk, .rst_n, .wr_en, .wr_data, .trim);
+
+  // The logic bench runs at no analog corner, so every parameter is fixed here. The values are the
+  // model's own defaults, its tt figures.
+  balun_model #(
+    .freq_hz(433e6),
+    .vlim(0.25),
+    .gm1_p_re(3.0e-3), .gm1_p_im(0.0), .gm1_n_re(3.0e-3), .gm1_n_im(0.0),
+    .y3_p_re(2.2e-3), .y3_p_im(0.0), .y3_n_re(2.2e-3), .y3_n_im(0.0),
+    .yo_p_re(0.25e-3), .yo_p_im(0.2e-3), .yo_n_re(0.25e-3), .yo_n_im(0.2e-3),
+    .g_mix(0.5e-3), .c_mix(115e-15),
+    .c_wire_p(66.5e-15), .c_wire_n(66.2e-15),
+    .y3_exponent(0.6),
+    .i_tail_0(300.0e-6), .i_tail_1(309.4e-6), .i_tail_2(318.8e-6), .i_tail_3(328.1e-6),
+    .i_tail_4(337.5e-6), .i_tail_5(346.9e-6), .i_tail_6(356.3e-6), .i_tail_7(365.6e-6),
+    .i_tail_8(375.0e-6), .i_tail_9(384.4e-6), .i_tail_10(393.8e-6), .i_tail_11(403.1e-6),
+    .i_tail_12(412.5e-6), .i_tail_13(421.9e-6), .i_tail_14(431.3e-6), .i_tail_15(440.6e-6)
+  ) model (.in(vin), .trim(trim), .outp(outp), .outn(outn));
+
+  tone_meter #(.freq_hz(freq_hz)) meter (.a(outp), .b(outn));
+
+  // stimulus
+  always #(clock_half) clk = ~clk;
+
+  always #1 vin = input_peak * $sin(2.0 * pi * freq_hz * $realtime * 1.0e-12);
+
+  // checks
+  task automatic check(input string step, input int code);
+    real amplitude_p, amplitude_n, imbalance_db, error_db;
+
+    if (trim !== code_bits(code)) begin
+      failures++;
+      $display("FAIL %s: trim = %b, expected %b", step, trim, code_bits(code));
+    end
+
+    #(settle) meter.measure(amplitude_p, amplitude_n);
+    imbalance_db = 20.0 * $log10(amplitude_p / amplitude_n);
+    error_db = imbalance_db - code_imbalance_db(code);
+    // a NaN from an unknown code fails here too
+    if (!(error_db <= tolerance_db && error_db >= -tolerance_db)) begin
+      failures++;
+      $display("FAIL %s: imbalance %+.3f dB, expected %+.3f dB", step, imbalance_db, code_imbalance_db(code));
+    end else
+      $display("ok   %s: trim = %b, imbalance %+.3f dB, expected %+.3f dB",
+               step, trim, imbalance_db, code_imbalance_db(code));
+  endtask
+
+  task automatic write(input logic [3:0] data);
+    @(negedge clk);
+    wr_data = data;
+    wr_en = 1'b1;
+    @(negedge clk);
+    wr_en = 1'b0;
+    wr_data = 4'b0000;
+  endtask
+
+  initial begin
+    clk = 1'b0;
+    wr_en = 1'b0;
+    wr_data = 4'b0000;
+    rst_n = 1'b0;
+    #(3 * clock_half) rst_n = 1'b1;
+
+    check("after reset", 8);
+
+    for (int code = 0; code < 16; code++) begin
+      write(code_bits(code));
+      check($sformatf("after writing code %0d", code), code);
+    end
+
+    // asynchronous reset between clock edges, from code 15
+    #(clock_half / 2) rst_n = 1'b0;
+    #(clock_half / 4) rst_n = 1'b1;
+    check("after a reset from code 15", 8);
+
+    // data on the bus without the strobe
+    @(negedge clk);
+    wr_data = 4'b0011;
+    repeat (3) @(negedge clk);
+    wr_data = 4'b0000;
+    check("after data with wr_en low", 8);
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
