@@ -7,11 +7,11 @@ export VERILOG_FILES = $(FLOW_ROOT)/rtl/trim_reg.sv
 export SDC_FILE = $(FLOW_ROOT)/flow/trim_reg.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# repair against both ends of the supply and temperature ranges
-# 1.60 V and 1.95 V are the nearest Liberty voltages inside 1.62 to 1.98 V
+# slow is ss at 1.60 V, just under the 1.62 V minimum, where the cold library is slower than the hot one
+# fast is ff at 1.95 V, the kit's highest library voltage (the supply reaches 1.98 V), cold
 SC_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
