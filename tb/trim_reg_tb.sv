@@ -54,6 +54,7 @@ module trim_reg_tb;
     .yo_p_re(0.25e-3), .yo_p_im(0.2e-3), .yo_n_re(0.25e-3), .yo_n_im(0.2e-3),
     .g_mix(0.5e-3), .c_mix(115e-15),
     .c_wire_p(66.5e-15), .c_wire_n(66.2e-15),
+    .y_share(0.24e-3),
     .y3_exponent(0.6),
     .i_tail_0(300.0e-6), .i_tail_1(309.4e-6), .i_tail_2(318.8e-6), .i_tail_3(328.1e-6),
     .i_tail_4(337.5e-6), .i_tail_5(346.9e-6), .i_tail_6(356.3e-6), .i_tail_7(365.6e-6),
