@@ -15,7 +15,7 @@ set_input_delay -max 6.0 -clock clk $bus_inputs
 set_input_delay -min 0.5 -clock clk $bus_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $bus_inputs
 
-# trim goes to the core's steering switches; timed as if captured by the bus clock
+# trim drives the core's steering switches, and is timed as if the bus clock captured it
 set_output_delay -max 6.0 -clock clk [get_ports trim*]
 set_output_delay -min 0.0 -clock clk [get_ports trim*]
 set_load 0.02 [get_ports trim*]
