@@ -48,18 +48,18 @@ module trim_reg_tb;
   // model's own defaults, its tt figures.
   balun_model #(
     .freq_hz(433e6),
-    .vlim(0.25),
-    .gm1_p_re(3.0e-3), .gm1_p_im(0.0), .gm1_n_re(3.0e-3), .gm1_n_im(0.0),
-    .y3_p_re(2.2e-3), .y3_p_im(0.0), .y3_n_re(2.2e-3), .y3_n_im(0.0),
-    .yo_p_re(0.25e-3), .yo_p_im(0.2e-3), .yo_n_re(0.25e-3), .yo_n_im(0.2e-3),
-    .g_mix(0.5e-3), .c_mix(115e-15),
-    .c_wire_p(66.5e-15), .c_wire_n(66.2e-15),
-    .y_share(0.24e-3),
-    .y3_exponent(0.6),
-    .i_tail_0(300.0e-6), .i_tail_1(309.4e-6), .i_tail_2(318.8e-6), .i_tail_3(328.1e-6),
-    .i_tail_4(337.5e-6), .i_tail_5(346.9e-6), .i_tail_6(356.3e-6), .i_tail_7(365.6e-6),
-    .i_tail_8(375.0e-6), .i_tail_9(384.4e-6), .i_tail_10(393.8e-6), .i_tail_11(403.1e-6),
-    .i_tail_12(412.5e-6), .i_tail_13(421.9e-6), .i_tail_14(431.3e-6), .i_tail_15(440.6e-6)
+    .vlim(0.147586),
+    .gm1_p_re(0.00404887), .gm1_p_im(-0.000478119), .gm1_n_re(0.00406503), .gm1_n_im(-0.000433156),
+    .y3_p_re(0.00339761), .y3_p_im(-0.000107911), .y3_n_re(0.00339715), .y3_n_im(-0.00010831),
+    .yo_p_re(0.000156028), .yo_p_im(0.000130688), .yo_n_re(0.000156031), .yo_n_im(0.00013069),
+    .g_mix(0.000476983), .c_mix(1.18226e-13),
+    .c_wire_p(6.64774e-14), .c_wire_n(6.62414e-14),
+    .y_share(0.000242352),
+    .y3_exponent(0.862547),
+    .i_tail_0(0.000313811), .i_tail_1(0.000323074), .i_tail_2(0.000332337), .i_tail_3(0.000341599),
+    .i_tail_4(0.000350862), .i_tail_5(0.000360125), .i_tail_6(0.000369388), .i_tail_7(0.00037865),
+    .i_tail_8(0.000387913), .i_tail_9(0.000397176), .i_tail_10(0.000406439), .i_tail_11(0.000415701),
+    .i_tail_12(0.000424964), .i_tail_13(0.000434226), .i_tail_14(0.000443489), .i_tail_15(0.000452752)
   ) model (.in(vin), .trim(trim), .outp(outp), .outn(outn));
 
   tone_meter #(.freq_hz(freq_hz)) meter (.a(outp), .b(outn));
