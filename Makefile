@@ -8,7 +8,7 @@ LOCKED_CORNERS := tt,slow_cold,slow_hot,fast_hot
 RUN_mc := signoff sim signoff/balun.toml yield --corner slow_cold --samples 1000 -j 8 --out build/mc
 RUN_crossings := signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 8 --out build/crossings
 
-.PHONY: sim test pytest signoff mc crossings blocks layout vcm-filters interface plots
+.PHONY: sim test pytest signoff mc crossings blocks layout vcm-filters interface plots flow
 
 sim:
 	signoff sim signoff/balun.toml $(TYPICAL_BENCHES) --corner tt -j 2
@@ -60,3 +60,8 @@ interface: layout
 # the datasheet's plots, from runs of the extracted core at the locked corners; needs matplotlib
 plots: layout
 	$(PYTHON) doc/plots.py --out build/plots --images doc/plots
+
+# trim_reg through the stock OpenROAD flow, outside signoff
+flow:
+	flow/trim_reg.sh build/flow
+	$(PYTHON) -m measure flow build/flow
