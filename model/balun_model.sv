@@ -14,13 +14,13 @@ module balun_model #(
     parameter real gm1_n_re = 3.0e-3,
     parameter real gm1_n_im = 0.0,
 
-    // load OTAs' transadmittance at code 8
+    // diode-connected load OTAs at code 8
     parameter real y3_p_re = 2.2e-3,
     parameter real y3_p_im = 0.0,
     parameter real y3_n_re = 2.2e-3,
     parameter real y3_n_im = 0.0,
 
-    // both OTAs' output admittance on each output
+    // splitting OTAs' output admittance
     parameter real yo_p_re = 0.25e-3,
     parameter real yo_p_im = 0.2e-3,
     parameter real yo_n_re = 0.25e-3,
@@ -33,6 +33,9 @@ module balun_model #(
     // extracted wiring of the outputs
     parameter real c_wire_p = 66.5e-15,
     parameter real c_wire_n = 66.2e-15,
+
+    // common-mode conductance taken from each side by the load OTAs' shared reference
+    parameter real y_share = 0.24e-3,
 
     // trimmed load tail current at each code, and the power of it that Y3 follows
     parameter real y3_exponent = 0.6,
@@ -90,10 +93,12 @@ module balun_model #(
         endcase
     endfunction
 
-    // Each output node obeys (G + j omega C) v = Gm1 vin + g_mix vmean at freq_hz. The real parts
-    // of the admittances are G. Their imaginary parts already hold the devices' capacitance (and
-    // the load mirror's lag), so they are turned into C at freq_hz and only the mixer's and the
-    // wiring's capacitance are added, to count nothing twice.
+    // Each output node obeys (G + j omega C) v = Gm1 vin + (g_mix + y_share) vmean at freq_hz, with
+    // vmean the mean of the outputs. The real parts of the admittances are G. Their imaginary parts
+    // already hold the devices' capacitance (and the load mirror's lag), so they are turned into C
+    // at freq_hz and only the mixer's and the wiring's capacitance are added, to count nothing twice.
+    // Only the real part of Y3 follows the trim, because its imaginary part barely moves with the
+    // tail current.
     real scale, g_p, g_n, c_p, c_n, tau_p, tau_n, v, vmean;
 
     initial begin
@@ -106,7 +111,7 @@ module balun_model #(
         scale = (tail_current(trim) / i_tail_8) ** y3_exponent;
         g_p = scale * y3_p_re + yo_p_re + g_mix;
         g_n = y3_n_re + yo_n_re + g_mix;
-        c_p = (scale * y3_p_im + yo_p_im) / omega + c_mix + c_wire_p;
+        c_p = (y3_p_im + yo_p_im) / omega + c_mix + c_wire_p;
         c_n = (y3_n_im + yo_n_im) / omega + c_mix + c_wire_n;
         tau_p = c_p / g_p;
         tau_n = c_n / g_n;
@@ -121,11 +126,11 @@ module balun_model #(
                 outn = 0.0;
             end
 
-            // soft limit, then the mixer resistor returns each half to the outputs' mean
+            // soft limit, then the mixer resistor and the shared reference pull each side to the mean
             v = vlim * $tanh(in / vlim);
             vmean = 0.5 * (outp + outn);
-            outp = outp + (1.0 - $exp(-h / tau_p)) * ((gm1_p * v + g_mix * vmean) / g_p - outp);
-            outn = outn + (1.0 - $exp(-h / tau_n)) * ((-gm1_n * v + g_mix * vmean) / g_n - outn);
+            outp = outp + (1.0 - $exp(-h / tau_p)) * ((gm1_p * v + (g_mix + y_share) * vmean) / g_p - outp);
+            outn = outn + (1.0 - $exp(-h / tau_n)) * ((-gm1_n * v + (g_mix + y_share) * vmean) / g_n - outn);
         end
     end
 
