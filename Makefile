@@ -8,7 +8,7 @@ LOCKED_CORNERS := tt,slow_cold,slow_hot,fast_hot
 RUN_mc := signoff sim signoff/balun.toml yield --corner slow_cold --samples 1000 -j 8 --out build/mc
 RUN_crossings := signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 8 --out build/crossings
 
-.PHONY: sim test pytest signoff mc crossings blocks layout vcm-filters
+.PHONY: sim test pytest signoff mc crossings blocks layout vcm-filters iip3 trim-search
 
 sim:
 	signoff sim signoff/balun.toml $(TYPICAL_BENCHES) --corner tt -j 2
@@ -52,3 +52,16 @@ vcm-filters:
 	cp -r bench measure signoff spice tests build/vcm-filters/
 	patch -s -d build/vcm-filters -p1 < tests/variants/no_vcm_filters.patch
 	cd build/vcm-filters && signoff sim signoff/balun.toml vcm tran433 --corner tt --schematic -j 2
+
+# on the model, outside CI, parameters from the model bench on the extracted core
+# each prints its figures and writes them to build/NAME.txt
+iip3: layout
+	rm -rf build/iip3
+	signoff sim signoff/balun.toml model --corner tt -j 1 --out build/iip3/run
+	set -o pipefail; $(PYTHON) model/iip3.py build/iip3/run/spec/model/tt --work build/iip3/records | tee build/iip3.txt
+
+trim-search: layout
+	rm -rf build/trim-search
+	signoff sim signoff/balun.toml model --corner $(LOCKED_CORNERS) -j 2 --out build/trim-search/run
+	set -o pipefail; $(PYTHON) model/trim_search.py build/trim-search/run/spec/model --work build/trim-search/records \
+		| tee build/trim-search.txt

@@ -1,60 +1,61 @@
 `timescale 1ps / 1fs
 
-// Defaults are the tt figures of the model bench on the extracted core
-// (signoff sim signoff/balun.toml model --corner tt).
+// Defaults are the figures that the model bench wrote at tt, from the block schematics and the
+// extracted core's output wiring (signoff sim signoff/balun.toml model --corner tt). Admittances
+// are in siemens, capacitances in farads and currents in amperes.
 module balun_model #(
     parameter real freq_hz = 433e6,
 
     // soft limit of the splitting pairs
-    parameter real vlim = 0.25,
+    parameter real vlim = 0.147586,
 
-    // splitting OTAs at freq_hz, outn's taken from its inverting pin, siemens
-    parameter real gm1_p_re = 3.0e-3,
-    parameter real gm1_p_im = 0.0,
-    parameter real gm1_n_re = 3.0e-3,
-    parameter real gm1_n_im = 0.0,
+    // splitting OTAs at freq_hz, outn's seen from its inverting pin
+    parameter real gm1_p_re = 0.00404887,
+    parameter real gm1_p_im = -0.000478119,
+    parameter real gm1_n_re = 0.00406503,
+    parameter real gm1_n_im = -0.000433156,
 
     // diode-connected load OTAs at code 8
-    parameter real y3_p_re = 2.2e-3,
-    parameter real y3_p_im = 0.0,
-    parameter real y3_n_re = 2.2e-3,
-    parameter real y3_n_im = 0.0,
+    parameter real y3_p_re = 0.00339761,
+    parameter real y3_p_im = -0.000107911,
+    parameter real y3_n_re = 0.00339715,
+    parameter real y3_n_im = -0.00010831,
 
     // splitting OTAs' output admittance
-    parameter real yo_p_re = 0.25e-3,
-    parameter real yo_p_im = 0.2e-3,
-    parameter real yo_n_re = 0.25e-3,
-    parameter real yo_n_im = 0.2e-3,
+    parameter real yo_p_re = 0.000156028,
+    parameter real yo_p_im = 0.000130688,
+    parameter real yo_n_re = 0.000156031,
+    parameter real yo_n_im = 0.00013069,
 
     // mixer port: half the resistor's conductance, and each side's capacitance to ground
-    parameter real g_mix = 0.5e-3,
-    parameter real c_mix = 115e-15,
+    parameter real g_mix = 0.000476983,
+    parameter real c_mix = 1.18226e-13,
 
     // extracted wiring of the outputs
-    parameter real c_wire_p = 66.5e-15,
-    parameter real c_wire_n = 66.2e-15,
+    parameter real c_wire_p = 6.64774e-14,
+    parameter real c_wire_n = 6.62414e-14,
 
     // common-mode conductance taken from each side by the load OTAs' shared reference
-    parameter real y_share = 0.24e-3,
+    parameter real y_share = 0.000242352,
 
     // trimmed load tail current at each code, and the power of it that Y3 follows
-    parameter real y3_exponent = 0.6,
-    parameter real i_tail_0 = 300.0e-6,
-    parameter real i_tail_1 = 309.4e-6,
-    parameter real i_tail_2 = 318.8e-6,
-    parameter real i_tail_3 = 328.1e-6,
-    parameter real i_tail_4 = 337.5e-6,
-    parameter real i_tail_5 = 346.9e-6,
-    parameter real i_tail_6 = 356.3e-6,
-    parameter real i_tail_7 = 365.6e-6,
-    parameter real i_tail_8 = 375.0e-6,
-    parameter real i_tail_9 = 384.4e-6,
-    parameter real i_tail_10 = 393.8e-6,
-    parameter real i_tail_11 = 403.1e-6,
-    parameter real i_tail_12 = 412.5e-6,
-    parameter real i_tail_13 = 421.9e-6,
-    parameter real i_tail_14 = 431.3e-6,
-    parameter real i_tail_15 = 440.6e-6
+    parameter real y3_exponent = 0.862547,
+    parameter real i_tail_0 = 0.000313811,
+    parameter real i_tail_1 = 0.000323074,
+    parameter real i_tail_2 = 0.000332337,
+    parameter real i_tail_3 = 0.000341599,
+    parameter real i_tail_4 = 0.000350862,
+    parameter real i_tail_5 = 0.000360125,
+    parameter real i_tail_6 = 0.000369388,
+    parameter real i_tail_7 = 0.00037865,
+    parameter real i_tail_8 = 0.000387913,
+    parameter real i_tail_9 = 0.000397176,
+    parameter real i_tail_10 = 0.000406439,
+    parameter real i_tail_11 = 0.000415701,
+    parameter real i_tail_12 = 0.000424964,
+    parameter real i_tail_13 = 0.000434226,
+    parameter real i_tail_14 = 0.000443489,
+    parameter real i_tail_15 = 0.000452752
 ) (
     input real in,
     input logic [3:0] trim,
@@ -69,6 +70,8 @@ module balun_model #(
     localparam real step_ps = $rtoi(1.0e15 / (64.0 * freq_hz) + 0.5) / 1000.0;
     localparam real h = step_ps * 1.0e-12;
 
+    // Gm1 enters by its magnitude. Its phase turns both sides alike to within a degree, which moves
+    // the differential gain by less than 0.001 dB.
     localparam real gm1_p = $sqrt(gm1_p_re * gm1_p_re + gm1_p_im * gm1_p_im);
     localparam real gm1_n = $sqrt(gm1_n_re * gm1_n_re + gm1_n_im * gm1_n_im);
 
@@ -99,7 +102,7 @@ module balun_model #(
     // at freq_hz and only the mixer's and the wiring's capacitance are added, to count nothing twice.
     // Only the real part of Y3 follows the trim, because its imaginary part barely moves with the
     // tail current.
-    real scale, g_p, g_n, c_p, c_n, tau_p, tau_n, v, vmean;
+    real scale, g_p, g_n, c_p, c_n, tau_p, tau_n, k_p, k_n, v, vmean, step_p, step_n, pull_p, pull_n;
 
     initial begin
         outp = 0.0;
@@ -128,9 +131,18 @@ module balun_model #(
 
             // soft limit, then the mixer resistor and the shared reference pull each side to the mean
             v = vlim * $tanh(in / vlim);
-            vmean = 0.5 * (outp + outn);
-            outp = outp + (1.0 - $exp(-h / tau_p)) * ((gm1_p * v + (g_mix + y_share) * vmean) / g_p - outp);
-            outn = outn + (1.0 - $exp(-h / tau_n)) * ((-gm1_n * v + (g_mix + y_share) * vmean) / g_n - outn);
+            k_p = 1.0 - $exp(-h / tau_p);
+            k_n = 1.0 - $exp(-h / tau_n);
+
+            // Each step takes the mean of its own new outputs, which is linear in them and solved
+            // here, because a mean one step old misreads an imbalance of 7.5 dB by 0.02 dB.
+            step_p = outp + k_p * (gm1_p * v / g_p - outp);
+            step_n = outn + k_n * (-gm1_n * v / g_n - outn);
+            pull_p = k_p * (g_mix + y_share) / g_p;
+            pull_n = k_n * (g_mix + y_share) / g_n;
+            vmean = 0.5 * (step_p + step_n) / (1.0 - 0.5 * (pull_p + pull_n));
+            outp = step_p + pull_p * vmean;
+            outn = step_n + pull_n * vmean;
         end
     end
 
