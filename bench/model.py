@@ -1,6 +1,4 @@
 import math
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -8,12 +6,13 @@ from pathlib import Path
 import deck
 
 sys.path.insert(0, str(deck.ROOT))
+sys.path.insert(0, str(deck.ROOT / "model"))
+import icarus  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
+from measure.model import tail_currents  # noqa: E402
 from measure.wiring import read_capacitance  # noqa: E402
-from measure.model import parameter_list, tail_currents  # noqa: E402
 
 SCHEMATIC = deck.ROOT / "spice" / "balun_core.spice"
-MODEL = deck.ROOT / "model"
 FREQ = 433e6
 START, STOP = 10e-9, 30e-9
 SIDES = ("p", "n")
@@ -56,11 +55,9 @@ def measure(directory, file_name):
 
 def main():
     directory = Path(deck.environment("SIGNOFF_DIR"))
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            deck.fail(f"{tool} is not on the path; the model bench needs Icarus Verilog")
-
     try:
+        icarus.check_tools()
+
         # block benches on the schematic blocks
         half = deck.figures(deck.simulate("block_half", block("block_half.sp"), netlist=SCHEMATIC), HALF)
         ends = {code: deck.figures(deck.simulate(f"block_half_code{code}", block("block_half.sp", code),
@@ -71,7 +68,6 @@ def main():
 
         # parameters
         parameters = model_parameters(half, ends, dac, wiring)
-        (directory / "balun_parameters.svh").write_text(parameter_list(parameters))
         (directory / "balun_parameters.txt").write_text(
             "".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
 
@@ -80,13 +76,11 @@ def main():
         transistors = measure(directory, "tran433.txt")
 
         # model at every code, driven at the transistor run's input amplitude
-        compiled = directory / "sine_tb.vvp"
-        run(["iverilog", "-g2012", "-I", str(directory), "-o", str(compiled), f"-Psine_tb.stop_s={STOP!r}",
-             str(MODEL / "balun_model.sv"), str(MODEL / "sine_tb.sv")], directory, "iverilog")
+        image = icarus.compile_bench("sine_tb.sv", parameters, directory)
         codes = {}
         for code in range(16):
-            run(["vvp", "-n", str(compiled), f"+amplitude={transistors['in_mv'] * 1e-3!r}", f"+code={code}",
-                 f"+file=model_{code:02d}.txt"], directory, f"vvp at code {code}")
+            icarus.run(["vvp", "-n", str(image), f"+amplitude={transistors['in_mv'] * 1e-3!r}", f"+code={code}",
+                        f"+file=model_{code:02d}.txt"], directory)
             codes[code] = measure(directory, f"model_{code:02d}.txt")
         model = codes[8]
     except (deck.SimulationError, MeasureError, OSError) as error:

@@ -8,11 +8,15 @@ from measure.model import parameter_list, read_parameters
 MODEL = Path(__file__).resolve().parent
 
 
-def compile_bench(bench, parameters, directory):
-    """Compile the model with BENCH (a file in model/) and PARAMETERS into DIRECTORY; the image's path."""
+def check_tools():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} is not on the path; the model needs Icarus Verilog")
+
+
+def compile_bench(bench, parameters, directory):
+    """Compile the model with BENCH (a file in model/) and PARAMETERS into DIRECTORY; the image's path."""
+    check_tools()
     directory = Path(directory).resolve()
     directory.mkdir(parents=True, exist_ok=True)
     (directory / "balun_parameters.svh").write_text(parameter_list(parameters))

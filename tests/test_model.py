@@ -277,3 +277,9 @@ def test_search_refuses_a_missing_reading():
 def test_search_refuses_a_bad_first_code():
     with pytest.raises(MeasureError, match="not a 4-bit code"):
         trim_search(line(0.0), first=16)
+
+
+def test_missing_icarus_fails(monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(MeasureError, match="iverilog is not on the path"):
+        icarus.check_tools()
