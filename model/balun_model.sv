@@ -102,7 +102,8 @@ module balun_model #(
     // at freq_hz and only the mixer's and the wiring's capacitance are added, to count nothing twice.
     // Only the real part of Y3 follows the trim, because its imaginary part barely moves with the
     // tail current.
-    real scale, g_p, g_n, c_p, c_n, tau_p, tau_n, k_p, k_n, v, vmean, step_p, step_n, pull_p, pull_n;
+    localparam real pull = g_mix + y_share;
+    real scale, g_p, g_n, c_p, c_n, tau_p, tau_n, k_p, k_n, v, vmean;
 
     initial begin
         outp = 0.0;
@@ -134,15 +135,12 @@ module balun_model #(
             k_p = 1.0 - $exp(-h / tau_p);
             k_n = 1.0 - $exp(-h / tau_n);
 
-            // Each step takes the mean of its own new outputs, which is linear in them and solved
-            // here, because a mean one step old misreads an imbalance of 7.5 dB by 0.02 dB.
-            step_p = outp + k_p * (gm1_p * v / g_p - outp);
-            step_n = outn + k_n * (-gm1_n * v / g_n - outn);
-            pull_p = k_p * (g_mix + y_share) / g_p;
-            pull_n = k_n * (g_mix + y_share) / g_n;
-            vmean = 0.5 * (step_p + step_n) / (1.0 - 0.5 * (pull_p + pull_n));
-            outp = step_p + pull_p * vmean;
-            outn = step_n + pull_n * vmean;
+            // The pole targets hold the mean of the new outputs, which is linear in them, so it is
+            // solved first. A mean one step old misreads an imbalance of 7.5 dB by 0.02 dB.
+            vmean = 0.5 * ((1.0 - k_p) * outp + k_p * gm1_p * v / g_p + (1.0 - k_n) * outn - k_n * gm1_n * v / g_n)
+                    / (1.0 - 0.5 * pull * (k_p / g_p + k_n / g_n));
+            outp = outp + k_p * ((gm1_p * v + pull * vmean) / g_p - outp);
+            outn = outn + k_n * ((-gm1_n * v + pull * vmean) / g_n - outn);
         end
     end
 
