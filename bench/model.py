@@ -98,7 +98,8 @@ def main():
     for side in SIDES:
         conductance, capacitance = pole(parameters, side)
         lines.append(f"pole_{side}_mhz = {conductance / capacitance / (2 * math.pi) / 1e6:.3f}")
-        lines.append(f"gm1_{side}_ms = {abs(complex(parameters[f'gm1_{side}_re'], parameters[f'gm1_{side}_im'])) * 1e3:.6f}")
+        gm1 = abs(complex(parameters[f"gm1_{side}_re"], parameters[f"gm1_{side}_im"]))
+        lines.append(f"gm1_{side}_ms = {gm1 * 1e3:.6f}")
         lines.append(f"conductance_{side}_ms = {conductance * 1e3:.6f}")
         lines.append(f"capacitance_{side}_ff = {capacitance * 1e15:.3f}")
         lines.append(f"wiring_{side}_ff = {parameters[f'c_wire_{side}'] * 1e15:.3f}")

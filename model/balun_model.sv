@@ -96,14 +96,14 @@ module balun_model #(
         endcase
     endfunction
 
-    // Each output node obeys (G + j omega C) v = Gm1 vin + (g_mix + y_share) vmean at freq_hz, with
-    // vmean the mean of the outputs. The real parts of the admittances are G. Their imaginary parts
-    // already hold the devices' capacitance (and the load mirror's lag), so they are turned into C
-    // at freq_hz and only the mixer's and the wiring's capacitance are added, to count nothing twice.
-    // Only the real part of Y3 follows the trim, because its imaginary part barely moves with the
-    // tail current.
+    // At small signal each output node obeys (G + j omega C) v = Gm1 vin + (g_mix + y_share) vmean
+    // at freq_hz, with vmean the mean of the outputs. The real parts of the admittances are G.
+    // Their imaginary parts already hold the devices' capacitance (and the load mirror's lag), so
+    // they are turned into C at freq_hz and only the mixer's and the wiring's capacitance are added,
+    // to count nothing twice. Only the real part of Y3 follows the trim, because its imaginary part
+    // barely moves with the tail current.
     localparam real pull = g_mix + y_share;
-    real scale, g_p, g_n, c_p, c_n, tau_p, tau_n, k_p, k_n, v, vmean;
+    real scale, g_p, g_n, c_p, c_n, tau_p, tau_n, k_p, k_n, v, vmean, i3_p, excess_p, excess_n, drive_p, drive_n;
 
     initial begin
         outp = 0.0;
@@ -130,17 +130,26 @@ module balun_model #(
                 outn = 0.0;
             end
 
-            // soft limit, then the mixer resistor and the shared reference pull each side to the mean
+            // Each load OTA conducts at most its tail current, I3 tanh(g3 v / I3) in place of g3 v,
+            // and the excess over g3 v is taken at the outputs of the step before.
+            i3_p = tail_current(trim);
+            excess_p = i3_p * $tanh(scale * y3_p_re * outp / i3_p) - scale * y3_p_re * outp;
+            excess_n = i_tail_8 * $tanh(y3_n_re * outn / i_tail_8) - y3_n_re * outn;
+
+            // soft limit of the splitting pairs
             v = vlim * $tanh(in / vlim);
+            drive_p = gm1_p * v - excess_p;
+            drive_n = -gm1_n * v - excess_n;
             k_p = 1.0 - $exp(-h / tau_p);
             k_n = 1.0 - $exp(-h / tau_n);
 
-            // The pole targets hold the mean of the new outputs, which is linear in them, so it is
-            // solved first. A mean one step old misreads an imbalance of 7.5 dB by 0.02 dB.
-            vmean = 0.5 * ((1.0 - k_p) * outp + k_p * gm1_p * v / g_p + (1.0 - k_n) * outn - k_n * gm1_n * v / g_n)
+            // The mixer resistor and the shared reference pull each side to the mean of the new
+            // outputs, which is linear in them, so it is solved first. A mean one step old misreads
+            // an imbalance of 7.5 dB by 0.02 dB.
+            vmean = 0.5 * ((1.0 - k_p) * outp + k_p * drive_p / g_p + (1.0 - k_n) * outn + k_n * drive_n / g_n)
                     / (1.0 - 0.5 * pull * (k_p / g_p + k_n / g_n));
-            outp = outp + k_p * ((gm1_p * v + pull * vmean) / g_p - outp);
-            outn = outn + k_n * ((-gm1_n * v + pull * vmean) / g_n - outn);
+            outp = outp + k_p * ((drive_p + pull * vmean) / g_p - outp);
+            outn = outn + k_n * ((drive_n + pull * vmean) / g_n - outn);
         end
     end
 

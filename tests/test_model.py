@@ -48,7 +48,7 @@ def phasors(parameters, code):
     return np.linalg.solve(matrix, drive)
 
 
-def simulate(parameters, code, directory, amplitude=5e-3):
+def simulate(parameters, code, directory, amplitude=1e-3):
     image = icarus.compile_bench("sine_tb.sv", parameters, directory)
     icarus.run(["vvp", "-n", str(image), f"+amplitude={amplitude!r}", f"+code={code}", "+file=model.txt"], directory)
     wave = read_waveform(Path(directory) / "model.txt")
@@ -79,10 +79,42 @@ def test_stronger_outn_side_reads_negative(tmp_path):
     assert figures.imbalance_db < -4
 
 
-def test_soft_limit_compresses(tmp_path):
-    small = simulate(KNOWN, 8, tmp_path / "small", amplitude=5e-3)
-    large = simulate(KNOWN, 8, tmp_path / "large", amplitude=0.3)
-    assert small.gain_db - large.gain_db > 1.0
+def static_gain_change_db(parameters, amplitude):
+    """Fundamental gain at AMPLITUDE against small signal, for one side with its node capacitance left
+    out: gm1 vlim tanh(vin / vlim) = (yo + g_mix) v + I3 tanh(g3 v / I3), solved sample by sample."""
+    gm1 = abs(complex(parameters["gm1_p_re"], parameters["gm1_p_im"]))
+    limit, g3, i3 = parameters["vlim"], parameters["y3_p_re"], parameters["i_tail_8"]
+    rest = parameters["yo_p_re"] + parameters["g_mix"]
+    angle = np.linspace(0, 2 * np.pi, 512, endpoint=False)
+    outputs = []
+    for current in gm1 * limit * np.tanh(amplitude * np.sin(angle) / limit):
+        low, high = -10.0, 10.0
+        for _ in range(100):
+            middle = (low + high) / 2
+            low, high = (low, middle) if rest * middle + i3 * math.tanh(g3 * middle / i3) > current else (middle, high)
+        outputs.append(low)
+    fundamental = 2 * abs(np.mean(np.array(outputs) * np.exp(-1j * angle)))
+    return 20 * math.log10(fundamental / amplitude) - 20 * math.log10(gm1 / (g3 + rest))
+
+
+def test_input_limit_compresses_as_tanh(tmp_path):
+    # loads that never run out of current leave the splitting pairs' limit alone
+    parameters = dict(KNOWN, **{f"i_tail_{code}": 1e3 * KNOWN[f"i_tail_{code}"] for code in range(16)})
+    small = simulate(parameters, 8, tmp_path / "small")
+    large = simulate(parameters, 8, tmp_path / "large", amplitude=0.3)
+    expected = static_gain_change_db(parameters, 0.3)
+    assert expected < -4
+    assert large.gain_db - small.gain_db == pytest.approx(expected, abs=0.05)
+
+
+def test_load_limit_expands(tmp_path):
+    # a linear input leaves the loads' limit alone; the node capacitance moves it by about 5 %
+    parameters = dict(KNOWN, vlim=100.0)
+    small = simulate(parameters, 8, tmp_path / "small")
+    large = simulate(parameters, 8, tmp_path / "large", amplitude=0.05)
+    expected = static_gain_change_db(parameters, 0.05)
+    assert expected > 0.25
+    assert large.gain_db - small.gain_db == pytest.approx(expected, rel=0.1)
 
 
 def test_unknown_code_gives_no_output(tmp_path):
