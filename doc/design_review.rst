@@ -154,8 +154,10 @@ Findings
        operating point from the core.
      - The formula bench prints the sink current of both splitting OTAs, the pair and mirror
        ratios and the diode voltage at every corner. gain_formula is 0.011 dB at tt, where it is
-       judged, and 0.48, 0.23 and 0.09 dB at slow_cold, slow_hot and fast_hot. model_agreement is
-       pending with the model.
+       judged, and 0.48, 0.23 and 0.09 dB at slow_cold, slow_hot and fast_hot. The model's
+       half-circuit bench holds both OTAs on one output node and prints the same current (74.5 uA
+       sunk at slow_cold, 27.2 uA sourced at fast_hot), and model_agreement is 0.091 dB at
+       slow_cold (model bench on the extracted core).
    * - S3
      - A tran433 waveform cut on a row boundary at 19.9 ns instead of 30 ns was read with exit 0
        and the same figures, because four whole periods remained after the fit start.
@@ -172,18 +174,26 @@ Findings
        433 MHz.
      - serious
      - The model's block benches measure Gm1 and the load admittance as complex values by .ac at
-       433 MHz at the core's operating point, and the model steps its output pole exactly.
-     - The next stage's model bench (model_agreement, pending).
+       433 MHz at the core's operating point, and the model steps its output pole exactly. A first
+       model bench with ideal load references, and only the load pair's transadmittance following
+       the trim, put the imbalance at code 0 0.29 dB below the extracted trim run (tt). The two
+       half circuits now share the load OTAs' filtered reference as in the core (it takes 0.24 mS
+       of common-mode admittance from each side at tt), and the whole load admittance follows the
+       tail current.
+     - model_agreement is 0.023, 0.091, 0.040 and 0.045 dB at tt, slow_cold, slow_hot and
+       fast_hot (model bench on the extracted core). The model's imbalance follows the extracted
+       trim run within 0.061 dB at every code at tt.
    * - S5
      - Once the core is drawn, every bench simulates the netlist extracted from the GDS, so a fault
        that patches spice/balun_core.spice alone moves no figure and the faults check fails.
      - serious
      - A circuit fault on the core patches the layout script and the schematic alike and rebuilds
-       the GDS (``build = "make layout"``). The model's own circuit fault, which must move a figure
-       of the model, belongs to the next stage.
+       the GDS (``build = "make layout"``). The model's own circuit fault halves ota_load's pair in
+       its schematic only, which the model's block benches read and the extracted core does not.
      - faults check: the input on ota_split_n's non-inverting pin, planted in both views, gives a
        phase error of 180 deg on the extracted core. The layout fault (ota_split_p's drains
-       exchanged in the script) fails LVS in signoff/balun_core.toml.
+       exchanged in the script) fails LVS in signoff/balun_core.toml. The half-width load pair
+       gives model_agreement 1.36 dB at tt (model bench on a patched copy).
    * - S6
      - A trim register that resets to 4'b0000 passes a bench that checks codes only after writes.
      - serious
