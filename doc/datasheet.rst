@@ -570,6 +570,67 @@ long for CI, an input IP3 sweep and a trim search, run on the model.
      - output real
      - output voltages about the output common mode (V)
 
+Each side's output is the splitting OTA's transconductance Gm1 times the soft-limited input
+(vlim tanh(v/vlim)), over the sum of the load OTA's admittance Y3, the splitting OTA's output
+admittance Yo and the mixer's half port. The real parts set the conductance. The imaginary parts,
+the mixer's capacitance and the extracted wiring of the output set one pole, which is stepped
+exactly at 1/64 of a 433 MHz period. The trimmed side's Y3 follows its tail current for the code,
+each load OTA's current is limited to its tail current, and both sides are pulled toward their
+mean by the mixer's resistor and the load OTAs' shared reference. Every figure is a module
+parameter. The defaults are the tt figures, and the model testbench (bench/model.py) writes the
+parameters of any corner from block testbenches of the schematic blocks: a half circuit of each
+output at its operating point in the core (.ac at 433 MHz), the trim DAC's current at each code,
+and a DC sweep of ota_split for vlim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - differential gain at 433 MHz, model (dB)
+     - 6.064
+     - 6.545
+     - 6.112
+     - 5.962
+   * - differential gain at 433 MHz, extracted (dB)
+     - 6.041
+     - 6.454
+     - 6.072
+     - 6.007
+   * - model less extracted, magnitude (dB), at most 0.3
+     - 0.023
+     - 0.091
+     - 0.040
+     - 0.045
+   * - imbalance at code 8, model (dB)
+     - -0.030
+     - -0.185
+     - -0.068
+     - +0.024
+   * - output pole, outp and outn, model (MHz)
+     - 3323, 3329
+     - 2755, 2760
+     - 2389, 2393
+     - 4130, 4139
+
+The figures come from the model run (model testbench, extracted core). At tt the model's imbalance
+lies within 0.061 dB of the extracted trim table above at every code, and within 0.053, 0.040 and
+0.103 dB (code 15) at slow_cold, slow_hot and fast_hot.
+
+Two records too long for CI run on the model. ``make iip3`` drives two tones at 432 and 434 MHz at
+tt, code 8, and fits the third-order products from 1 to 16 mV per tone (slopes of 1.001 and
+2.985). The input IP3 is 447 mV per tone (-7.0 dBV), a model figure whose large-signal curve is
+approximate: the model's gain expands by 0.57 dB at 150 mV against 1.06 dB for the extracted core
+at 200 mV (p1db testbench at tt). ``make trim-search`` runs a search sequence that starts at
+code 8 and steps toward the sign change of the imbalance, at each corner's parameters, with no
+offset and five offsets drawn with seed 1 and a sigma of 0.5 dB on outp's Gm1. All 24 searches
+end at the code that a full sweep of the 16 codes finds best, in two to six readings, and the
+worst imbalance left is 0.081 dB (slow_hot).
+
 Trim register
 -------------
 
@@ -600,6 +661,42 @@ test in Icarus come with it.
    * - trim[3:0]
      - output
      - to trim3..trim0 of the core, 4'b1000 after reset
+
+The register is one 4-bit bank of flip-flops with an asynchronous active-low reset. flow/trim_reg.sh
+runs it through the stock flow for sky130hd (flow/config.mk, flow/trim_reg.sdc) with an 80 x 80 um
+die and a 60 x 60 um core, because the stock power grid's met4 straps are 27 um apart. The SDC sets
+a 50 MHz clock, 6 ns of input and output delay on the bus and the trim pins, and a derate of 0.95
+and 1.05. The slow corner is ss at 1.60 V and -40 C, the fast corner ff at 1.95 V and -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - result
+     - specification
+   * - failed checks of the testbench around the model
+     - 0
+     - 0
+   * - unknown output bits after reset
+     - 0
+     - 0
+   * - violations after detailed routing
+     - 0
+     - 0
+   * - worst setup slack (slow corner)
+     - 11.347 ns
+     - at least 0
+   * - worst hold slack (fast corner)
+     - 0.102 ns
+     - at least 0
+
+The testbench (tb/trim_reg_tb.sv) drives reset and writes through the register into the model at
+fixed tt parameters. It checks the code and the model's imbalance at 433 MHz after reset, after each
+write of codes 0 to 15, after a reset from code 15 between clock edges, and after data on the bus
+with wr_en low, against a table typed from the extracted trim run at tt, within half a trim step.
+The reset test (tb/trim_reg_reset_tb.sv) counts output bits that are not a driven 0 or 1 during and
+after reset. The figures come from the logic run and the flow run.
 
 Changes from the published circuit
 ----------------------------------
@@ -652,6 +749,13 @@ extracts from build/layout/balun_core.gds (capacitance only) unless a row says o
        tt,slow_cold,slow_hot,fast_hot -j 2 --out build/interface``
    * - plots run
      - ``make plots``, which runs doc/plots.py
+   * - model run
+     - ``signoff sim signoff/balun.toml model --corner tt,slow_cold,slow_hot,fast_hot``, each corner
+       run alone, and ``make iip3`` and ``make trim-search`` on the model
+   * - logic run
+     - ``signoff sim signoff/balun.toml logic``
+   * - flow run
+     - ``signoff sim signoff/balun.toml flow`` (``make flow`` runs the same script)
    * - 1000-sample run
      - ``make mc``, recorded in the corners page (Mismatch at slow_cold)
    * - area

@@ -200,15 +200,22 @@ Findings
    * - S6
      - A trim register that resets to 4'b0000 passes a bench that checks codes only after writes.
      - serious
-     - The logic bench checks the code right after reset, after a reset in mid-sequence and with
-       wr_en low, against a table.
-     - The next stage's logic bench and its planted fault (pending).
+     - The logic bench (tb/trim_reg_tb.sv) drives trim_reg into the real-number model and checks
+       the code and the model's imbalance right after reset, after each write of codes 0 to 15,
+       after a reset from code 15 between clock edges, and after data on the bus with wr_en low.
+       The expected codes and imbalances come from a table in the bench (the extracted trim run
+       at tt, within half a trim step), and an unknown bit fails.
+     - logic_bench: 0 failures, the model within 0.060 dB of the table at every code
+       (logic bench). The planted reset to 4'b0000 gives 6 failures, the code and the imbalance
+       at each of the three checks after a reset (logic bench on a patched copy).
    * - S7
      - The stock sky130hd power grid puts its met4 straps 27 um apart, so the trim register at the
        stock utilisation gets a core too small for the grid and the flow stops.
      - serious
-     - The flow script sets a core of at least 60 x 60 um.
-     - The next stage's flow (logic_routed, logic_setup, logic_hold, pending).
+     - flow/config.mk sets an 80 x 80 um die with a 60 x 60 um core.
+     - logic_routed, logic_setup, logic_hold: the stock flow routes trim_reg with 0 violations,
+       and its worst slack is 11.347 ns for setup (slow) and 0.102 ns for hold (fast), with a 5 %
+       derate (flow bench).
    * - S8
      - The kit's MIM generator clamps a plate to 30 um, so the 38 x 38 um vbn decap would be drawn
        30 x 30 and fail LVS.

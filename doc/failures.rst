@@ -162,3 +162,58 @@ Outcome: no row is lost. Against the schematic, the bandwidth at slow_hot falls 
 runs), while the plan's bandwidth target of 1.2 GHz and the limits hold. The two outputs differ by 0.24 fF, inside the
 plan's 5 fF, and the two load tails by 1.5 fF. Nothing was changed.
 
+
+Model gain high with a half-length mixer resistor
+-------------------------------------------------
+
+The model's half-circuit bench first loaded each output with one res_high_po of half the port
+resistor's length. The model's gain came out 0.08 dB above the extracted core's at tt (model
+bench, one corner).
+
+Cause: the kit's res_high_po has a fixed head resistance at each end, so a resistor of half the
+length gives 2.24 kohm instead of half of 4 kohm.
+
+Fix: the bench places the port's own resistor (w=1.41, l=17) twice in parallel on each side. The
+model now agrees within 0.023 dB at tt.
+
+Trim reach of the model short of the transistors'
+-------------------------------------------------
+
+With ideal load references in the half-circuit bench, and only the load pair's
+transadmittance following the trim, the model's imbalance at code 0 was 1.25 dB against 1.54 dB
+for the extracted core at tt (model bench against the extracted corner run's trim bench).
+
+Cause: both load OTAs take their reference from one filtered node (vcm_load behind a
+res_high_po and 1.7 pF of MOS decap). In phase, the two outputs move that node, which removes
+0.24 mS of common-mode admittance from each side at tt, so an imbalance is shared between the
+outputs less than the ideal references let it be.
+
+Fix: the bench shares the filtered reference between its two sides as in the core and reads the
+shared part from a run with the outputs driven in phase. The model adds it as y_share, and the
+whole admittance of the trimmed load OTA follows its tail current. At tt the model's imbalance
+now lies within 0.061 dB of the extracted core's at every code.
+
+Model compressing where the transistors expand
+----------------------------------------------
+
+The model's first soft limit was the tanh of the input alone (vlim 148 mV at tt), which can only
+compress. The p1db bench at tt on the extracted core shows the gain rising by 1.06 dB at 200 mV
+peak before it falls to 1 dB below its small-signal value near 350 mV.
+
+Cause: at large swings the diode-connected load OTA runs out of tail current, so its
+admittance falls and the gain rises before the splitting pair itself limits.
+
+Fix: the model also limits each load OTA's current to its tail current. Its gain now rises by
+0.57 dB at 150 mV and is 1 dB down near 333 mV. The expansion is about half the transistors', so
+the model's large-signal curve is approximate and its input IP3 (make iip3) is a model figure
+only.
+
+Trim register timed at the faster of the slow libraries
+-------------------------------------------------------
+
+The first flow run repaired and timed trim_reg against sky130_fd_sc_hd's ss library at 100 C and
+1.60 V. At 1.60 V the library at -40 C is the slower one (11.354 ns of setup slack against
+11.645 ns, flow bench).
+
+Fix: flow/config.mk gives the flow ss_n40C_1v60 as its slow corner and ff_n40C_1v95 as its fast
+one.

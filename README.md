@@ -57,8 +57,12 @@ follows in parentheses.
 | vcm_phase (own) | at most 0.5 deg | 0.0082 deg, fast_hot | 0.0082 deg, fast_hot |
 | vcm_gain (own) | at most 0.1 dB | 0.00002 dB, fast_hot | 0.00001 dB, fast_hot |
 | gain, drawn core alone (balun_core.toml) | 4.5 to 8 dB | 6.01 dB, fast_hot | |
-| model_agreement | at most 0.3 dB | not built | |
-| logic rows | | not built | |
+| model_agreement | at most 0.3 dB | 0.091 dB, slow_cold (0.023 dB at tt) | |
+| logic_bench (tt) | 0 failures | 0 | |
+| logic_reset (tt) | 0 unknown bits | 0 | |
+| logic_routed (tt) | 0 violations | 0 | |
+| logic_setup (tt) | at least 0 ns | 11.347 ns, slow corner of the flow | |
+| logic_hold (tt) | at least 0 ns | 0.102 ns, fast corner of the flow | |
 
 The extracted figures come from the extracted corner run, `signoff sim signoff/balun.toml tran433
 ac trim noise idd formula vcm headroom stability p1db yield --corner
@@ -82,6 +86,16 @@ Extraction adds 66.5 fF of wiring to outp and 66.2 fF to outn, 74 to 84 fF to th
 bandwidth and phase error against the schematic (doc/failures.rst). The drawn core measures
 10991 um2 (balun_core.area_um2 in signoff), against the plan's target of 0.02 mm2. It passes
 DRC (the kit's KLayout deck and Magic's full rules) and LVS in signoff/balun_core.toml.
+
+The model_agreement row compares the real-number model (model/balun_model.sv in Icarus) with the
+extracted core's transient at 433 MHz, code 8, in the model bench, whose block benches read the
+schematic blocks and whose transient simulates the extracted core. It gave 0.023, 0.091, 0.040
+and 0.045 dB at tt, slow_cold, slow_hot and fast_hot, each corner run alone with `signoff sim
+signoff/balun.toml model --corner CORNER` (the model run). The logic rows come from `signoff sim
+signoff/balun.toml logic` (Icarus, the register into the model at fixed tt parameters) and
+`signoff sim signoff/balun.toml flow` (the stock OpenROAD flow for sky130hd, slack at its slow and
+fast corners with a 5 % derate, about 75 s of wall time). They stand at tt alone, because no
+analog corner bears on them. doc/datasheet.rst gives the model's own figures and the register's.
 
 The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME, CI=true and the shared lock
 beside it) took 402 s of wall time on 8 cores. It ended SIGNOFF OPEN for signoff/balun.toml, with
@@ -110,6 +124,7 @@ bottom edge, outp and outn at the left and right edges, and vcm at the top.
     make sim     # every bench at typical on the whole circuit, figures printed
     make layout  # draws the core with Magic into build/layout/balun_core.gds
     make test    # the measurement tests, the layout, then signoff run on every configuration in signoff/
+    make flow    # trim_reg through the stock OpenROAD flow into build/flow, its slack and violations printed
 
 Two longer runs stay outside CI and write their figures into doc/corners.rst. `make mc` runs the
 yield bench with 1000 mismatch samples at slow_cold. `make crossings` runs the block benches and
@@ -119,11 +134,18 @@ the locked corners and prints their figures. `make vcm-filters` runs the vcm and
 typical on a copy of the schematic without its vcm filters. Its rows miss there, so make ends with
 an error after the figures are printed.
 
+Four more targets make the datasheet's records. `make interface` runs the interface bench
+(bench/interface.toml) at the four corners, the mixer's RF port AC-coupled with its switches on.
+`make plots` runs the ac and trim benches at the four corners and draws doc/plots/ with
+doc/plots.py and doc/layout_picture.py. `make iip3` (a two-tone sweep) and `make trim-search` (a
+search from code 8 at each corner, with fixed-seed offsets) run on the model with parameters from
+the model bench, and write build/iip3.txt and build/trim-search.txt.
+
 The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice 45,
-Magic with the kit's magicrc under $PDK_ROOT, Python 3 with numpy, and pytest. Only SIGNOFF PASS, the last line of a `signoff run`, is signed off.
-The current verdict is SIGNOFF OPEN, because the rows and parts listed in signoff/pending are not
-built yet (the real-number model, the trim register with its flow, their planted faults and the
-datasheet).
+Magic with the kit's magicrc under $PDK_ROOT, Icarus Verilog 13 (iverilog and vvp), Yosys,
+OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with numpy, and pytest. `make plots`
+also needs matplotlib for Python 3 and KLayout's Python module under $PYTHON_EXE. Only SIGNOFF
+PASS, the last line of a `signoff run`, is signed off.
 
 ## Pins and operating conditions
 
@@ -151,10 +173,13 @@ the drawn core.
 |---|---|
 | spice/ | ota_split, ota_load, trim_dac, bias_tree and balun_core, one hand-written subcircuit a file |
 | layout/ | balun_core.tcl, the Magic script that draws the core with the kit's device generators (`make layout`) |
-| bench/ | ngspice decks, one a row; fixture.sp holds the source, the vcm reference and the mixer load; the command benches are Python scripts around bench/deck.py; block_*.sp are the block benches and crossings.toml the configuration of the crossings run |
+| bench/ | ngspice decks, one a row; fixture.sp holds the source, the vcm reference and the mixer load; the command benches are Python scripts around bench/deck.py; block_*.sp are the block benches, crossings.toml and interface.toml the configurations of the crossings run and the interface bench, and logic.py and flow.py run the register's testbenches and its flow |
 | measure/ | sine fit, gain, imbalance, phase, trim search, compression, loop gain, headroom window and wiring capacitance, with tests in tests/ |
 | signoff/ | balun.limits.toml and balun_core.limits.toml (locked copies), balun.toml (every row, benches on the extracted core), balun_core.toml (DRC, LVS and the gain row on the drawn core alone), pending |
-| doc/ | design review table, design failures, and corners and crossings with corners.py, which writes that page's tables |
+| model/ | balun_model.sv, the real-number model; its Icarus testbenches (sine_tb.sv, two_tone_tb.sv), icarus.py, and the make iip3 and make trim-search scripts |
+| rtl/, tb/ | trim_reg.sv; its testbench around the model (trim_reg_tb.sv, tone_meter.sv) and its reset test (trim_reg_reset_tb.sv) |
+| flow/ | trim_reg.sh, config.mk and trim_reg.sdc for the stock OpenROAD flow on sky130hd |
+| doc/ | datasheet (datasheet.rst, plots/ drawn by plots.py and layout_picture.py), design review table, design failures, and corners and crossings with corners.py, which writes that page's tables |
 | tests/ | pytest suite, cases/ (inputs written here), faults/ (deliberate test-bug patches), variants/ (patches for make targets) |
 
 ## Test cases that fail
