@@ -107,8 +107,8 @@ Findings
      - moderate
      - CPU table in the plan.
      - The whole CI run took the wall time recorded in the README, with the layout, its DRC, LVS
-       and extraction, and every bench on the extracted core. The model and flow are not in it
-       yet.
+       and extraction, every bench on the extracted core, the model bench at four corners and the
+       register's flow (412 s on 8 cores).
    * - V1
      - vcm acts as a second signal input. The splitting tails move by half the input, the spare
        gates feed that back to vcm through their capacitance, and the load OTAs copy vcm to both

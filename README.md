@@ -97,9 +97,12 @@ signoff/balun.toml logic` (Icarus, the register into the model at fixed tt param
 fast corners with a 5 % derate, about 75 s of wall time). They stand at tt alone, because no
 analog corner bears on them. doc/datasheet.rst gives the model's own figures and the register's.
 
-The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME, CI=true and the shared lock
-beside it) took 402 s of wall time on 8 cores. It ended SIGNOFF OPEN for signoff/balun.toml, with
-only the rows of signoff/pending open, and SIGNOFF PASS for signoff/balun_core.toml.
+The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME, CI=true and nothing beside
+the clone) took 412 s of wall time on 8 cores and ended SIGNOFF PASS for both configurations, with
+signoff/pending empty. Its figures are the ones above. The three planted faults of
+signoff/balun.toml were caught: the phase error reads 180 deg, model_agreement 1.10 to 1.48 dB
+and the logic bench 6 failures. The layout fault of signoff/balun_core.toml fails LVS. The lock
+was compared on its own with `signoff lock` (LOCK PASS), since nothing lay beside that clone.
 
 ## Layout
 
