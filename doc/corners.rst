@@ -94,7 +94,8 @@ imbalance_trimmed, phase_error, noise and load_stability hold at every corner an
 each crossing. gain_typical and cm_headroom are judged only at the corner that the specification
 names, and the headroom figures elsewhere are shown against core_saturated. The rows for supply
 current, the gain formula, compression, yield and the vcm source impedance were not run at the
-crossings, and the model and logic rows are not built yet.
+crossings. Nor were the model bench, which the crossings run does not include, and the logic
+rows, on which no analog corner bears.
 
 Running
 -------
