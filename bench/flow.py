@@ -1,17 +1,9 @@
-import os
 import subprocess
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from deck import ROOT, environment, fail
 
-
-def fail(message):
-    print(f"flow: error: {message}", file=sys.stderr)
-    sys.exit(2)
-
-
-directory = os.environ.get("SIGNOFF_DIR") or fail("SIGNOFF_DIR is not set; run this bench through signoff")
+directory = environment("SIGNOFF_DIR")
 
 try:
     subprocess.run(["bash", str(ROOT / "flow" / "trim_reg.sh"), directory], check=True, timeout=1800)

@@ -1,21 +1,16 @@
-import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from deck import ROOT, environment, fail
+
+sys.path.insert(0, str(ROOT))
 from measure.errors import MeasureError  # noqa: E402
 from measure.reports import summary_count  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 RESET_TEST = ["rtl/trim_reg.sv", "tb/trim_reg_reset_tb.sv"]
 BENCH = ["rtl/trim_reg.sv", "model/balun_model.sv", "tb/tone_meter.sv", "tb/trim_reg_tb.sv"]
-
-
-def fail(message):
-    print(f"logic: error: {message}", file=sys.stderr)
-    sys.exit(2)
 
 
 def run(name, sources, directory):
@@ -40,7 +35,7 @@ def run(name, sources, directory):
     return log
 
 
-directory = Path(os.environ.get("SIGNOFF_DIR") or fail("SIGNOFF_DIR is not set; run this bench through signoff"))
+directory = Path(environment("SIGNOFF_DIR"))
 for tool in ("iverilog", "vvp"):
     if not shutil.which(tool):
         fail(f"{tool} not found")
