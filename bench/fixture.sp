@@ -19,14 +19,18 @@ xcmixn outn vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 .ends fixture
 
-* trim pins from the register, static levels
-.subckt trim_drive trim3 trim2 trim1 trim0 vdd vss code=8
+* trim and mode pins from the register and the radio's sequencer, static levels
+.subckt pin_drive trim3 trim2 trim1 trim0 en lp vdd vss code=8 en=1 lp=0
 etrim3 bit3 vss vdd vss {floor(code/8)}
 etrim2 bit2 vss vdd vss {floor(code/4)-2*floor(code/8)}
 etrim1 bit1 vss vdd vss {floor(code/2)-2*floor(code/4)}
 etrim0 bit0 vss vdd vss {code-2*floor(code/2)}
+een enable vss vdd vss {en}
+elp saving vss vdd vss {lp}
 rtrim3 bit3 trim3 1k
 rtrim2 bit2 trim2 1k
 rtrim1 bit1 trim1 1k
 rtrim0 bit0 trim0 1k
-.ends trim_drive
+ren enable en 1k
+rlp saving lp 1k
+.ends pin_drive

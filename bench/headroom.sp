@@ -4,6 +4,6 @@ vref vcmref 0 {vcm}
 vif ifnode 0 {vcm}
 vsig sig vcmref dc 0
 iref 0 iref 50u
-xdut in outp outn vcm iref trim3 trim2 trim1 trim0 vdd 0 balun_core
+xdut in outp outn vcm iref en lp trim3 trim2 trim1 trim0 vdd 0 balun_core
 xfix sig in outp outn vcm vcmref ifnode 0 fixture
-xtrim trim3 trim2 trim1 trim0 vdd 0 trim_drive code={code}
+xpins trim3 trim2 trim1 trim0 en lp vdd 0 pin_drive code={code} en={en} lp={lp}

@@ -3,7 +3,7 @@
 .include trim_dac.spice
 .include bias_tree.spice
 
-.subckt balun_core in outp outn vcm iref trim3 trim2 trim1 trim0 vdd vss
+.subckt balun_core in outp outn vcm iref en lp trim3 trim2 trim1 trim0 vdd vss
 
 * splitting pair, driven in antiphase
 xsplit_p in vcm_split outp vbn vdd vss ota_split
@@ -18,7 +18,8 @@ xload_n vcm_load outn outn vbn tail_n vdd vss ota_load
 xdac_p trim3 trim2 trim1 trim0 vbn tail_p vdd vss trim_dac
 xdac_n vdd vss vss vss vbn tail_n vdd vss trim_dac
 
-xbias iref vbn vdd vss bias_tree
+* modes: en low turns every tail off, lp high halves them
+xbias iref vbn en lp vdd vss bias_tree
 
 * vcm filters
 * the spare gates return part of the input through their gate capacitance, so
