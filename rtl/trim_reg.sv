@@ -4,8 +4,9 @@ module trim_reg (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       wr_en,
-  input  logic [3:0] wr_data,
-  output logic [3:0] trim
+  input  logic [4:0] wr_data,
+  output logic [3:0] trim,
+  output logic       lp
 );
 
   // code 8 leaves both load tails equal, the untrimmed state
@@ -13,9 +14,9 @@ module trim_reg (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      trim <= RESET_CODE;
+      {lp, trim} <= {1'b0, RESET_CODE};
     else if (wr_en)
-      trim <= wr_data;
+      {lp, trim} <= wr_data;
   end
 
 endmodule

@@ -36,13 +36,18 @@ module trim_reg_tb;
   logic       clk;
   logic       rst_n;
   logic       wr_en;
-  logic [3:0] wr_data;
+  logic [4:0] wr_data;
   logic [3:0] trim;
+  logic       lp;
   real        vin, outp, outn;
 
   int failures = 0;
 
-  trim_reg dut (.clk, .rst_n, .wr_en, .wr_data, .trim);
+  // the register's state as the last completed write left it
+  int   held_code;
+  logic held_lp;
+
+  trim_reg dut (.clk, .rst_n, .wr_en, .wr_data, .trim, .lp);
 
   // The logic bench runs at no analog corner, so every parameter is fixed here. The values are the
   // model's own defaults, its tt figures.
@@ -70,13 +75,18 @@ module trim_reg_tb;
   always #1 vin = input_peak * $sin(2.0 * pi * freq_hz * $realtime * 1.0e-12);
 
   // checks
-  task automatic check(input string step, input int code);
+  task automatic check_bits(input string step, input int code, input logic lp_value);
+    if (trim !== code_bits(code) || lp !== lp_value) begin
+      failures++;
+      $display("FAIL %s: trim = %b, lp = %b, expected trim = %b, lp = %b",
+               step, trim, lp, code_bits(code), lp_value);
+    end
+  endtask
+
+  task automatic check(input string step, input int code, input logic lp_value);
     real amplitude_p, amplitude_n, imbalance_db, error_db;
 
-    if (trim !== code_bits(code)) begin
-      failures++;
-      $display("FAIL %s: trim = %b, expected %b", step, trim, code_bits(code));
-    end
+    check_bits(step, code, lp_value);
 
     #(settle) meter.measure(amplitude_p, amplitude_n);
     imbalance_db = 20.0 * $log10(amplitude_p / amplitude_n);
@@ -84,46 +94,67 @@ module trim_reg_tb;
     // a NaN from an unknown code fails here too
     if (!(error_db <= tolerance_db && error_db >= -tolerance_db)) begin
       failures++;
-      $display("FAIL %s: imbalance %+.3f dB, expected %+.3f dB", step, imbalance_db, code_imbalance_db(code));
+      $display("FAIL %s: imbalance %.3f dB, expected %.3f dB", step, imbalance_db, code_imbalance_db(code));
     end else
-      $display("ok   %s: trim = %b, imbalance %+.3f dB, expected %+.3f dB",
-               step, trim, imbalance_db, code_imbalance_db(code));
+      $display("ok   %s: trim = %b, lp = %b, imbalance %.3f dB, expected %.3f dB",
+               step, trim, lp, imbalance_db, code_imbalance_db(code));
   endtask
 
-  task automatic write(input logic [3:0] data);
-    @(negedge clk);
-    wr_data = data;
+  // The strobe and the data change a quarter period after a rising edge and are held over the
+  // falling edge, so a register that captures on the falling edge shows before the rising one.
+  task automatic write(input int code, input logic lp_value);
+    string label;
+
+    label = $sformatf("code %0d, lp %0d", code, lp_value);
+    @(posedge clk);
+    #(clock_half / 2);
+    wr_data = {lp_value, code_bits(code)};
     wr_en = 1'b1;
+
     @(negedge clk);
+    #1 check_bits({"falling edge of a write of ", label}, held_code, held_lp);
+    @(posedge clk);
+    #1 check_bits({"rising edge of a write of ", label}, code, lp_value);
+    held_code = code;
+    held_lp = lp_value;
+
+    #(clock_half / 2);
     wr_en = 1'b0;
-    wr_data = 4'b0000;
+    wr_data = 5'b00000;
   endtask
 
   initial begin
     clk = 1'b0;
     wr_en = 1'b0;
-    wr_data = 4'b0000;
-    rst_n = 1'b0;
-    #(3 * clock_half) rst_n = 1'b1;
+    wr_data = 5'b00000;
+    held_code = 8;
+    held_lp = 1'b0;
 
-    check("after reset", 8);
+    // asserted from 1, so that a two-state simulator sees the reset edge too
+    rst_n = 1'b1;
+    #(clock_half / 4) rst_n = 1'b0;
+    #(2 * clock_half) rst_n = 1'b1;
+    check("after reset", 8, 1'b0);
 
-    for (int code = 0; code < 16; code++) begin
-      write(code_bits(code));
-      check($sformatf("after writing code %0d", code), code);
-    end
+    // every code with lp low and high, so that lp changes on every write
+    for (int code = 0; code < 16; code++)
+      for (int lp_value = 0; lp_value < 2; lp_value++) begin
+        write(code, lp_value[0]);
+        check($sformatf("after writing code %0d, lp %0d", code, lp_value), code, lp_value[0]);
+      end
 
-    // asynchronous reset between clock edges, from code 15
-    #(clock_half / 2) rst_n = 1'b0;
-    #(clock_half / 4) rst_n = 1'b1;
-    check("after a reset from code 15", 8);
+    // asynchronous reset within the high phase of the clock, from code 15 and lp high
+    @(posedge clk);
+    #(clock_half / 4) rst_n = 1'b0;
+    #(clock_half / 2) rst_n = 1'b1;
+    check("after a reset from code 15, lp 1", 8, 1'b0);
 
-    // data on the bus without the strobe
-    @(negedge clk);
-    wr_data = 4'b0011;
-    repeat (3) @(negedge clk);
-    wr_data = 4'b0000;
-    check("after data with wr_en low", 8);
+    // data on the bus over both edges without the strobe
+    @(posedge clk);
+    #(clock_half / 2) wr_data = 5'b10011;
+    repeat (3) @(posedge clk);
+    #(clock_half / 2) wr_data = 5'b00000;
+    check("after data with wr_en low", 8, 1'b0);
 
     $display("failures = %0d", failures);
     $finish;

@@ -58,4 +58,26 @@ def test_reset_test_catches_a_synchronous_reset(tmp_path):
     assert synchronous != source
     (tmp_path / "trim_reg.sv").write_text(synchronous)
     log = simulate(tmp_path, tmp_path / "trim_reg.sv", ROOT / "tb" / "trim_reg_reset_tb.sv")
+    assert summary_count(log, "reset_unknowns") == 5
+
+
+def test_reset_test_catches_lp_left_out_of_reset(tmp_path):
+    source = (ROOT / "rtl" / "trim_reg.sv").read_text()
+    partial = source.replace("{lp, trim} <= {1'b0, RESET_CODE};", "trim <= RESET_CODE;")
+    assert partial != source
+    (tmp_path / "trim_reg.sv").write_text(partial)
+    log = simulate(tmp_path, tmp_path / "trim_reg.sv", ROOT / "tb" / "trim_reg_reset_tb.sv")
     assert summary_count(log, "reset_unknowns") == 4
+    assert "unknown: lp = x" in log
+
+
+# both testbenches must stay within what Verilator accepts as well as Icarus
+@pytest.mark.parametrize("top, sources", [
+    ("trim_reg_reset_tb", ["rtl/trim_reg.sv", "tb/trim_reg_reset_tb.sv"]),
+    ("trim_reg_tb", ["rtl/trim_reg.sv", "model/balun_model.sv", "tb/tone_meter.sv", "tb/trim_reg_tb.sv"]),
+])
+def test_testbench_passes_verilator_lint(top, sources):
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--timing", "--top-module", top, *sources],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "%Warning" not in result.stderr
