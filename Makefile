@@ -10,7 +10,8 @@ RUN_crossings := signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 8 --out
 
 .PHONY: sim test pytest signoff mc crossings blocks layout vcm-filters interface plots flow iip3 trim-search
 
-sim:
+# the benches simulate the extracted core, so the layout comes first
+sim: layout
 	signoff sim signoff/balun.toml $(TYPICAL_BENCHES) --corner tt -j 2
 
 test: pytest layout signoff

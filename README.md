@@ -124,7 +124,7 @@ bottom edge, outp and outn at the left and right edges, and vcm at the top.
 
 ## Use
 
-    make sim     # every bench at typical on the whole circuit, figures printed
+    make sim     # draws the core, then runs every bench at typical on the extracted core, figures printed
     make layout  # draws the core with Magic into build/layout/balun_core.gds
     make test    # the measurement tests, the layout, then signoff run on every configuration in signoff/
     make flow    # trim_reg through the stock OpenROAD flow into build/flow, its slack and violations printed
@@ -145,10 +145,11 @@ search from code 8 at each corner, with fixed-seed offsets) run on the model wit
 the model bench, and write build/iip3.txt and build/trim-search.txt.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice 45,
-Magic with the kit's magicrc under $PDK_ROOT, Icarus Verilog 13 (iverilog and vvp), Yosys,
-OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with numpy, and pytest. `make plots`
-also needs matplotlib for Python 3 and KLayout's Python module under $PYTHON_EXE. Only SIGNOFF
-PASS, the last line of a `signoff run`, is signed off.
+Magic with the kit's magicrc under $PDK_ROOT, Icarus Verilog 13 (iverilog and vvp), Verilator 5 (the
+tests lint the register's testbenches with it), Yosys, OpenROAD and OpenROAD-flow-scripts under
+$FLOW_HOME, Python 3 with numpy, and pytest. `make plots` also needs matplotlib for Python 3 and
+KLayout's Python module under $PYTHON_EXE. Only SIGNOFF PASS, the last line of a `signoff run`, is
+signed off.
 
 ## Pins and operating conditions
 
