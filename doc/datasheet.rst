@@ -634,10 +634,10 @@ worst imbalance left is 0.081 dB (slow_hot).
 Trim register
 -------------
 
-rtl/trim_reg.sv holds the trim code that the radio's register bus writes and drives the core's trim
-pins. It is synthesised for the sky130_fd_sc_hd library and placed and routed by the stock
-OpenROAD flow at the slow and fast corners. A self-checking testbench around the model and a reset
-test in Icarus come with it.
+rtl/trim_reg.sv holds the trim code and the power-saving bit that the radio's register bus writes,
+and drives the core's trim3..trim0 and lp pins. It is synthesised for the sky130_fd_sc_hd library
+and placed and routed by the stock OpenROAD flow at the slow and fast corners. A self-checking
+testbench around the model and a reset test in Icarus come with it.
 
 .. list-table::
    :header-rows: 1
@@ -655,18 +655,33 @@ test in Icarus come with it.
    * - wr_en
      - input
      - write strobe, sampled on the rising edge of clk
-   * - wr_data[3:0]
+   * - wr_data[4:0]
      - input
-     - new trim code
+     - lp in bit 4, trim code in bits 3:0
    * - trim[3:0]
      - output
      - to trim3..trim0 of the core, 4'b1000 after reset
+   * - lp
+     - output
+     - to lp of the core, 0 after reset (normal mode)
 
-The register is one 4-bit bank of flip-flops with an asynchronous active-low reset. flow/trim_reg.sh
-runs it through the stock flow for sky130hd (flow/config.mk, flow/trim_reg.sdc) with an 80 x 80 um
-die and a 60 x 60 um core, because the stock power grid's met4 straps are 27 um apart. The SDC sets
-a 50 MHz clock, 6 ns of input and output delay on the bus and the trim pins, and a derate of 0.95
-and 1.05. The slow corner is ss at 1.60 V and -40 C, the fast corner ff at 1.95 V and -40 C.
+The register is one 5-bit bank of flip-flops with an asynchronous active-low reset. A write sets lp
+and the trim code together on the rising edge of clk while wr_en is high. The reset state in the
+table is the state read after rst_n is asserted, as the reset test checks it in a four-state
+simulator by driving rst_n from 1 to 0. Before reset, trim and lp are unknown. The flip-flops power
+up at random, and a two-state simulator reads 4'b0000 until the first clock edge when rst_n is low
+from time zero, because it sees no falling edge on rst_n. en must therefore stay low until reset
+has been asserted.
+
+flow/trim_reg.sh runs the register through the stock flow for sky130hd (flow/config.mk,
+flow/trim_reg.sdc) with an 80 x 80 um die. The core is set to 60 x 60 um so that it spans two of
+the stock power grid's met4 straps, which are 27 um apart. The floorplan snaps it to 21 rows of
+130 sites, a core of 59.8 x 57.1 um (10.12, 10.88 to 69.92, 68.00 um in the flow's floorplan log).
+The SDC sets a 50 MHz clock, 6 ns of input delay on the bus and of output delay on trim and lp,
+and a derate of 0.95 and 1.05. It names the period clk_period, which the stock flow passes to
+synthesis (its clock_period.txt reads 20.0). The slow corner is ss at 1.60 V and -40 C, the fast
+corner ff at 1.95 V and -40 C. Synthesis maps the register to five flip-flops with an asynchronous
+reset or set and five 2-input multiplexers.
 
 .. list-table::
    :header-rows: 1
@@ -685,18 +700,24 @@ and 1.05. The slow corner is ss at 1.60 V and -40 C, the fast corner ff at 1.95 
      - 0
      - 0
    * - worst setup slack (slow corner)
-     - 11.347 ns
+     - 11.309 ns
      - at least 0
    * - worst hold slack (fast corner)
-     - 0.102 ns
+     - 0.103 ns
      - at least 0
 
 The testbench (tb/trim_reg_tb.sv) drives reset and writes through the register into the model at
-fixed tt parameters. It checks the code and the model's imbalance at 433 MHz after reset, after each
-write of codes 0 to 15, after a reset from code 15 between clock edges, and after data on the bus
-with wr_en low, against a table typed from the extracted trim run at tt, within half a trim step.
-The reset test (tb/trim_reg_reset_tb.sv) counts output bits that are not a driven 0 or 1 during and
-after reset. The figures come from the logic run and the flow run.
+fixed tt parameters. Each write raises wr_en with its data a quarter period after a rising edge
+and holds both over the falling edge, and the register is checked just after that falling edge
+(unchanged) and just after the next rising edge (written). The testbench writes codes 0 to 15,
+each with lp low and then high. It checks trim, lp and the model's imbalance at 433 MHz after
+reset, after each write, after a reset between clock edges from code 15 with lp high, and after
+data held on the bus for three clock periods with wr_en low. The imbalance is compared with a table
+typed from the extracted trim run at tt, within half a trim step. The model has no lp input, so lp
+is checked at the register's output only. The reset test (tb/trim_reg_reset_tb.sv) counts bits of
+trim and lp that are not a driven 0 or 1 during and after reset. The figures come from the logic
+run and the flow run. Both testbenches also build and run in Verilator 5.046 (``verilator --binary
+--timing -Wall``), with no warning and the same results as in Icarus.
 
 Changes from the published circuit
 ----------------------------------

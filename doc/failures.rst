@@ -217,3 +217,30 @@ The first flow run repaired and timed trim_reg against sky130_fd_sc_hd's ss libr
 
 Fix: flow/config.mk gives the flow ss_n40C_1v60 as its slow corner and ff_n40C_1v95 as its fast
 one.
+
+Logic bench blind to the capturing edge
+---------------------------------------
+
+A trim_reg that captured on the falling edge of clk passed the logic bench with 0 failures and
+the reset test with 0 unknown bits (logic bench in Icarus, with negedge clk in the register).
+
+Cause: the bench changed wr_data and wr_en at the falling edge itself and checked the code only
+after the next rising edge, so the falling-edge register caught the data within the strobe and
+read back the same code at every check.
+
+Fix: each write now raises wr_en and its data a quarter period after a rising edge and holds them
+over the falling edge, and the bench checks the register just after both edges. The falling-edge
+register is planted as tests/faults/trim_reg_falling_edge.patch and gives 32 failures.
+
+Synthesis without its clock period
+----------------------------------
+
+The flow's synthesis logged that it read the clock period from the SDC but set none, and its
+clock_period.txt held an empty line (flow run).
+
+Cause: the stock flow finds the period with a text search of the SDC for ``set clk_period`` or for
+the word after ``-period``. flow/trim_reg.sdc wrote ``set period 20.0`` and ``-period $period``, so the
+search found the text $period, which the shell expanded to nothing when the flow wrote the file.
+
+Fix: the SDC names the variable clk_period. clock_period.txt reads 20.0, and the synthesis log
+prints "Setting clock period to 20.0".
