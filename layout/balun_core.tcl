@@ -113,9 +113,9 @@ namespace eval tails {
     variable serial
 
     # x is measured from the group's axis and y from its bottom edge
-    variable width 72.0
+    variable width 80.0
     variable height 36.2
-    variable ring_x 30.6
+    variable ring_x 34.6
 
     variable split_rows {29.85 26.65}
     variable load_rows {23.45 15.75}
@@ -123,13 +123,19 @@ namespace eval tails {
     variable switch_row 11.85
     variable ring_lines {9.6 14.1 17.3 21.8 25.0 28.2 31.4}
 
+    # inner edge of each dac's switches, clear of the bias devices between
+    variable switch_x 12.2
+
+    # mode switches at the left end of the bias devices, each under its gate wire
+    variable mode_x {off -11.0 lp_on -10.0 lp_off -9.0}
+
     # inverter rings (p-tap above, n-well below) and the bias mirror's n-well, as bottom and top lines
     variable invn_ring {8.0 9.6}
     variable invp_ring {5.05 7.05}
     variable mirror_ring {3.4 8.6}
     variable invn_inner 7.6
     variable invp_inner 8.3
-    variable invp_outer 29.8
+    variable invp_outer 33.8
     variable mirror_half 6.3
 
     variable buses {tail_p 35.95 split_p_tail 34.95 split_n_tail 33.95 tail_n 32.95 vbn 31.95}
@@ -327,7 +333,7 @@ proc tails::dac_row {} {
     set yo $dac_row
     set ring_y [expr {$yo - 2.95}]
 
-    # drain slots; the bit-0 slot is shared by seg0 on each side and nx in the middle
+    # drain slots; the bit-0 slot is shared by seg0 on each side and ncopy in the middle
     set slot {0p 0.535 0n 0.535 3p 0.075 3n -0.385 2p -0.845 2n -1.6 1p -2.06 1n -2.52}
     set pattern {3p 3n 3n 3p 2p 2n 2n 2p 3p 3n 3n 3p 1p 1n 0p}
 
@@ -366,26 +372,26 @@ proc tails::dac_row {} {
         attach $side seg$bit [expr {$yo + $offset}] [far_end $side $extent($key)] 0.26
     }
 
-    # bias reference, drains on nx; its 2.08 um fingers sit 0.04 um lower so that its
+    # bias copy (xm3), drains on ncopy; its 2.08 um fingers sit 0.04 um lower so that its
     # gate pads line up with the eighths' strap
-    set ref_y [expr {$yo - 0.04}]
-    place bias_reference nfet_01v8 0 $ref_y w 2.08 l 0.5 nf 5 guard 0 botc 0
-    set nx_y [expr {$yo + 0.535}]
+    set copy_y [expr {$yo - 0.04}]
+    place bias_copy nfet_01v8 0 $copy_y w 2.08 l 0.5 nf 5 guard 0 botc 0
+    set ncopy_y [expr {$yo + 0.535}]
     for {set j 0} {$j <= 5} {incr j} {
         set x [expr {-1.975 + 0.79 * $j}]
         if {$j % 2 == 0} {
-            stripe $x $ring_y [expr {$ref_y - 1.0}]
+            stripe $x $ring_y [expr {$copy_y - 1.0}]
         } else {
-            via_track $x $nx_y
+            via_track $x $ncopy_y
         }
     }
-    track $nx_y -1.185 1.975 0.26
+    track $ncopy_y -1.185 1.975 0.26
 
     gate_strap $yo [expr {3.06 + 1.4 * 14 + 0.23}]
 
-    # vbn and nx leave the row on met3 for the bias devices below
+    # vbn and ncopy leave the row on met3 for the bias devices below
     stack -0.9 [expr {$yo + 1.15}]
-    via_met3 0.9 $nx_y
+    via_met3 0.9 $ncopy_y
 }
 
 # switch geometry: l 0.15, 3 um fingers, gate pads alternating bottom and top
@@ -416,9 +422,42 @@ proc tails::switch_cell {name x yc nf bar} {
     paint metal1 $outer [expr {$yc - 1.95}] $far [expr {$yc - 1.66}]
 }
 
+# inverter in the rings below the switch row: input on met3 at x, output on met3 at output_x,
+# which rises to the switch row's gate pads; the drain is the stripe towards output_x
+proc tails::inverter {name_n name_p x output_x} {
+    variable switch_row
+    variable invn_ring
+    variable invp_ring
+    lassign $invn_ring invn_bottom invn_top
+    lassign $invp_ring invp_bottom invp_top
+    set invn_y [expr {$invn_top - 0.765}]
+    set invp_y [expr {$invp_top - 1.0}]
+    set gate_y [expr {$switch_row - 1.805}]
+    set toward [expr {$output_x > $x ? 1 : -1}]
+    set drain_x [expr {$x + $toward * 0.22}]
+    set source_x [expr {$x - $toward * 0.22}]
+
+    place $name_n nfet_01v8 $x $invn_y w 0.42 l 0.15 nf 1 guard 0 topc 0
+    stripe $source_x [expr {$invn_y + 0.3}] $invn_top
+    stack $x [expr {$invn_y - 0.33}]
+    via_track $drain_x [expr {$invn_y + 0.155}]
+    track [expr {$invn_y + 0.155}] $drain_x $output_x 0.26
+    via_met3 $output_x [expr {$invn_y + 0.155}]
+
+    place $name_p pfet_01v8 $x $invp_y w 0.84 l 0.15 nf 1 guard 0 botc 0
+    stripe $source_x $invp_bottom [expr {$invp_y - 0.5}]
+    stack $x [expr {$invp_y + 0.56}]
+    via_track $drain_x [expr {$invp_y - 0.18}]
+    track [expr {$invp_y - 0.18}] $drain_x $output_x 0.26
+    via_met3 $output_x [expr {$invp_y - 0.18}]
+
+    wire3 $output_x [expr {$invp_y - 0.38}] [expr {$gate_y + 0.2}]
+}
+
 # steering switches and inverters of one dac; side -1 is xdac_p, +1 is xdac_n
 proc tails::dac_half {side} {
     variable switch_row
+    variable switch_x
     variable invn_ring
     variable invp_ring
     variable invn_inner
@@ -433,7 +472,7 @@ proc tails::dac_half {side} {
     set gate_y [expr {$yc - 1.805}]
     set invn_y [expr {$invn_top - 0.765}]
     set invp_y [expr {$invp_top - 1.0}]
-    set edge 8.2
+    set edge $switch_x
     set result {}
 
     for {set bit 0} {$bit < 4} {incr bit} {
@@ -466,24 +505,8 @@ proc tails::dac_half {side} {
         set inverse_x [expr {$dump_x + $side * ($half - 0.2)}]
         stack $trim_x $gate_y
         stack $inverse_x $gate_y
+        inverter dac_${dac}_invn$bit dac_${dac}_invp$bit $trim_x $inverse_x
 
-        set drain_x [expr {$trim_x - $side * 0.22}]
-        set source_x [expr {$trim_x + $side * 0.22}]
-        place dac_${dac}_invn$bit nfet_01v8 $trim_x $invn_y w 0.42 l 0.15 nf 1 guard 0 topc 0
-        stripe $source_x [expr {$invn_y + 0.3}] $invn_top
-        stack $trim_x [expr {$invn_y - 0.33}]
-        via_track $drain_x [expr {$invn_y + 0.155}]
-        track [expr {$invn_y + 0.155}] $drain_x $inverse_x 0.26
-        via_met3 $inverse_x [expr {$invn_y + 0.155}]
-
-        place dac_${dac}_invp$bit pfet_01v8 $trim_x $invp_y w 0.84 l 0.15 nf 1 guard 0 botc 0
-        stripe $source_x $invp_bottom [expr {$invp_y - 0.5}]
-        stack $trim_x [expr {$invp_y + 0.56}]
-        via_track $drain_x [expr {$invp_y - 0.18}]
-        track [expr {$invp_y - 0.18}] $drain_x $inverse_x 0.26
-        via_met3 $inverse_x [expr {$invp_y - 0.18}]
-
-        wire3 $inverse_x [expr {$invp_y - 0.38}] [expr {$gate_y + 0.2}]
         if {$dac eq "p"} {
             wire3 $trim_x 0 [expr {$gate_y + 0.2}]
             dict set result trim$bit $trim_x
@@ -521,51 +544,80 @@ proc tails::bias_devices {} {
     variable mirror_ring
     variable mirror_half
     variable dac_row
+    variable mode_x
     set yc $switch_row
     lassign $ring_lines switch_bottom switch_top
     lassign $mirror_ring mirror_bottom mirror_top
+    set vbn_y [expr {$yc + 1.72}]
+    set gate_b_y [expr {$yc - 1.72}]
+    set vss_y [expr {$yc - 0.65}]
+    set nxb_y [expr {$yc - 0.1}]
+    set nx_y [expr {$yc + 0.55}]
 
-    # copy (xm3): gate on vbn at the top, drains on ncopy
-    set copy_x -4.74
-    set copy_y [expr {$yc + 0.4}]
-    place bias_copy nfet_01v8 $copy_x $copy_y w 2.08 l 0.5 nf 5 guard 0 botc 0
-    set ncopy_y [expr {$copy_y - 0.155}]
-    for {set j 0} {$j <= 5} {incr j} {
-        set x [expr {$copy_x - 1.975 + 0.79 * $j}]
-        if {$j % 2 == 0} {
-            stripe $x $switch_bottom [expr {$copy_y - 1.0}]
-        } else {
-            via_track $x $ncopy_y
-        }
-    }
-    track $ncopy_y [expr {$copy_x - 1.185}] [expr {$copy_x + 1.975}] 0.26
-
-    # cascode (xm2): gate on vcas at the bottom, drains up into the vbn strap, sources on nx
-    set cascode_y [expr {$yc - 0.1}]
-    place bias_cascode nfet_01v8 0 $cascode_y w 2.08 l 0.5 nf 5 guard 0 topc 0
-    set vbn_top [expr {$copy_y + 1.335}]
-    set nx_y [expr {$cascode_y + 0.155}]
-    for {set j 0} {$j <= 5} {incr j} {
-        set x [expr {-1.975 + 0.79 * $j}]
-        if {$j % 2 == 0} {
-            stripe $x [expr {$cascode_y + 1.0}] $vbn_top
-        } else {
+    # reference (xm1, a) and its power-saving half (xm1b, b) in one ten-finger device with gate pads
+    # at both ends: a takes vbn from the strap above, b takes gate_b from the strap below; drains at
+    # the even stripes alternate between nx and nxb, so the fingers run a b b a a b b a a b
+    set reference_x -4.04
+    place bias_reference nfet_01v8 $reference_x $yc w 2.08 l 0.5 nf 10 guard 0
+    for {set j 0} {$j <= 10} {incr j} {
+        set x [expr {$reference_x - 3.95 + 0.79 * $j}]
+        if {$j % 2 == 1} {
+            via_track $x $vss_y
+        } elseif {$j % 4 == 0} {
             via_track $x $nx_y
+        } else {
+            via_track $x $nxb_y
         }
     }
-    track $nx_y -1.185 1.975 0.26
-    paint metal1 [expr {$copy_x - 1.81}] [expr {$copy_y + 1.045}] 1.3 $vbn_top
-    stack -0.9 [expr {$copy_y + 1.19}]
-    via_met3 0.9 $nx_y
-    wire3 -0.9 [expr {$copy_y + 1.19}] [expr {$dac_row + 1.15}]
-    wire3 0.9 $nx_y [expr {$dac_row + 0.535}]
 
-    # diode (xm6) on vcas, sharing the cascode's bottom gate strap
-    set diode_x 3.41
+    # a pads up to the vbn strap, b pads down to the gate_b strap
+    for {set finger 0} {$finger < 10} {incr finger} {
+        set x [expr {$reference_x - 3.555 + 0.79 * $finger}]
+        set drain [expr {$finger + $finger % 2}]
+        if {$drain % 4 == 0} {
+            paint metal1 [expr {$x - 0.23}] [expr {$yc + 1.4}] [expr {$x + 0.23}] [expr {$vbn_y - 0.1}]
+        } else {
+            paint metal1 [expr {$x - 0.23}] [expr {$gate_b_y + 0.1}] [expr {$x + 0.23}] [expr {$yc - 1.4}]
+        }
+    }
+    paint metal1 [expr {$reference_x - 3.265}] [expr {$gate_b_y - 0.15}] [expr {$reference_x + 3.785}] [expr {$gate_b_y + 0.15}]
+
+    # its sources to the ring through a stripe in the gap on the left
+    set vss_x [expr {$reference_x - 4.345}]
+    stripe $vss_x $switch_bottom [expr {$vss_y + 0.2}]
+    via_track $vss_x $vss_y
+    track $vss_y $vss_x [expr {$reference_x + 3.16}] 0.26
+
+    # cascodes (xm2, xm2b) in one ten-finger device, gate on vcas at the bottom, drains up into the
+    # vbn strap; the sources alternate between nx and nxb as the reference's drains do
+    set cascode_x 4.65
+    set cascode_y [expr {$yc - 0.1}]
+    place bias_cascode nfet_01v8 $cascode_x $cascode_y w 2.08 l 0.5 nf 10 guard 0 topc 0
+    for {set j 0} {$j <= 10} {incr j} {
+        set x [expr {$cascode_x - 3.95 + 0.79 * $j}]
+        if {$j % 2 == 1} {
+            stripe $x [expr {$cascode_y + 1.0}] [expr {$vbn_y + 0.15}]
+        } elseif {$j % 4 == 0} {
+            via_track $x $nx_y
+        } else {
+            via_track $x $nxb_y
+        }
+    }
+    track $nx_y [expr {$reference_x - 3.95}] [expr {$cascode_x + 2.37}] 0.26
+    track $nxb_y [expr {$reference_x - 2.37}] [expr {$cascode_x + 3.95}] 0.26
+
+    mode_switches $vss_x $vbn_y $gate_b_y [expr {$reference_x - 3.1}]
+    set strap_left [expr {[dict get $mode_x off] + 0.1}]
+    paint metal1 $strap_left [expr {$vbn_y - 0.15}] [expr {$cascode_x + 3.3}] [expr {$vbn_y + 0.15}]
+    stack -0.9 $vbn_y
+    wire3 -0.9 $vbn_y [expr {$dac_row + 1.15}]
+
+    # diode (xm6) on vcas, sharing the cascodes' bottom gate strap
+    set diode_x 10.035
     set diode_y [expr {$yc - 0.3}]
     place bias_diode nfet_01v8 $diode_x $diode_y w 1.8 l 1 nf 1 guard 0 topc 0
     set vcas_y [expr {$cascode_y - 1.19}]
-    paint metal1 -1.81 [expr {$cascode_y - 1.335}] [expr {$diode_x + 0.2}] [expr {$cascode_y - 1.045}]
+    paint metal1 [expr {$cascode_x - 3.785}] [expr {$cascode_y - 1.335}] [expr {$diode_x + 0.2}] [expr {$cascode_y - 1.045}]
     stripe [expr {$diode_x - 0.645}] [expr {$cascode_y - 1.1}] [expr {$diode_y - 0.7}]
     stripe [expr {$diode_x + 0.645}] [expr {$diode_y + 1.0}] $switch_top
 
@@ -591,12 +643,67 @@ proc tails::bias_devices {} {
     track $output_y 1.71 4.29 0.26
     ring vdd -$mirror_half $mirror_bottom $mirror_half $mirror_top
 
-    set ncopy_x [expr {$copy_x + 0.395}]
-    jumper $ncopy_x $strap_y $ncopy_y
-    via_strap $ncopy_x $strap_y across
+    # ncopy comes down from the copy in the dac row
+    stack 0.9 $strap_y
+    wire3 0.9 $strap_y [expr {$dac_row + 0.535}]
     set vcas_x 2.4
     via_strap $vcas_x $vcas_y across
     jumper $vcas_x $output_y $vcas_y
+}
+
+# mode switches under their gate wires, with the gate pads at the bottom: xoff (en_b) from vbn to
+# vss, xlp_on (lp) from vbn to gate_b and xlp_off (lp_b) from gate_b to vss
+proc tails::mode_switches {vss_x vbn_y gate_b_y gate_b_x} {
+    variable switch_row
+    variable ring_lines
+    variable mode_x
+    set switch_top [lindex $ring_lines 1]
+    set gate_y [expr {$switch_row - 1.805}]
+    set off_x [dict get $mode_x off]
+    set on_x [dict get $mode_x lp_on]
+    set lp_off_x [dict get $mode_x lp_off]
+
+    place mode_off nfet_01v8 $off_x [expr {$gate_y + 1.12}] w 2 l 0.15 nf 1 guard 0 topc 0
+    place mode_lp_on nfet_01v8 $on_x [expr {$gate_y + 0.62}] w 1 l 0.15 nf 1 guard 0 topc 0
+    place mode_lp_off nfet_01v8 $lp_off_x [expr {$gate_y + 0.62}] w 1 l 0.15 nf 1 guard 0 topc 0
+    foreach x [list $off_x $on_x $lp_off_x] {
+        stack $x $gate_y
+    }
+
+    # xoff: vss up to the ring, vbn up to the strap
+    stripe [expr {$off_x - 0.22}] [expr {$gate_y + 2.2}] $switch_top
+    stripe [expr {$off_x + 0.22}] [expr {$gate_y + 2.2}] [expr {$vbn_y + 0.15}]
+
+    # xlp_on's vbn
+    stripe [expr {$on_x - 0.22}] [expr {$gate_y + 1.2}] [expr {$vbn_y + 0.15}]
+
+    # gate_b joins the pair, then crosses on met3 to the reference's lower strap
+    set y [expr {$gate_y + 0.805}]
+    paint metal1 [expr {$on_x + 0.105}] [expr {$y - 0.13}] [expr {$lp_off_x - 0.105}] [expr {$y + 0.13}]
+    set x [expr {($on_x + $lp_off_x) / 2.0}]
+    stack $x $y
+    paint metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$gate_b_x + 0.15}] [expr {$y + 0.15}]
+    wire3 $gate_b_x $gate_b_y $y
+    stack $gate_b_x $gate_b_y
+
+    # xlp_off's source across to the reference's vss stripe
+    paint metal1 [expr {$lp_off_x + 0.105}] [expr {$gate_y + 0.4}] $vss_x [expr {$gate_y + 0.7}]
+}
+
+# en and lp inverters between the bias mirror and the p dac's bit 0; lp goes on up to xlp_on
+proc tails::mode_inverters {} {
+    variable switch_row
+    variable invn_ring
+    variable mode_x
+    set invn_y [expr {[lindex $invn_ring 1] - 0.765}]
+    set gate_y [expr {$switch_row - 1.805}]
+    set en_x [expr {[dict get $mode_x off] - 1.0}]
+    set lp_x [dict get $mode_x lp_on]
+    inverter mode_en_invn mode_en_invp $en_x [dict get $mode_x off]
+    inverter mode_lp_invn mode_lp_invp $lp_x [dict get $mode_x lp_off]
+    wire3 $en_x 0 [expr {$invn_y - 0.13}]
+    wire3 $lp_x 0 [expr {$gate_y + 0.2}]
+    return [list en $en_x lp $lp_x]
 }
 
 # metal resistor from iref to vbn below the right vbn column, which lands on its top end
@@ -637,6 +744,7 @@ proc tail_group {x0 y0} {
     set trims [tails::dac_half -1]
     tails::dac_half 1
     tails::bias_devices
+    set modes [tails::mode_inverters]
 
     # one p-tap ring per nfet row, sharing edges
     set lines $tails::ring_lines
@@ -690,7 +798,7 @@ proc tail_group {x0 y0} {
     foreach bit {3 2 1 0} {
         lappend pins trim$bit [dict get $trims trim$bit]
     }
-    lappend pins iref $iref_x
+    lappend pins {*}$modes iref $iref_x
     foreach {name x} $pins {
         set x [expr {$tails::ox + $x}]
         pin $name metal3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y0 + 0.3}]
@@ -702,7 +810,7 @@ proc tail_group {x0 y0} {
 # floor plan
 set pitch 2.0
 set order {A B B A A B B A}
-set tails [tail_group -36.0 0.0]
+set tails [tail_group -40.0 0.0]
 set group_top [dict get $tails height]
 set pair_y [expr {$group_top + 8.9}]
 set mirror_y [expr {$pair_y + 15.5}]
@@ -942,10 +1050,10 @@ device c_vbn sky130_fd_pr__cap_mim_m3_1 0 $mim_y w 38 l 38 wmax 40 lmax 40
 
 # supply rails, reached by the tail group's buses
 foreach sign {-1 1} {
-    track [expr {$sign * 36}] [expr {$sign * 47.0}] [dict get $tails vss] 1.0
-    track [expr {$sign * 36}] [expr {$sign * 45.5}] [dict get $tails vdd] 1.0
+    track [expr {$sign * 40}] [expr {$sign * 47.0}] [dict get $tails vss] 1.0
+    track [expr {$sign * 40}] [expr {$sign * 45.5}] [dict get $tails vdd] 1.0
 }
-track -43.8 -36 [dict get $tails vbn] 0.5
+track -43.8 -40 [dict get $tails vbn] 0.5
 foreach sign {-1 1} {
     set vss_x [expr {$sign * 46.5}]
     set vdd_x [expr {$sign * 45}]
