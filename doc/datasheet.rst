@@ -535,13 +535,16 @@ Layout
 
 layout/balun_core.tcl draws the core in Magic from the PDK's device generators. From the bottom
 up, the core holds the tail group (the splitting tails' units interleaved, the load tails, both
-trim DACs and the bias reference in one common-centroid group, then the steering switches and the
-rest of the bias tree), the four lvt pairs in ABBA units, the four pfet mirrors in one n-well, and
-the vcm filters' MOS decaps with the vbn MIM over them. outp runs on the left half and outn on the
-right as mirror images. vdd and vss rise on metal 3 at both sides, and a p-tap ring surrounds the
-core. The ports are labelled on metal in the top cell: in, trim3..trim0, iref, vdd and vss at the
-bottom edge, outp and outn at the left and right edges, and vcm at the top. The core passes DRC
-(the PDK's KLayout deck and Magic's rules) and LVS in signoff/balun_core.toml.
+trim DACs and the bias tree's copy device in one common-centroid group, then the steering switches,
+the bias reference and the mode switches in one row, with the inverters and the bias mirror below),
+the four lvt pairs in ABBA units, the four pfet mirrors in one n-well, and the vcm filters' MOS
+decaps with the vbn MIM over them. The bias reference and its power-saving half are one ten-finger
+device with the fingers in the order ABBAABBAAB, and their cascodes share a second one in the same
+order. outp runs on the left half and outn on the right as mirror images. vdd and vss rise on
+metal 3 at both sides, and a p-tap ring surrounds the core. The ports are labelled on metal in the
+top cell: in, trim3..trim0, en, lp, iref, vdd and vss at the bottom edge, outp and outn at the left
+and right edges, and vcm at the top. The core passes DRC (the PDK's KLayout deck and Magic's
+rules) and LVS in signoff/balun_core.toml.
 
 Real-number model
 -----------------

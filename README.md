@@ -110,17 +110,25 @@ layout/balun_core.tcl draws the core in Magic from the kit's device generators, 
 devices at fixed pitches joined by straps on metal 1 to metal 4. From the bottom up, the core holds:
 
 - the tail group: the two splitting tails' sixteen units interleaved in two rows (ABAB and BABA),
-  the two load tails' eight units and both trim DACs' eighths in one group round the bias
-  reference, then the steering switches, their inverters and the rest of the bias tree;
+  the two load tails' eight units and both trim DACs' eighths in one group round the bias tree's
+  copy device, then a row with the steering switches, the bias reference with its cascodes and
+  the mode switches, and below it the inverters and the bias mirror;
 - the four lvt pairs in one p-tap ring, each as ABBA ABBA two-finger units with a dummy at each
   end, the two splitting pairs side by side about the core's axis;
 - the four pfet mirrors in the same order in one n-well;
 - the vcm filters' MOS decaps with the vbn MIM over them and a filter resistor at each side.
 
+The bias reference (xm1, A) and its power-saving half (xm1b, B) are one ten-finger device whose
+fingers run ABBAABBAAB: xm1 takes its gate from the vbn strap above and xm1b from gate_b below. The
+cascodes xm2 and xm2b share a second ten-finger device beside it, with the sources alternating
+between nx and nxb in the same order. The off switch and the two lp switches sit at the left end
+of that row, under the met3 wires from the en and lp inverters, which are placed between the bias
+mirror and the p DAC's inverters.
+
 outp runs on the left half and outn on the right as mirror images, and in rises on the axis from
 the bottom edge. Metal 3 rails carry vdd and vss up both sides, and a p-tap ring surrounds the
-core. The ports are labelled on metal in the top cell: in, trim3..trim0, iref, vdd and vss at the
-bottom edge, outp and outn at the left and right edges, and vcm at the top.
+core. The ports are labelled on metal in the top cell: in, trim3..trim0, en, lp, iref, vdd and vss
+at the bottom edge, outp and outn at the left and right edges, and vcm at the top.
 
 ## Use
 
