@@ -19,6 +19,10 @@ FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|"
                      re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
+# signoff's own variables; every other SIGNOFF_NAME is a parameter of the run (a row's at, a corner's params)
+SETTINGS = {"corner", "process", "vdd", "temp", "res", "cap", "hbt", "seed", "dir", "netlist", "header"}
+VALUE = re.compile(r"[-+0-9.eE]+[a-zA-Z]*")
+
 
 class SimulationError(RuntimeError):
     pass
@@ -36,8 +40,27 @@ def environment(name):
     return value
 
 
+def run_parameters():
+    """The parameters that signoff set for this run, by lower-case name."""
+    found = {}
+    for key, value in sorted(os.environ.items()):
+        if not key.startswith("SIGNOFF_"):
+            continue
+        name = key[len("SIGNOFF_"):].lower()
+        if name in SETTINGS:
+            continue
+        if not re.fullmatch(r"[a-z_][a-z0-9_]*", name) or not VALUE.fullmatch(value.strip()):
+            fail(f"cannot pass {key}={value!r} to a deck as a parameter")
+        found[name] = value.strip()
+    return found
+
+
 def simulate(name, body, mismatch=True, netlist=None, minutes=10):
-    """Write NAME.sp into the run folder around BODY, run ngspice on it and return its log."""
+    """Write NAME.sp into the run folder around BODY, run ngspice on it and return its log.
+
+    The run's parameters follow the body, because a later .param wins and every body holds its own
+    defaults (en=1 lp=0 and the like).
+    """
     directory = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = netlist or environment("SIGNOFF_NETLIST")
@@ -46,7 +69,15 @@ def simulate(name, body, mismatch=True, netlist=None, minutes=10):
     if not mismatch:
         # a later .param wins in ngspice, so this turns the sample's mismatch off
         lines.append(".param MC_MM_SWITCH=0")
-    lines += [f".include {netlist}", f".include {ROOT / 'bench' / 'fixture.sp'}", body, ".end", ""]
+    lines += [f".include {netlist}", f".include {ROOT / 'bench' / 'fixture.sp'}", body]
+    parameters = run_parameters()
+    if parameters:
+        lines += [f".param {parameter}={value}" for parameter, value in parameters.items()]
+
+        # ngspice can lose one of the last parameters for each one defined twice, as signoff's own
+        # deck runs allow for, so spares go last
+        lines.append(".param " + " ".join(f"spare{number}=0" for number in range(100)))
+    lines += [".end", ""]
 
     (directory / ".spiceinit").write_text(SPICEINIT)
     deck = directory / f"{name}.sp"

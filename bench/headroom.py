@@ -228,6 +228,13 @@ def watched_nodes(cells, core, dut):
 
 # deck
 def bench_vcm():
+    """The run's own vcm where signoff sets one, else the plain decks' default."""
+    given = deck.run_parameters().get("vcm")
+    if given is not None:
+        try:
+            return float(given)
+        except ValueError:
+            deck.fail(f"vcm={given} is not a plain number of volts")
     for line in logical_lines(PLAIN_DECK):
         match = re.search(r"\svcm=([-+0-9.e]+)(?:\s|$)", line) if line.startswith(".param") else None
         if match:
@@ -249,7 +256,7 @@ def control(vectors, start, stop, file_name):
 
 
 def run(name, vcm, vectors, start, stop, netlist=None):
-    parameters = f".param vcm={vcm} code={CODE}"
+    parameters = f".param vcm={vcm} code={CODE} en=1 lp=0"
     text = "\n".join([parameters, deck.body(BODY.name), control(vectors, start, stop, f"{name}.txt")])
     try:
         deck.simulate(name, text, netlist=netlist)
