@@ -1,5 +1,6 @@
 block_bias_tree: cascoded bias mirror from a supply ramp
 .include spice/bias_tree.spice
+.param lp=0
 
 vsup vdd 0 pwl(0 0 1u {vdd})
 vmeter vdd vdd_bias 0
@@ -7,7 +8,8 @@ vmeter vdd vdd_bias 0
 * 50 uA reference whose compliance ends at vdd, so the pin cannot rise above the rail during the ramp
 bref vdd iref i = 50u * (1 - exp(-max(v(vdd) - v(iref), 0) / 0.05))
 
-xbias iref vbn vdd_bias 0 bias_tree
+elp lp 0 vdd 0 {lp}
+xbias iref vbn vdd lp vdd_bias 0 bias_tree
 
 * four units on vbn, drains at the splitting tail level
 vtail tail 0 0.25

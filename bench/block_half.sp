@@ -4,16 +4,16 @@ block_half: each output's half circuit at its operating point in the core, admit
 .include spice/ota_load.spice
 .include spice/trim_dac.spice
 .include bench/fixture.sp
-.param vcm=0.95 code=8 drive_in=0 drive_p=0 drive_n=0
+.param vcm=0.95 code=8 lp=0 drive_in=0 drive_p=0 drive_n=0
 
 vdd vdd 0 {vdd}
 iref 0 iref 50u
-xbias iref vbn vdd 0 bias_tree
+xbias iref vbn en lp vdd 0 bias_tree
 xc_vbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 vcm cm 0 {vcm}
 vif ifnode 0 {vcm}
 vin in cm dc 0 ac {drive_in}
-xtrim trim3 trim2 trim1 trim0 vdd 0 trim_drive code={code}
+xpins trim3 trim2 trim1 trim0 en lp vdd 0 pin_drive code={code} en=1 lp={lp}
 
 * the load otas' shared reference, filtered as in the core behind the largest vcm source impedance
 rvcm cm vcm_pin 10k

@@ -3,11 +3,12 @@ block_ota: splitting and load otas at the core's bias, inputs and outputs at vcm
 .include spice/ota_split.spice
 .include spice/ota_load.spice
 .include spice/trim_dac.spice
-.param vcm=0.95 drive_in=1 drive_out=0
+.param vcm=0.95 lp=0 drive_in=1 drive_out=0
 
 vdd vdd 0 {vdd}
 iref 0 iref 50u
-xbias iref vbn vdd 0 bias_tree
+elp lp 0 vdd 0 {lp}
+xbias iref vbn vdd lp vdd 0 bias_tree
 xc_vbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * each ota as in the core, the load on its trim dac at code 8

@@ -1,10 +1,12 @@
 block_trim_dac: 4-bit trim current DAC on the bias tree, all codes
 .include spice/bias_tree.spice
 .include spice/trim_dac.spice
+.param lp=0
 
 vsup vdd 0 {vdd}
 iref vdd iref 50u
-xbias iref vbn vdd 0 bias_tree
+elp lp 0 vdd 0 {lp}
+xbias iref vbn vdd lp vdd 0 bias_tree
 
 * out is held at 0.2 V from the DAC's own supply, so that supply also carries the out current, as the OTA does in the core
 vdac vdd vdd_dac 0

@@ -1,6 +1,6 @@
 balun into an ac-coupled mixer rf port with its switches on, trim at code 8
 .include bench/fixture.sp
-.param vcm=0.95 code=8 side=110 vbias=0.3
+.param vcm=0.95 code=8 en=1 lp=0 side=110 vbias=0.3
 
 vdd vdd 0 {vdd}
 vref vcmref 0 {vcm}
@@ -9,41 +9,19 @@ vsig sig vcmref dc 0 ac 1
 vmixbias mixbias 0 {vbias}
 iref1 0 iref1 50u
 iref2 0 iref2 50u
-xtrim trim3 trim2 trim1 trim0 vdd 0 trim_drive code={code}
+xpins trim3 trim2 trim1 trim0 en lp vdd 0 pin_drive code={code} en={en} lp={lp}
 
 * reference: the row benches' port, dc-coupled, switches off
-xdc in1 outp1 outn1 vcm1 iref1 trim3 trim2 trim1 trim0 vdd 0 balun_core
+xdc in1 outp1 outn1 vcm1 iref1 en lp trim3 trim2 trim1 trim0 vdd 0 balun_core
 xfix sig in1 outp1 outn1 vcm1 vcmref ifnode 0 fixture
 
 * the same port behind coupling capacitors
-xac in2 outp2 outn2 vcm2 iref2 trim3 trim2 trim1 trim0 vdd 0 balun_core
+xac in2 outp2 outn2 vcm2 iref2 en lp trim3 trim2 trim1 trim0 vdd 0 balun_core
 xport sig in2 outp2 outn2 vcm2 vcmref mixp mixn mixbias vdd 0 coupled_port side={side}
 
 * one coupling capacitor alone, to read its value at this corner
 vprobe probe 0 dc 0 ac 1
 xccprobe probe 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
-
-.subckt coupled_port sig in outp outn vcm vcmref mixp mixn mixbias vdd vss side=110
-rsource sig in 200 noisy=0
-rvcm vcmref vcm 10k
-
-* coupling capacitors
-xccp outp mixp sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
-xccn outn mixn sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
-
-* mixer rf port with one lo phase held: each side's first switch on, its second off
-xrmix mixp mixn vss sky130_fd_pr__res_high_po w=1.41 l=17
-xswp1 mixp vdd ifp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xswp2 mixp vss ifn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xswn1 mixn vdd ifn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xswn2 mixn vss ifp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcmixp mixp vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xcmixn mixn vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-
-* the mixer sets its own dc low, through bias resistors of about 200 kohm that load the port little
-xrbiasp ifp mixbias vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrbiasn ifn mixbias vss sky130_fd_pr__res_high_po w=0.35 l=200
-.ends coupled_port
 
 .control
 * search state, made before the first analysis so that every plot sees it

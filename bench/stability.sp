@@ -1,7 +1,7 @@
-.param vcm=0.95 code=8 vac_p=0 iac_p=0 vac_n=0 iac_n=0
+.param vcm=0.95 code=8 en=1 lp=0 vac_p=0 iac_p=0 vac_n=0 iac_n=0
 
 * the core's top level with each load OTA's inverting input on a Tian probe
-.subckt balun_loop in outp outn vcm iref trim3 trim2 trim1 trim0 vdd vss
+.subckt balun_loop in outp outn vcm iref en lp trim3 trim2 trim1 trim0 vdd vss
 xsplit_p in vcm_split outp vbn vdd vss ota_split
 xsplit_n vcm_split in outn vbn vdd vss ota_split
 xload_p vcm_load break_p outp vbn tail_p vdd vss ota_load
@@ -12,7 +12,7 @@ vloop_n outn break_n dc 0 ac {vac_n}
 iloop_n vss outn dc 0 ac {iac_n}
 xdac_p trim3 trim2 trim1 trim0 vbn tail_p vdd vss trim_dac
 xdac_n vdd vss vss vss vbn tail_n vdd vss trim_dac
-xbias iref vbn vdd vss bias_tree
+xbias iref vbn en lp vdd vss bias_tree
 xr_split vcm vcm_split vss sky130_fd_pr__res_high_po w=0.69 l=20
 xcs1 vss vcm_split vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xcs2 vss vcm_split vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
@@ -30,9 +30,9 @@ vref vcmref 0 {vcm}
 vif ifnode 0 {vcm}
 vsig sig vcmref dc 0
 iref 0 iref 50u
-xdut in outp outn vcm iref trim3 trim2 trim1 trim0 vdd 0 balun_loop
+xdut in outp outn vcm iref en lp trim3 trim2 trim1 trim0 vdd 0 balun_loop
 xfix sig in outp outn vcm vcmref ifnode 0 fixture
-xtrim trim3 trim2 trim1 trim0 vdd 0 trim_drive code={code}
+xpins trim3 trim2 trim1 trim0 en lp vdd 0 pin_drive code={code} en={en} lp={lp}
 
 * the trimmed load at both ends of the trim, then the other load at the reset code
 .control
