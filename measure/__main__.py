@@ -7,6 +7,7 @@ from pathlib import Path
 from .errors import MeasureError
 from .fit import balun_figures, gain_db, imbalance_db, phase_departure_deg
 from .reports import flow_figures
+from .settle import excursion, settling, sliding_windows, tone_amplitude
 from .sweep import MIN_AMPLITUDES, TRIM_CODES, best_code, input_p1db
 from .waveform import check_stop, read_waveform
 
@@ -47,6 +48,24 @@ def _parser() -> argparse.ArgumentParser:
     p1db = commands.add_parser("p1db", help="input 1 dB compression point from DIR/p1db_*.txt")
     p1db.add_argument("directory", type=Path, metavar="DIR")
     p1db.set_defaults(handler=_p1db)
+
+    settle = commands.add_parser("settle", help="time for gain and phase to settle after an edge, in sliding windows")
+    settle.add_argument("file", type=Path, metavar="FILE")
+    settle.add_argument("--freq", type=float, required=True, help="signal frequency (Hz)")
+    settle.add_argument("--edge", type=float, required=True, help="time of the edge, where the first window starts (s)")
+    settle.add_argument("--stop", type=float, required=True,
+                        help="stop time of the bench's transient, where the record must end (s)")
+    settle.add_argument("--end", type=float, help="end of the span after the edge (s, default the stop time)")
+    settle.add_argument("--settled", type=float, required=True,
+                        help="span before the end whose windows give the settled values (s)")
+    settle.add_argument("--gain-db", type=float, required=True, help="gain tolerance about its settled value (dB)")
+    settle.add_argument("--phase-deg", type=float, help="phase tolerance about its settled value (deg), if judged")
+    settle.add_argument("--in", dest="vin", default="v(in)", help="input column (default v(in))")
+    settle.add_argument("--outp", default="v(outp)", help="positive output column (default v(outp))")
+    settle.add_argument("--outn", default="v(outn)", help="negative output column (default v(outn))")
+    settle.add_argument("--mixer", nargs=2, metavar=("POSITIVE", "NEGATIVE"),
+                        help="columns whose difference gives the largest excursion after the edge")
+    settle.set_defaults(handler=_settle)
 
     flow = commands.add_parser("flow", help="route violations and worst slack from a flow/trim_reg.sh folder")
     flow.add_argument("directory", type=Path, metavar="DIR")
@@ -133,6 +152,40 @@ def _p1db(arguments):
     with _about(directory):
         compression = input_p1db(amplitudes, gains)
     return [("in_p1db_mv", compression.in_p1db_mv), ("gain_small_db", compression.gain_small_db)]
+
+
+def _settle(arguments):
+    wave = read_waveform(arguments.file)
+    columns = _columns(wave, arguments)
+    end = arguments.stop if arguments.end is None else arguments.end
+    check_stop(wave, arguments.stop)
+    if not arguments.edge < end <= arguments.stop:
+        raise MeasureError(f"the span from {arguments.edge * 1e9:g} to {end * 1e9:g} ns does not lie within the run")
+    mixer = [wave.column(name) for name in arguments.mixer or ()]
+
+    with _about(wave.source):
+        windows = sliding_windows(*columns, arguments.freq, arguments.edge, end)
+        found = settling(windows, arguments.edge, arguments.settled, arguments.gain_db, arguments.phase_deg)
+        figures = [
+            ("settle_us", found.time * 1e6),
+            ("gain_settle_us", found.gain_time * 1e6),
+        ]
+        if arguments.phase_deg is not None:
+            figures.append(("phase_settle_us", found.phase_time * 1e6))
+        figures += [
+            ("gain_db", found.gain_db),
+            ("phase_error_deg", abs(found.phase_departure_deg)),
+            ("amplitude_mv", found.amplitude * 1e3),
+        ]
+        if mixer:
+            difference = mixer[0] - mixer[1]
+            periods = math.floor(arguments.settled * arguments.freq + 1e-6)
+            start = windows.end[-1] - periods / arguments.freq
+            figures += [
+                ("excursion_mv", excursion(wave.time, difference, arguments.edge, end) * 1e3),
+                ("mixer_amplitude_mv", tone_amplitude(wave.time, difference, arguments.freq, start, periods) * 1e3),
+            ]
+    return figures
 
 
 def _flow(arguments):

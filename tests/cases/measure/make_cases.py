@@ -120,6 +120,61 @@ def compression_sweep():
         })
 
 
+def settling_pair(path, time, input_phase_deg, amplitude, departure_deg, columns=None):
+    # outp and outn each carry half of AMPLITUDE, DEPARTURE_DEG from antiphase split evenly between them
+    half = np.radians(departure_deg) / 2
+    angle = 2 * np.pi * F433 * time + np.radians(input_phase_deg)
+    write(path, {
+        "time": time,
+        "v(in)": 0.005 * np.cos(angle) + 0.95,
+        "v(outp)": amplitude / 2 * np.cos(angle + half) + COMMON_MODE,
+        "v(outn)": -amplitude / 2 * np.cos(angle - half) + COMMON_MODE,
+        **(columns or {}),
+    })
+
+
+def settle_wake():
+    # off until 20 ns, then the gain rises to 2 and the departure falls to 1.5 degrees, and the
+    # mixer's side carries 0.9 of the output with a 30 mV step that decays in 30 ns
+    edge = 20e-9
+    time = irregular_time(0.0, 220e-9, 1 / F433 / 32)
+    after = np.clip(time - edge, 0.0, None)
+    on = time >= edge
+    amplitude = np.where(on, 0.01 * (1 - 0.98 * np.exp(-after / 12e-9)), 0.01 * 0.002)
+    departure = np.where(on, 1.5 + 8.0 * np.exp(-after / 20e-9), 40.0)
+    half = np.radians(departure) / 2
+    angle = 2 * np.pi * F433 * time + np.radians(20.0)
+    differential = amplitude * np.cos(half) * np.cos(angle)
+    mixer = 0.9 * differential + np.where(on, 0.03 * np.exp(-after / 30e-9), 0.0)
+    settling_pair(HERE / "settle" / "wake.txt", time, 20.0, amplitude, departure,
+                  {"v(mixp)": 0.3 + mixer / 2, "v(mixn)": 0.3 - mixer / 2})
+
+
+def settle_modes():
+    # at 10 ns the gain steps from 2 to 2.5 (6 ns) and the departure from 1 to 5 degrees (20 ns),
+    # at 110 ns both return, the gain in 15 ns and the departure in 8 ns
+    first, second = 10e-9, 110e-9
+    time = irregular_time(0.0, 210e-9, 1 / F433 / 32)
+    amplitude = np.full(time.shape, 0.01)
+    departure = np.full(time.shape, 1.0)
+    rise = (time >= first) & (time < second)
+    fall = time >= second
+    amplitude[rise] = 0.0125 - 0.0025 * np.exp(-(time[rise] - first) / 6e-9)
+    departure[rise] = 5.0 - 4.0 * np.exp(-(time[rise] - first) / 20e-9)
+    amplitude[fall] = 0.01 + 0.0025 * np.exp(-(time[fall] - second) / 15e-9)
+    departure[fall] = 1.0 + 4.0 * np.exp(-(time[fall] - second) / 8e-9)
+    settling_pair(HERE / "settle" / "modes.txt", time, -35.0, amplitude, departure)
+
+
+def settle_short():
+    # still rising when the record ends
+    edge = 10e-9
+    time = irregular_time(0.0, 110e-9, 1 / F433 / 32)
+    after = np.clip(time - edge, 0.0, None)
+    settling_pair(HERE / "settle" / "short.txt", time, 0.0, 0.01 * (1 - 0.5 * np.exp(-after / 200e-9)),
+                  np.full(time.shape, 1.0))
+
+
 if __name__ == "__main__":
     balun_pair()
     startup_pair()
@@ -128,3 +183,6 @@ if __name__ == "__main__":
     trim_sweep("trim_rising", lambda code: 0.15 * (code - 4.3), lambda code: 0.3 * (code - 2.5))
     trim_sweep("trim_falling", lambda code: -0.12 * (code - 10.4), lambda code: -0.25 * (code - 12))
     compression_sweep()
+    settle_wake()
+    settle_modes()
+    settle_short()
