@@ -1,0 +1,46 @@
+balun supply current with en low, from a supply ramp
+.include bench/fixture.sp
+.param vcm=0.95 code=8 en=0 lp=0 stray=0
+
+* the operating point is reached from the ramps alone, never from .op
+vdd vdd 0 pwl(0 0 1u {vdd})
+vref vcmref 0 pwl(0 0 1u {vcm})
+vif ifnode 0 {vcm}
+vsig sig vcmref dc 0
+
+* the radio's reference current, drawn from vdd and turned off with en, or left on with stray
+* its compliance ends at vdd, so the pin never rises above the rail during the ramp
+biref vdd iref i = {50u * max(en, stray)} * (1 - exp(-max(v(vdd) - v(iref), 0) / 0.05))
+
+xdut in outp outn vcm iref en lp trim3 trim2 trim1 trim0 vdd 0 balun_core
+xfix sig in outp outn vcm vcmref ifnode 0 fixture
+xpins trim3 trim2 trim1 trim0 en lp vdd 0 pin_drive code={code} en={en} lp={lp}
+
+.control
+* the outputs and the tail nodes drift up on leakage for hundreds of microseconds, and the current
+* falls as they charge, so the last window's mean bounds the settled leakage from above
+save i(vdd) v(xdut.vbn)
+tran 20n 200u uic
+meas tran early avg i(vdd) from=100u to=150u > /dev/null
+meas tran late avg i(vdd) from=150u to=200u > /dev/null
+meas tran vbn_late avg v(xdut.vbn) from=150u to=200u > /dev/null
+let off_idd_ua = -late * 1e6
+let off_idd_change_pct = (early - late) / late * 100
+let vbn_mv = vbn_late * 1e3
+echo "off_idd_ua = $&off_idd_ua"
+echo "off_idd_change_pct = $&off_idd_change_pct"
+echo "vbn_mv = $&vbn_mv"
+
+* iref left on with en low flows into the off switch
+alterparam stray = 1
+reset
+save i(vdd) v(xdut.vbn)
+tran 20n 40u uic
+meas tran stray_supply avg i(vdd) from=20u to=40u > /dev/null
+meas tran vbn_stray avg v(xdut.vbn) from=20u to=40u > /dev/null
+let stray_idd_ua = -stray_supply * 1e6
+let stray_vbn_mv = vbn_stray * 1e3
+echo "stray_idd_ua = $&stray_idd_ua"
+echo "stray_vbn_mv = $&stray_vbn_mv"
+.endc
+.end
