@@ -8,7 +8,7 @@ LOCKED_CORNERS := tt,slow_cold,slow_hot,fast_hot
 RUN_mc := signoff sim signoff/balun.toml yield --corner slow_cold --samples 1000 -j 8 --out build/mc
 RUN_crossings := signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 8 --out build/crossings
 
-.PHONY: sim test pytest signoff mc crossings blocks layout vcm-filters interface plots flow iip3 trim-search
+.PHONY: sim test pytest signoff mc crossings blocks layout vcm-filters interface modes plots flow iip3 trim-search
 
 sim:
 	signoff sim signoff/balun.toml $(TYPICAL_BENCHES) --corner tt -j 2
@@ -56,6 +56,13 @@ vcm-filters:
 # the mixer's rf port ac-coupled with its switches on, outside CI, recorded in doc/datasheet.rst
 interface: layout
 	signoff sim bench/interface.toml interface --corner $(LOCKED_CORNERS) -j 2 --out build/interface
+
+# wake and mode changes at the four corners, outside CI, whose rows stand at tt and slow_cold alone
+# the figures go to build/modes.txt; MODES_VIEW=--schematic runs the schematic instead of the extraction
+modes: layout
+	rm -rf build/modes build/modes.txt
+	set -o pipefail; signoff sim signoff/balun.toml wake mode --corner $(LOCKED_CORNERS) -j 2 --out build/modes \
+		$(MODES_VIEW) | tee build/modes.txt
 
 # the datasheet's plots, from runs of the extracted core at the locked corners; needs matplotlib
 plots: layout
