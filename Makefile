@@ -7,8 +7,10 @@ CROSSING_BENCHES := $(BLOCK_BENCHES) ac tran433 trim noise stability headroom
 LOCKED_CORNERS := tt,slow_cold,slow_hot,fast_hot
 RUN_mc := signoff sim signoff/balun.toml yield --corner slow_cold --samples 1000 -j 8 --out build/mc
 RUN_crossings := signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 8 --out build/crossings
+VCM_ENDS := slow_cold_vcm_low,slow_cold_vcm_high,sf_cold_1v62_vcm_low,sf_cold_1v62_vcm_high,fs_cold_1v62_vcm_low,fs_cold_1v62_vcm_high
+RUN_offsets := signoff sim bench/crossings.toml tran433 trim headroom --corner $(VCM_ENDS) --at offset=-0.002,0.002 -j 8 --out build/offsets
 
-.PHONY: sim test pytest signoff mc crossings blocks layout vcm-filters interface modes plots flow iip3 trim-search
+.PHONY: sim test pytest signoff mc crossings offsets blocks layout vcm-filters interface modes plots flow iip3 trim-search
 
 # the benches simulate the extracted core, so the layout comes first
 sim: layout
@@ -33,8 +35,8 @@ pytest:
 signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# outside CI, both write their figures into doc/corners.rst
-mc crossings: layout
+# outside CI, each writes its figures into doc/corners.rst
+mc crossings offsets: layout
 	mkdir -p build
 	rm -f build/$@.seconds
 	set -o pipefail; start=$$(date +%s); \
@@ -62,7 +64,7 @@ interface: layout
 # the figures go to build/modes.txt; MODES_VIEW=--schematic runs the schematic instead of the extraction
 modes: layout
 	rm -rf build/modes build/modes.txt
-	set -o pipefail; signoff sim signoff/balun.toml wake mode --corner $(LOCKED_CORNERS) -j 2 --out build/modes \
+	set -o pipefail; signoff sim signoff/balun.toml wake mode --corner $(LOCKED_CORNERS) -j 8 --out build/modes \
 		$(MODES_VIEW) | tee build/modes.txt
 
 # the datasheet's plots, from runs of the extracted core at the locked corners; needs matplotlib

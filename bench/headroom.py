@@ -256,7 +256,7 @@ def control(vectors, start, stop, file_name):
 
 
 def run(name, vcm, vectors, start, stop, netlist=None):
-    parameters = f".param vcm={vcm} code={CODE} en=1 lp=0"
+    parameters = f".param vcm={vcm} offset=0 code={CODE} en=1 lp=0"
     text = "\n".join([parameters, deck.body(BODY.name), control(vectors, start, stop, f"{name}.txt")])
     try:
         deck.simulate(name, text, netlist=netlist)

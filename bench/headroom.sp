@@ -2,7 +2,7 @@
 vdd vdd 0 {vdd}
 vref vcmref 0 {vcm}
 vif ifnode 0 {vcm}
-vsig sig vcmref dc 0
+vsig sig vcmref dc {offset}
 iref 0 iref 50u
 xdut in outp outn vcm iref en lp trim3 trim2 trim1 trim0 vdd 0 balun_core
 xfix sig in outp outn vcm vcmref ifnode 0 fixture

@@ -1,11 +1,11 @@
 balun input-referred noise at 433 MHz, trim at code 8
 .include bench/fixture.sp
-.param vcm=0.95 code=8 en=1 lp=0
+.param vcm=0.95 offset=0 code=8 en=1 lp=0
 
 vdd vdd 0 {vdd}
 vref vcmref 0 {vcm}
 vif ifnode 0 {vcm}
-vsig sig vcmref dc 0 ac 1
+vsig sig vcmref dc {offset} ac 1
 iref 0 iref 50u
 xdut in outp outn vcm iref en lp trim3 trim2 trim1 trim0 vdd 0 balun_core
 xfix sig in outp outn vcm vcmref ifnode 0 fixture

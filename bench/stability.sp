@@ -1,4 +1,4 @@
-.param vcm=0.95 code=8 en=1 lp=0 vac_p=0 iac_p=0 vac_n=0 iac_n=0
+.param vcm=0.95 offset=0 code=8 en=1 lp=0 vac_p=0 iac_p=0 vac_n=0 iac_n=0
 
 * the core's top level with each load OTA's inverting input on a Tian probe
 .subckt balun_loop in outp outn vcm iref en lp trim3 trim2 trim1 trim0 vdd vss
@@ -28,7 +28,7 @@ xc_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 vdd vdd 0 {vdd}
 vref vcmref 0 {vcm}
 vif ifnode 0 {vcm}
-vsig sig vcmref dc 0
+vsig sig vcmref dc {offset}
 iref 0 iref 50u
 xdut in outp outn vcm iref en lp trim3 trim2 trim1 trim0 vdd 0 balun_loop
 xfix sig in outp outn vcm vcmref ifnode 0 fixture

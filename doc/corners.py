@@ -1,4 +1,4 @@
-"""Figures of make crossings and make mc, written into doc/corners.rst."""
+"""Figures of make crossings, make offsets and make mc, written into doc/corners.rst."""
 
 import argparse
 import csv
@@ -20,6 +20,9 @@ CORE_CONFIG = ROOT / "signoff" / "balun.toml"
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 VERDICT = re.compile(r"^row (\w+), ([^:]+): (.*)$", re.MULTILINE)
 LOGS = ("run.log", "post.log", "command.log")
+# run folders of the rows judged with lp high, and of the offset run's input offsets
+POWER_SAVING = "_lp_1"
+OFFSET_RUN = re.compile(r"^(?P<corner>.+?)(?P<saving>_lp_1)?_offset_(?P<offset>[-+]?[0-9.]+)$")
 WIDTH = 100
 
 
@@ -39,6 +42,7 @@ class Column:
 class Table:
     title: str
     columns: tuple[Column, ...]
+    suffix: str = ""
 
 
 TABLES = (
@@ -51,6 +55,16 @@ TABLES = (
         Column("noise (nV/rtHz)", "noise", "vn_in_nv", "{:.2f}"),
         Column("load phase margin (deg)", "stability", "phase_margin_deg", "{:.1f}"),
     )),
+    Table("balun_core in power saving (lp high), signal rows", (
+        Column("gain (dB)", "tran433", "gain_db", "{:.2f}"),
+        Column("phase error (deg)", "tran433", "phase_error_deg", "{:.2f}"),
+        Column("bandwidth (MHz)", "ac", "bw_mhz", "{:.0f}"),
+        Column("trimmed imbalance (dB)", "trim", "imbalance_db", "{:.3f}"),
+        Column("best code", "trim", "best_code", "{:.0f}"),
+        Column("trimmed phase error (deg)", "trim", "phase_error_deg", "{:.2f}"),
+        Column("vcm margin (mV)", "headroom", "cm_margin_mv", "{:.0f}"),
+        Column("load phase margin (deg)", "stability", "phase_margin_deg", "{:.1f}"),
+    ), suffix=POWER_SAVING),
     Table("balun_core, operating point", (
         Column("vcm window low (V)", "headroom", "window_low_v", "{:.3f}"),
         Column("vcm window high (V)", "headroom", "window_high_v", "{:.3f}"),
@@ -183,18 +197,19 @@ def crossings(folder, command, document):
     date, seconds = run_facts(folder)
     rows = values(folder)
     names = corners()
-    columns = [column for table in TABLES for column in table.columns]
+    needed = dict.fromkeys((column.bench, table.suffix, column.figure) for table in TABLES for column in table.columns)
     figures, missing = {}, []
-    for bench in dict.fromkeys(column.bench for column in columns):
+    for bench, suffix in dict.fromkeys((bench, suffix) for bench, suffix, _ in needed):
         for corner in names:
             try:
-                figures[bench, corner] = run_figures(folder, bench, corner)
+                figures[bench, corner + suffix] = run_figures(folder, bench, corner + suffix)
             except ReportError as error:
                 missing.append(str(error))
-    for column in columns:
+    for bench, suffix, figure in needed:
         for corner in names:
-            if (column.bench, corner) in figures and column.figure not in figures[column.bench, corner]:
-                missing.append(f"{column.bench} at {corner} printed no {column.figure}")
+            found = figures.get((bench, corner + suffix))
+            if found is not None and figure not in found:
+                missing.append(f"{bench} at {corner + suffix} printed no {figure}")
     if missing:
         raise ReportError("; ".join(missing))
 
@@ -204,7 +219,7 @@ def crossings(folder, command, document):
         f"{netlists(rows)}, and the block testbenches include the block schematics of spice/.", WIDTH, break_on_hyphens=False) + [""]
     for table in TABLES:
         header = ["corner"] + [column.heading for column in table.columns]
-        body = [[corner] + [column.style.format(figures[(column.bench, corner)][column.figure])
+        body = [[corner] + [column.style.format(figures[(column.bench, corner + table.suffix)][column.figure])
                             for column in table.columns] for corner in names]
         lines += simple_table(table.title, header, body)
 
@@ -215,6 +230,71 @@ def crossings(folder, command, document):
     lines += simple_table("rows judged by signoff sim over the same runs",
                           ["row", "verdict", "worst figure, limit, corner and spread"], body)
     replace_section(document, "crossings", lines)
+
+
+# input offset run
+OFFSET_COLUMNS = (
+    Column("gain (dB)", "tran433", "gain_db", "{:.2f}"),
+    Column("phase error (deg)", "tran433", "phase_error_deg", "{:.2f}"),
+    Column("imbalance (dB)", "tran433", "imbalance_db", "{:+.2f}"),
+    Column("trimmed imbalance (dB)", "trim", "imbalance_db", "{:.3f}"),
+    Column("best code", "trim", "best_code", "{:.0f}"),
+    Column("trimmed phase error (deg)", "trim", "phase_error_deg", "{:.2f}"),
+    Column("vcm margin (mV)", "headroom", "cm_margin_mv", "{:.0f}"),
+)
+
+
+def offset_runs(folder):
+    """The (corner, mode, offset) of every tran433 run folder, in the order of the configuration's corners."""
+    found = []
+    for directory in sorted((folder / "spec" / "tran433").glob("*_offset_*")):
+        match = OFFSET_RUN.match(directory.name)
+        if not match:
+            raise ReportError(f"cannot read the corner and offset of {directory}")
+        found.append((match["corner"], "power saving" if match["saving"] else "normal", float(match["offset"]),
+                      directory.name))
+    if not found:
+        raise ReportError(f"{folder} holds no tran433 run with an input offset")
+    order = {name: index for index, name in enumerate(corners())}
+    unknown = sorted({corner for corner, *_ in found if corner not in order})
+    if unknown:
+        raise ReportError(f"{', '.join(unknown)} is not a corner of {CONFIG.name}")
+    return sorted(found, key=lambda run: (order[run[0]], run[1] != "normal", run[2]))
+
+
+def offsets(folder, command, document):
+    date, seconds = run_facts(folder)
+    rows = values(folder)
+    body, missing = [], []
+    for corner, mode, offset, name in offset_runs(folder):
+        cells = [corner, mode, f"{offset * 1000:+.0f}"]
+        for column in OFFSET_COLUMNS:
+            try:
+                found = run_figures(folder, column.bench, name)
+            except ReportError as error:
+                missing.append(str(error))
+                continue
+            if column.figure not in found:
+                missing.append(f"{column.bench} at {name} printed no {column.figure}")
+                continue
+            cells.append(column.style.format(found[column.figure]))
+        body.append(cells)
+    if missing:
+        raise ReportError("; ".join(dict.fromkeys(missing)))
+
+    lines = textwrap.wrap(
+        "The tables of this section are generated by doc/corners.py from the output of ``make offsets``, "
+        f"which ran ``{command}`` on {date} in {seconds} s of wall time. balun_core is simulated as its "
+        f"{netlists(rows)}.", WIDTH, break_on_hyphens=False) + [""]
+    header = ["corner", "mode", "offset (mV)"] + [column.heading for column in OFFSET_COLUMNS]
+    lines += simple_table("input held away from vcm by the offset", header, body)
+    found = verdicts(folder.with_suffix(".log"))
+    if not found:
+        raise ReportError(f"{folder.with_suffix('.log')} holds no row verdict")
+    verdict_body = [[name, status, summary.replace("*", r"\*")] for name, status, summary in found]
+    lines += simple_table("rows judged by signoff sim over the same runs",
+                          ["row", "verdict", "worst figure, limit, corner and spread"], verdict_body)
+    replace_section(document, "offsets", lines)
 
 
 # 1000-sample yield run
@@ -309,14 +389,14 @@ def mc(folder, command, document):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("run", choices=("crossings", "mc"))
+    parser.add_argument("run", choices=("crossings", "mc", "offsets"))
     parser.add_argument("folder", type=Path)
     parser.add_argument("--command", required=True, help="the signoff sim command that made the folder")
     parser.add_argument("--document", type=Path, default=DOCUMENT, help="the page to rewrite")
     arguments = parser.parse_args()
     try:
-        (crossings if arguments.run == "crossings" else mc)(arguments.folder.resolve(), arguments.command,
-                                                            arguments.document)
+        report = {"crossings": crossings, "mc": mc, "offsets": offsets}[arguments.run]
+        report(arguments.folder.resolve(), arguments.command, arguments.document)
     except (ReportError, OSError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"corners: error: {error}", file=sys.stderr)
         return 2

@@ -296,6 +296,17 @@ load tail sits at 0.38 V at that corner.
 The smallest load phase margin, 75.1 deg, is at slow_cold_1v98, and the lowest gain, 5.73 dB, at
 fast_hot_1v62. The largest phase error at code 8, 1.71 deg, is at slow_hot_rc_low.
 
+Input offset at the ends of the vcm range
+-----------------------------------------
+
+The LNA drives the input DC-coupled, so its DC level can differ from vcm. ``make offsets`` runs the
+tran433, trim and headroom testbenches with the input held 2 mV below and 2 mV above vcm, at both
+ends of the vcm range (0.92 and 0.98 V) at slow_cold and at the cold skewed crossings, in both
+modes, and rewrites the table below with doc/corners.py.
+
+.. begin offsets figures
+.. end offsets figures
+
 Mismatch at slow_cold
 ---------------------
 

@@ -118,3 +118,77 @@ def test_configured_netlist_is_named_after_the_configuration(tmp_path):
     assert result.returncode == 0, result.stderr
     text = " ".join(page.read_text().split())
     assert 'on the netlist extracted from its layout (parasitics "c") of balun_core' in text
+
+
+OFFSET_PAGE = "Corners\n=======\n\n.. begin offsets figures\n.. end offsets figures\n"
+OFFSET_FIGURES = {
+    "tran433": {"gain_db": 6.4, "phase_error_deg": 2.5, "imbalance_db": -0.3},
+    "trim": {"imbalance_db": 0.05, "best_code": 7, "phase_error_deg": 2.8},
+    "headroom": {"cm_margin_mv": 61.0},
+}
+
+
+def offset_run(tmp_path, names, drop=None):
+    folder = tmp_path / "offsets"
+    for name in names:
+        for bench, figures in OFFSET_FIGURES.items():
+            run = folder / "spec" / bench / name
+            run.mkdir(parents=True)
+            # the power-saving runs read apart from the normal ones by their gain
+            shown = dict(figures, gain_db=7.1) if "_lp_1" in name and bench == "tran433" else figures
+            if drop == (bench, name):
+                shown = {key: value for key, value in shown.items() if key != "phase_error_deg"}
+            log = "command.log" if bench in ("trim", "headroom") else "post.log"
+            (run / log).write_text("".join(f"{key} = {value}\n" for key, value in shown.items()))
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ngain,x,6.4,dB,configured\n")
+    (tmp_path / "offsets.seconds").write_text("77\n")
+    (tmp_path / "offsets.log").write_text("row gain, met: 6.4 dB (at least 4.5, at most 8) at slow_cold_vcm_low\n")
+    page = tmp_path / "corners.rst"
+    page.write_text(OFFSET_PAGE)
+    return folder, page
+
+
+def offset_report(folder, page):
+    return subprocess.run([sys.executable, "doc/corners.py", "offsets", str(folder), "--command", "signoff sim y",
+                           "--document", str(page)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def test_offset_runs_read_back_in_corner_and_offset_order(tmp_path):
+    names = ["sf_cold_1v62_vcm_high_offset_0.002", "slow_cold_vcm_low_lp_1_offset_-0.002",
+             "slow_cold_vcm_low_offset_0.002", "slow_cold_vcm_low_offset_-0.002"]
+    folder, page = offset_run(tmp_path, names)
+    result = offset_report(folder, page)
+    assert result.returncode == 0, result.stderr
+    lines = [line.split() for line in page.read_text().splitlines() if line.strip().startswith(("slow", "sf"))]
+    assert [line[:4] for line in lines] == [
+        ["slow_cold_vcm_low", "normal", "-2", "6.40"],
+        ["slow_cold_vcm_low", "normal", "+2", "6.40"],
+        ["slow_cold_vcm_low", "power", "saving", "-2"],
+        ["sf_cold_1v62_vcm_high", "normal", "+2", "6.40"],
+    ]
+    assert lines[2][4] == "7.10"
+    assert lines[0][-4:] == ["0.050", "7", "2.80", "61"]
+    assert "77 s of wall time" in page.read_text()
+
+
+def test_offset_run_without_a_figure_fails(tmp_path):
+    name = "slow_cold_vcm_low_offset_0.002"
+    folder, page = offset_run(tmp_path, [name], drop=("trim", name))
+    result = offset_report(folder, page)
+    assert result.returncode == 2
+    assert "phase_error_deg" in result.stderr
+    assert page.read_text() == OFFSET_PAGE
+
+
+def test_offset_run_at_an_unknown_corner_fails(tmp_path):
+    folder, page = offset_run(tmp_path, ["nokit_corner_offset_0.002"])
+    result = offset_report(folder, page)
+    assert result.returncode == 2
+    assert "nokit_corner" in result.stderr
+
+
+def test_folder_without_offset_runs_fails(tmp_path):
+    folder, page = offset_run(tmp_path, ["slow_cold_vcm_low"])
+    result = offset_report(folder, page)
+    assert result.returncode == 2
+    assert "no tran433 run with an input offset" in result.stderr
