@@ -62,7 +62,6 @@ TABLES = (
         Column("trimmed imbalance (dB)", "trim", "imbalance_db", "{:.3f}"),
         Column("best code", "trim", "best_code", "{:.0f}"),
         Column("trimmed phase error (deg)", "trim", "phase_error_deg", "{:.2f}"),
-        Column("vcm margin (mV)", "headroom", "cm_margin_mv", "{:.0f}"),
         Column("load phase margin (deg)", "stability", "phase_margin_deg", "{:.1f}"),
     ), suffix=POWER_SAVING),
     Table("balun_core, operating point", (
