@@ -191,6 +191,16 @@ def replace_section(document, name, lines):
     document.write_text(head + "\n".join([begin, ""] + lines + [end]) + tail)
 
 
+def verdict_table(folder):
+    """The row verdicts that signoff sim printed into the run's log, as a table."""
+    found = verdicts(folder.with_suffix(".log"))
+    if not found:
+        raise ReportError(f"{folder.with_suffix('.log')} holds no row verdict")
+    body = [[name, status, summary.replace("*", r"\*")] for name, status, summary in found]
+    return simple_table("rows judged by signoff sim over the same runs",
+                        ["row", "verdict", "worst figure, limit, corner and spread"], body)
+
+
 # crossings
 def crossings(folder, command, document):
     date, seconds = run_facts(folder)
@@ -222,12 +232,7 @@ def crossings(folder, command, document):
                             for column in table.columns] for corner in names]
         lines += simple_table(table.title, header, body)
 
-    found = verdicts(folder.with_suffix(".log"))
-    if not found:
-        raise ReportError(f"{folder.with_suffix('.log')} holds no row verdict")
-    body = [[name, status, summary.replace("*", r"\*")] for name, status, summary in found]
-    lines += simple_table("rows judged by signoff sim over the same runs",
-                          ["row", "verdict", "worst figure, limit, corner and spread"], body)
+    lines += verdict_table(folder)
     replace_section(document, "crossings", lines)
 
 
@@ -287,12 +292,7 @@ def offsets(folder, command, document):
         f"{netlists(rows)}.", WIDTH, break_on_hyphens=False) + [""]
     header = ["corner", "mode", "offset (mV)"] + [column.heading for column in OFFSET_COLUMNS]
     lines += simple_table("input held away from vcm by the offset", header, body)
-    found = verdicts(folder.with_suffix(".log"))
-    if not found:
-        raise ReportError(f"{folder.with_suffix('.log')} holds no row verdict")
-    verdict_body = [[name, status, summary.replace("*", r"\*")] for name, status, summary in found]
-    lines += simple_table("rows judged by signoff sim over the same runs",
-                          ["row", "verdict", "worst figure, limit, corner and spread"], verdict_body)
+    lines += verdict_table(folder)
     replace_section(document, "offsets", lines)
 
 

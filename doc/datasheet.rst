@@ -6,7 +6,8 @@ ISM-band radio on SKY130. It converts the low-noise amplifier's single-ended out
 differential drive for a voltage-mode double-balanced passive mixer, with 6 dB of differential
 gain from one supply of 1.62 to 1.98 V over -40 to 85 C. The core (balun_core) is built from
 transistors, resistors and capacitors of the sky130A PDK and drawn in Magic. It measures
-10991 um2.
+10991 um2. Besides its normal mode it has a power-saving mode at about half the supply current and
+an off mode that draws leakage only (Modes).
 
 The balun is an OTA power-splitting balun. Two identical five-transistor OTAs (ota_split) are
 driven in antiphase from the one input, and each output is loaded by a diode-connected OTA
@@ -38,6 +39,7 @@ Block diagram
 
       vcm --RC--> vcm_split (10 pF MOS decap)     vcm --RC--> vcm_load (1.7 pF MOS decap)
       iref --> bias_tree --> vbn (3 pF MIM decap) --> every tail unit and DAC segment
+      en --> bias_tree (off switch on vbn)        lp --> bias_tree (second half of the reference)
 
 Pins
 ----
@@ -57,10 +59,19 @@ Pins
      - differential output to the mixer's RF port, which must be AC-coupled (see Mixer interface)
    * - vcm
      - input
-     - common-mode reference, 0.95 V at every corner, DC only, source impedance up to 10 kohm
+     - common-mode reference, 0.95 V (0.92 to 0.98 V) at every corner, DC only, source impedance
+       up to 10 kohm
    * - iref
      - input
-     - 50 uA reference current into the pin (the pin sits at about 0.76 V)
+     - 50 uA reference current into the pin (the pin sits at about 0.76 V in normal mode), turned
+       off by the radio while en is low
+   * - en
+     - input
+     - enable from the radio's sequencer, static CMOS, active high; low turns the core off
+       (Modes), and must stay low until the trim register has been reset
+   * - lp
+     - input
+     - power saving from the trim register, static CMOS, active high, 0 after reset
    * - trim3..trim0
      - input
      - static CMOS trim code from the trim register, 8 after reset
@@ -85,9 +96,9 @@ Operating conditions
    * - temperature
      - -40 to 85 C
    * - input
-     - 433 MHz from a 200 ohm source whose DC is at vcm
+     - 433 MHz from a 200 ohm source whose DC is within 2 mV of vcm
    * - vcm
-     - 0.95 V, driven from at most 10 kohm
+     - 0.95 V nominal, 0.92 to 0.98 V, driven from at most 10 kohm
    * - iref
      - 50 uA into the pin
    * - load
@@ -95,6 +106,8 @@ Operating conditions
        (W/L 8/0.15 um) and 100 fF of cap_mim_m3_1 on each side
    * - trim
      - static levels on trim3..trim0, code 8 at reset
+   * - modes
+     - static levels on en and lp; iref off while en is low
 
 The IP is characterised at four corners:
 
@@ -167,9 +180,9 @@ extracted corner run (see Runs), except the input common mode (interface run) an
      -
      - ac, extracted
    * - -3 dB bandwidth, from the 10 MHz gain
-     - 1619 (slow_hot)
-     - 1987
-     - 1987 (tt)
+     - 1618 (slow_hot)
+     - 1986
+     - 1986 (tt)
      - MHz
      - at least 800
      - ac, extracted
@@ -181,9 +194,9 @@ extracted corner run (see Runs), except the input common mode (interface run) an
      -
      - ac, extracted
    * - phase error from 180 deg at 433 MHz
-     - 0.77 (fast_hot)
-     - 1.08
-     - 1.57 (slow_hot)
+     - 0.75 (fast_hot)
+     - 1.07
+     - 1.56 (slow_hot)
      - deg
      - at most 4
      - tran433, extracted
@@ -195,15 +208,15 @@ extracted corner run (see Runs), except the input common mode (interface run) an
      -
      - tran433, extracted
    * - imbalance at the best trim code
-     - 0.001 (slow_cold)
-     - 0.028
-     - 0.069 (slow_hot)
+     - 0.0002 (slow_cold)
+     - 0.027
+     - 0.067 (slow_hot)
      - dB
      - at most 0.2
      - trim, extracted
    * - phase error at the best trim code
-     - 0.77 (fast_hot)
-     - 1.08
+     - 0.75 (fast_hot)
+     - 1.07
      - 1.82 (slow_cold)
      - deg
      - at most 4
@@ -260,7 +273,7 @@ extracted corner run (see Runs), except the input common mode (interface run) an
    * - load OTA phase margin
      - 75.7 (slow_cold)
      - 76.2
-     - 78.0 (fast_hot)
+     - 78.1 (fast_hot)
      - deg
      - at least 60
      - stability, schematic half-circuits with the extracted wiring capacitance
@@ -272,9 +285,9 @@ extracted corner run (see Runs), except the input common mode (interface run) an
      - at least 0.95 at slow_cold
      - yield, extracted
    * - sigma of the untrimmed imbalance, 100 mismatch samples
-     - 0.149 (slow_hot)
-     - 0.176
-     - 0.203 (slow_cold)
+     - 0.153 (slow_hot)
+     - 0.175
+     - 0.236 (slow_cold)
      - dB
      -
      - yield, extracted
@@ -300,8 +313,14 @@ extracted corner run (see Runs), except the input common mode (interface run) an
      -
      - balun_core.area_um2 from signoff run signoff/balun_core.toml, drawn layout
 
-The vcm window (headroom testbench, schematic) lies between 0.783 and 1.422 V at tt and narrows to 0.814 to 1.137 V at slow_cold.
-The 1000-sample run at slow_cold on the extracted core finds a sigma of 0.218 dB for the untrimmed
+The vcm window (headroom testbench, swept on the schematic with the extracted core's dc point
+checked) lies between 0.783 and 1.422 V at tt and narrows to 0.814 to 1.137 V at slow_cold. Every
+row holds for vcm from 0.92 to 0.98 V, which ``make crossings`` shows with vcm at both ends at
+slow_cold and at the cold skewed crossings (sf and fs at 1.62 V and -40 C). The narrowest case is
+sf_cold_1v62 with vcm at 0.98 V, whose window ends at 1.038 V, 57.6 mV above vcm (doc/corners.rst).
+The LNA's DC level must follow vcm within 2 mV, because an offset between the input and vcm moves
+the phase error (Mixer interface).
+The 1000-sample run at slow_cold on the extracted core finds a sigma of 0.212 dB for the untrimmed
 imbalance and every sample within the trim's reach.
 
 Trim
@@ -328,85 +347,303 @@ the extracted corner run, without mismatch. The best code is 8 at tt, slow_hot a
      - slow_hot (dB)
      - fast_hot (dB)
    * - 0
-     - +1.537
+     - +1.539
      - +1.443
-     - +1.475
-     - +1.736
+     - +1.477
+     - +1.738
    * - 1
-     - +1.322
-     - +1.217
-     - +1.265
-     - +1.498
+     - +1.323
+     - +1.218
+     - +1.266
+     - +1.499
    * - 2
-     - +1.116
-     - +1.001
-     - +1.062
-     - +1.269
+     - +1.117
+     - +1.002
+     - +1.063
+     - +1.271
    * - 3
-     - +0.912
+     - +0.913
      - +0.788
-     - +0.861
-     - +1.046
+     - +0.863
+     - +1.048
    * - 4
-     - +0.711
-     - +0.578
-     - +0.663
-     - +0.828
+     - +0.712
+     - +0.579
+     - +0.664
+     - +0.830
    * - 5
-     - +0.521
-     - +0.380
-     - +0.475
-     - +0.621
+     - +0.522
+     - +0.381
+     - +0.477
+     - +0.623
    * - 6
-     - +0.336
-     - +0.187
-     - +0.293
-     - +0.420
+     - +0.337
+     - +0.188
+     - +0.294
+     - +0.422
    * - 7
-     - +0.155
-     - -0.001
-     - +0.113
-     - +0.225
+     - +0.156
+     - -0.000
+     - +0.115
+     - +0.227
    * - 8
-     - -0.028
-     - -0.191
-     - -0.069
-     - +0.029
+     - -0.027
+     - -0.190
+     - -0.067
+     - +0.031
    * - 9
-     - -0.198
-     - -0.367
-     - -0.237
-     - -0.154
+     - -0.197
+     - -0.366
+     - -0.236
+     - -0.152
    * - 10
-     - -0.361
-     - -0.536
-     - -0.399
-     - -0.330
+     - -0.360
+     - -0.534
+     - -0.397
+     - -0.328
    * - 11
-     - -0.524
-     - -0.704
-     - -0.560
-     - -0.503
+     - -0.522
+     - -0.703
+     - -0.558
+     - -0.501
    * - 12
-     - -0.684
-     - -0.870
-     - -0.720
-     - -0.674
+     - -0.683
+     - -0.869
+     - -0.718
+     - -0.671
    * - 13
-     - -0.837
-     - -1.028
-     - -0.872
-     - -0.837
+     - -0.836
+     - -1.027
+     - -0.870
+     - -0.835
    * - 14
-     - -0.986
-     - -1.180
-     - -1.019
-     - -0.995
+     - -0.984
+     - -1.179
+     - -1.017
+     - -0.993
    * - 15
-     - -1.133
-     - -1.332
-     - -1.165
-     - -1.151
+     - -1.131
+     - -1.331
+     - -1.163
+     - -1.149
+
+Modes
+-----
+
+The core has three modes, set by two pins. en comes from the radio's sequencer and lp from the trim
+register, and both are static CMOS levels on vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 66
+
+   * - mode
+     - en
+     - lp
+     - what changes
+   * - normal
+     - 1
+     - 0
+     - every tail unit carries 75 uA, 2.253 mA at tt
+   * - power saving
+     - 1
+     - 1
+     - every tail unit and DAC segment carries about half its current, 1.171 mA at tt
+   * - off
+     - 0
+     - x
+     - no tail current; vdd draws leakage only, at most 0.10 uA
+
+Power saving switches a second, equal half of the bias reference (xm1b with its own cascode xm2b)
+in parallel with the first. For the same 50 uA of iref, vbn falls until each half carries 25 uA,
+and every device on vbn follows, so the load-to-split tail ratio stays 1/1.6 and the trim keeps
+its span in proportion. The half is switched at its gate: an nfet passes vbn to it while lp is
+high, and a second nfet holds it at vss while lp is low, so no switch carries the reference
+current. The two halves are drawn as one ten-finger device with the fingers in the order
+ABBAABBAAB.
+
+Off is entered by taking en low. An inverter on en drives one nfet_01v8 switch (2/0.15 um) that
+holds vbn, and iref with it, at vss, so every tail unit, DAC segment and the bias copy stop at a
+defined gate voltage. The radio must turn its iref source off with en. If iref stays on, its
+50 uA flows into the switch, the pin sits at 19 to 29 mV, and the supply that feeds iref carries
+50.0 uA (off testbench, CI run). The vcm filters' decaps stay charged from the vcm pin, which the
+radio keeps driven, and the outputs float on the mixer's resistor and coupling capacitors.
+
+After reset the trim register gives lp 0 and trim 4'b1000, so the core comes up in normal mode at
+code 8. Before reset, trim and lp are unknown, so en must stay low until reset has been asserted
+(Trim register). One trim code does not serve both modes, because the trim step and the
+systematic imbalance differ between them: the radio stores one code for each mode and writes it
+with lp. Without mismatch the best code is 8 in power saving at all four corners, and 8 in normal
+mode except at slow_cold, where it is 7.
+
+Power-saving characteristics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The typical figure is the one at tt, and min and max are taken over the four corners. Each figure
+is the normal testbench run with lp high, on the extracted core, from the CI run (or the extracted
+corner run where a row is judged at one corner in CI), without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 9 19 20
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+     - own row
+     - testbench, netlist
+   * - differential gain at 433 MHz, code 8
+     - 6.19 (slow_hot)
+     - 6.22
+     - 6.57 (slow_cold)
+     - dB
+     - 4.5 to 8
+     - tran433, extracted
+   * - -3 dB bandwidth, from the 10 MHz gain
+     - 1010 (slow_hot)
+     - 1241
+     - 1241 (tt)
+     - MHz
+     - at least 800
+     - ac, extracted
+   * - phase error from 180 deg at 433 MHz, code 8
+     - 1.03 (fast_hot)
+     - 1.64
+     - 2.35 (slow_hot)
+     - deg
+     - at most 4
+     - tran433, extracted
+   * - imbalance at the best trim code
+     - 0.045 (tt)
+     - 0.045
+     - 0.102 (fast_hot)
+     - dB
+     - at most 0.2
+     - trim, extracted
+   * - phase error at the best trim code
+     - 1.03 (fast_hot)
+     - 1.64
+     - 2.35 (slow_hot)
+     - deg
+     - at most 4
+     - trim, extracted
+   * - input-referred noise at 433 MHz
+     - 4.05 (slow_cold)
+     - 5.02
+     - 6.03 (slow_hot)
+     - nV/rtHz
+     - at most 12
+     - noise, extracted
+   * - supply current, code 8, no signal
+     - 1.152 (slow_hot)
+     - 1.171
+     - 1.175 (fast_hot)
+     - mA
+     - at most 1.3 at tt
+     - idd, extracted
+   * - distance from vcm to the nearer edge of the vcm window
+     - 202 (slow_cold)
+     - 245
+     - 283 (fast_hot)
+     - mV
+     - at least 50 at slow_cold
+     - headroom, schematic swept, extracted dc point checked
+   * - load OTA phase margin
+     - 78.3 (slow_cold)
+     - 79.3
+     - 82.6 (fast_hot)
+     - deg
+     - at least 60
+     - stability, schematic half-circuits with extracted wiring
+
+Against normal mode, power saving raises the gain by 0.12 to 0.37 dB, because the splitting OTAs'
+systematic output current shifts with the bias, lowers the bandwidth to about 60 % and raises the
+phase error by about half, because the tail nodes' poles fall with the current. At the cold skewed
+crossings the phase error at the best code reaches 3.63 deg (make crossings, doc/corners.rst), and
+Design failures (Power-saving phase error at the best code near its limit) gives the cause.
+
+Off current, wake and mode change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The off testbench (bench/off.sp) draws iref from vdd through its own source, gated by en, so the
+supply current counts it. It takes the mean vdd current from 1 to 5 us after en falls, the core
+having been on since a 1 us supply ramp, and over 150 to 200 us after a supply ramp with en low.
+The wake testbench (bench/wake.sp) ramps the supply with en low, holds it off for 1.4 us, then
+raises en and iref together with a 5 mV tone at 433 MHz on the input. The load is the mixer's RF
+port AC-coupled through two 110 x 110 um MIM capacitors, as in the interface testbench. Gain and
+phase error are fitted in three-period windows that slide by one period, and the wake time runs
+from en's edge to the end of the last window whose gain lies more than 0.1 dB, or whose phase
+error lies more than 1 deg, from the settled values. The excursion is the largest differential
+voltage at the mixer's side of the coupling capacitors during the wake. The mode testbench
+(bench/mode.sp) toggles lp while the core is on and gives the longer of the two settling times to
+0.1 dB of the new mode's gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - limit (own row)
+   * - off current, after the core has been on (uA)
+     - 0.022
+     - 0.018
+     - 0.027
+     - 0.101
+     - at most 1
+   * - off current, from power-up (uA)
+     - 0.0012
+     - 0.0006
+     - 0.0029
+     - 0.077
+     -
+   * - iref supply current with iref left on while off (uA)
+     - 50.0
+     - 50.0
+     - 50.0
+     - 50.1
+     -
+   * - wake time (us)
+     - 0.136
+     - 0.192
+     - 0.159
+     - 0.106
+     - at most 1
+   * - largest differential excursion at the mixer during the wake (mV)
+     - 18.5
+     - 22.3
+     - 18.2
+     - 18.5
+     -
+   * - settled differential amplitude at the mixer (mV)
+     - 9.88
+     - 10.36
+     - 9.90
+     - 9.83
+     -
+   * - mode change time, normal to power saving (us)
+     - 0.009
+     - 0.007
+     - 0.007
+     - 0.012
+     -
+   * - mode change time, power saving to normal (us)
+     - 0.014
+     - 0.014
+     - 0.018
+     - 0.016
+     - at most 1 (the longer)
+
+The off figures come from the CI run. The wake and mode change figures come from ``make modes``,
+which runs both testbenches at the four corners. CI runs them at tt and slow_cold, where they give
+the same figures. During the wake the phase settles last at every corner. The excursion includes
+the tone and is at most 2.2 times the settled amplitude, while the outputs' common mode rises from
+its off level (0.43 V at slow_cold to 0.58 V at fast_hot) to its operating level.
 
 Mixer interface
 ---------------
@@ -417,6 +654,15 @@ AC-coupled and the mixer must bias its own side of the coupling capacitors low e
 switches. The input is DC-coupled at vcm, and an offset between the LNA's DC and vcm appears at the
 outputs as a differential offset twice as large. The coupling capacitors keep that offset away from
 the mixer.
+
+The offset also unbalances the two load OTAs' operating points and moves the phase error, by about
+0.25 deg a millivolt in normal mode and 0.5 deg a millivolt in power saving at the cold corners.
+The LNA's DC level must therefore follow vcm within 2 mV, for example by taking its output bias from
+the same reference. ``make offsets`` runs the tran433, trim and headroom testbenches with the input
+2 mV below and above vcm at both ends of the vcm range, at slow_cold and at the cold skewed
+crossings, in both modes, and every row holds. The closest is the phase error at the best code in
+power saving, 3.99 deg at sf_cold_1v62 with vcm at 0.98 V and the input 2 mV below it, against
+4 deg (doc/corners.rst, Input offset at the ends of the vcm range).
 
 The interface testbench (bench/interface.sp, run by ``make interface``) drives two copies of the
 extracted core from the same source. One drives the port of the row testbenches directly, with its
@@ -620,7 +866,9 @@ and a DC sweep of ota_split for vlim.
      - 2389, 2393
      - 4130, 4139
 
-The figures come from the model run (model testbench, extracted core). At tt the model's imbalance
+The figures come from the model run (model testbench, extracted core), which was made before the
+mode devices were drawn. On the core with them, the CI run gives a model agreement of 0.022 dB at tt
+and at most 0.090 dB (slow_cold), and the model has no lp or en input yet. At tt the model's imbalance
 lies within 0.061 dB of the extracted trim table above at every code, and within 0.053, 0.040 and
 0.103 dB (code 15) at slow_cold, slow_hot and fast_hot.
 
@@ -748,8 +996,8 @@ side holds 6 dB of differential gain against the mixer's resistive port.
 
 The published balance is tuned by the load OTAs' analog bias currents. adagio-balun adds a 4-bit
 current-steering trim on one load tail, set from static pins, because mismatch sets the untrimmed
-balance. Without the trim, the 1000-sample run at slow_cold gives a sigma of 0.218 dB and a range
-of -1.005 to +0.542 dB for the imbalance at code 8, against the specification's 0.2 dB after trim.
+balance. Without the trim, the 1000-sample run at slow_cold gives a sigma of 0.212 dB and a range
+of -0.915 to +0.632 dB for the imbalance at code 8, against the specification's 0.2 dB after trim.
 With it, every sample lies within the reach of codes 0 and 15.
 
 Runs
@@ -766,8 +1014,16 @@ extracts from build/layout/balun_core.gds (capacitance only) unless a row says o
      - command
    * - extracted corner run
      - ``signoff sim signoff/balun.toml tran433 ac trim noise idd formula vcm headroom stability
-       p1db yield --corner tt,slow_cold,slow_hot,fast_hot`` (the run that the README's results
-       table names)
+       p1db yield off --corner tt,slow_cold,slow_hot,fast_hot`` (the run that the README's results
+       table names), which runs the power-saving rows at the same corners
+   * - CI run
+     - ``bash .ci/run`` on a fresh clone, which runs ``signoff run`` on both configurations and
+       judges each row at its own corners
+   * - modes run
+     - ``make modes``, which runs ``signoff sim signoff/balun.toml wake mode --corner
+       tt,slow_cold,slow_hot,fast_hot -j 8 --out build/modes``
+   * - crossings and offsets runs
+     - ``make crossings`` and ``make offsets``, recorded in the corners page
    * - interface run
      - ``make interface``, which runs ``signoff sim bench/interface.toml interface --corner
        tt,slow_cold,slow_hot,fast_hot -j 2 --out build/interface``

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. Findings R1 to
 R10 came from that review and were fixed in the plan before the first circuit was drawn. V1 came
 from a second reading of the plan and the specification, and S1 to S10 from a review of the built
-schematic and of the plan for the drawn core, the model, the logic and the flow. Each finding is
+schematic and of the plan for the drawn core, the model, the logic and the flow. T1 to T5 and the
+findings listed after the table came from a review of the drawn core and of the plan for the modes,
+bands and views. Each finding is
 kept here with the test or run that covers it. Figures are from ngspice on the extracted core, in
 the extracted corner run that the README names, except where an entry says schematic or names its
 own command. Single-bench runs are written as ``signoff sim signoff/balun.toml BENCH --corner
@@ -33,7 +35,8 @@ Findings
        fingers written singly, whose dc point the extracted core's matches within 0.02 mV. At
        fast_hot the margin is 196 mV. In the crossings run (make crossings, doc/corners.rst)
        every device stays saturated at all twelve crossings, the narrowest vcm margin being 88 mV
-       at sf_cold_1v62.
+       at sf_cold_1v62. With vcm at the ends of its range (0.92 and 0.98 V) the narrowest is
+       57.6 mV, at sf_cold_1v62 with vcm at 0.98 V.
    * - R2
      - A window judged by a 1 dB gain drop hid a tail in triode, because gm1 and gm3 fall
        together.
@@ -58,9 +61,9 @@ Findings
      - Mirrors sized for match and the trim made wide enough. The mirrors are 70/0.2 (14 um2), less
        area than planned, to keep the mirror pole near 2.5 GHz for the phase error (D1 below).
      - trim_yield and trim_bracket at slow_cold: 1.00 of 100 samples each. The untrimmed
-       imbalance has a sigma of 0.20 dB at slow_cold against a trim reach of +1.44 and -1.33 dB
+       imbalance has a sigma of 0.24 dB at slow_cold (extracted corner run) against a trim reach of +1.44 and -1.33 dB
        on the extracted core. In the 1000-sample run on the extracted core (make mc,
-       doc/corners.rst) every sample is trimmable and the sigma is 0.218 dB.
+       doc/corners.rst) every sample is trimmable and the sigma is 0.212 dB.
    * - R5
      - One length could not serve both the output conductance and the bandwidth, so gain_typical
        or bandwidth failed.
@@ -212,10 +215,11 @@ Findings
      - The stock sky130hd power grid puts its met4 straps 27 um apart, so the trim register at the
        stock utilisation gets a core too small for the grid and the flow stops.
      - serious
-     - flow/config.mk sets an 80 x 80 um die with a 60 x 60 um core.
+     - flow/config.mk sets an 80 x 80 um die and a core area of 60 x 60 um, which the flow's
+       floorplan rounds to 21 rows of 130 sites, 59.8 x 57.1 um.
      - logic_routed, logic_setup, logic_hold: the stock flow routes trim_reg with 0 violations,
-       and its worst slack is 11.347 ns for setup (slow) and 0.102 ns for hold (fast), with a 5 %
-       derate (flow bench).
+       and its worst slack is 11.309 ns for setup (slow) and 0.103 ns for hold (fast), with a 5 %
+       derate (flow bench, CI run).
    * - S8
      - The kit's MIM generator clamps a plate to 30 um, so the 38 x 38 um vbn decap would be drawn
        30 x 30 and fail LVS.
@@ -241,6 +245,77 @@ Findings
      - phase_error_trimmed: at most 1.82 deg, at slow_cold with best code 7. Code 0 gives up to
        4.46 deg (slow_hot), over the 4 deg that binds the best code only, and code 15 at most
        0.24 deg.
+   * - T1
+     - Normal mode at 868 and 915 MHz: the phase error grows faster than the frequency (about
+       3.7 to 3.9 deg at code 8 at 915 MHz at the slow corners) and the trim adds to it, so the
+       best-code phase at 915 MHz would read about 4.3 deg at slow_cold against 4 deg.
+     - serious
+     - The band rows carry their own phase limit of 6 deg at 868 and 915 MHz and 4 deg at 315 MHz.
+       Cutting the phase error at the tail node is the next stage's design goal.
+     - Next stage: the band rows and their bench are not built yet. The tail-node cause also sets
+       the power-saving phase error (Design failures, Power-saving phase error at the best code
+       near its limit).
+   * - T2
+     - CI: band transients, the model at four bands and two modes, trim in power saving and wake
+       benches of several microseconds at a 10 ps step would bring a whole run to 20 to 36
+       minutes.
+     - serious
+     - The wake and mode-change benches run at a 36 ps maximum step, with 1.4 us off before the
+       wake, in CI at tt and slow_cold only, and at the four corners as make modes. Band figures
+       will come from one .ac sweep a code, and the model from four bands in normal mode and one in
+       power saving (next stage).
+     - The CI run (bash .ci/run on a fresh clone) took 901 s of wall time on 8 cores with every
+       power-saving row, the off, wake and mode-change rows and six faults. The wake bench costs
+       about 270 s and the mode bench about 230 s of CPU a corner on the extracted core. The model
+       part is for the next stage.
+   * - T3
+     - Off with iref left on: the off switch shorts the reference, so 50 uA flows from the radio's
+       supply, 50 times the off limit, and a bench whose iref returns to ground never shows it.
+     - serious
+     - The radio must turn iref off with en. The off and wake benches draw iref from vdd, gated by
+       en, so off_current counts it. The datasheet states the current that flows if iref stays on.
+     - off_current: at most 0.10 uA (fast_hot, CI run). With iref left on the off bench reads
+       50.0 uA and the pin sits at 19 to 29 mV. The missing off switch is a planted fault that
+       off_current catches (3.7 to 5.0 uA).
+   * - T4
+     - trim_reg with rst_n low from time zero in a two-state simulator sees no negedge, so trim
+       reads 4'b0000 and lp 0 until the first clock edge; a datasheet entry read that way would
+       contradict the register table.
+     - serious
+     - The datasheet gives the reset state as read after rst_n is asserted, says that trim and lp
+       are unknown before reset, and requires en to stay low until reset has been asserted. The
+       reset test drives rst_n from 1 to 0 in Icarus.
+     - logic_reset: 0 unknown bits of trim and lp (CI run); datasheet, Trim register.
+   * - T5
+     - The xschem view's testbench netlists the schematic, while tran433's signed-off gain comes
+       from the extracted core (6.04 against 6.02 dB at tt), so a 0.01 dB comparison with the
+       signed-off figure cannot pass.
+     - serious
+     - The view's testbench is compared with tran433 on the schematic at tt.
+     - Next stage: the xschem view is not built yet.
+
+Findings on the landed project
+------------------------------
+
+The same review ran the landed project outside CI and found the following. The logic bench passed a
+register that captures on the falling clock edge. It now checks the code just after both edges,
+and that register is a planted fault that logic_bench catches with 32 failures (Design failures,
+Logic bench blind to the capturing edge). The flow's synthesis ran without a clock period, because
+the SDC set it through a variable that the stock flow's search did not read. flow/trim_reg.sdc now
+names it clk_period, and the flow's clock_period.txt reads 20.0 (Design failures, Synthesis
+without its clock period). tb/trim_reg_tb.sv did not compile in Verilator because of a format code.
+Both testbenches now build with ``verilator --binary --timing -Wall`` without warnings and give
+the same results as Icarus, and tests/test_logic_bench.py lints them with Verilator in CI. The
+datasheet's 60 x 60 um flow core is now given as the flow's report gives it, 59.8 x 57.1 um. The
+model's step depends on its own 1 ps timescale, and the model has no phase difference between its
+outputs and is about 58 ps short on delay. These two are for the next stage, which adds the model
+across modes and bands.
+
+Two more faults came out of the stage's own runs. ``make sim`` failed on a fresh clone because it
+did not draw the layout first. It now depends on ``make layout``, and every command of the README's
+Use section was run in order on a fresh clone. The phase error depends strongly on the LNA's DC
+offset from vcm, so the datasheet requires the LNA's DC to follow vcm within 2 mV (Design
+failures, Phase error sensitive to the LNA's DC offset).
 
 Changes made while designing
 ----------------------------

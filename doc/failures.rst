@@ -244,3 +244,77 @@ search found the text $period, which the shell expanded to nothing when the flow
 
 Fix: the SDC names the variable clk_period. clock_period.txt reads 20.0, and the synthesis log
 prints "Setting clock period to 20.0".
+
+Reference halves with no way out of the DAC row
+-----------------------------------------------
+
+The first drawing of the power-saving half put xm1b beside the bias reference in the middle of the
+DAC row. LVS shorted nxb and gate_b to the segment nets seg2 and seg3 (layout branch, signoff run
+of signoff/balun_core.toml with --only drc,lvs).
+
+Cause: every met2 slot of the DAC row but the nx slot carries a segment track across the whole
+row, so a second drain net and a second gate net of the reference had no free track.
+
+Fix: the reference and its half moved down to the switch row as one ten-finger device whose
+fingers run ABBAABBAAB (A is xm1, B is xm1b), with the cascodes xm2 and xm2b as a second ten-finger
+device beside it in the same order. The copy xm3, whose one drain net fits the free slot, took the
+reference's old place in the DAC row. The tail group is 80 um wide instead of 72, inside the same
+core outline, and the area stays 10991 um2.
+
+Off current blind to a missing off switch
+-----------------------------------------
+
+The first off bench held en low from the start of the supply ramp. With the off switch left out of
+the schematic and the layout it read the same 0.03 uA as the design at tt, so the planted fault
+went uncaught.
+
+Cause: iref never flowed, so vbn rose to only 35 mV on leakage with or without the switch. The
+switch matters after the core has been on, when nothing else discharges the 3 pF MIM and the tail
+gates on vbn: without it vbn still sits at 442 mV 1 to 5 us after en falls, and the tails draw
+4.1 uA at tt (off bench on a patched copy).
+
+Fix: the off bench now turns the core off after it has been on since the supply ramp and takes
+the mean current from 1 to 5 us after en falls, as well as the mean from power-up with en low, and
+off_current judges the larger. The design draws at most 0.10 uA (fast_hot, CI run), and the
+planted fault reads 3.7 to 5.0 uA over the four corners.
+
+Phase error sensitive to the LNA's DC offset
+--------------------------------------------
+
+With the input held away from vcm the phase error at code 8 moves by about 0.25 deg a millivolt in
+normal mode and 0.5 deg a millivolt in power saving. At sf_cold_1v62 with vcm at 0.98 V it reads
+2.87 deg for an input 5 mV below vcm (1.63 deg without offset) and 4.80 deg in power saving (2.41 deg
+without offset), and
+an offset of 30 mV gives 7.6 to 19 deg (single tran433 runs of bench/crossings.toml with --at
+offset, extracted). The imbalance at code 8 moves by up to 0.1 dB a millivolt, which the trim
+absorbs.
+
+Cause: the input pin and the splitting pairs' spare gates then sit at different levels, so the two
+splitting OTAs sink different DC currents from their outputs and the two load OTAs settle at
+different operating points. The headroom bench shows it: with the input 30 mV below vcm at
+sf_cold_1v62 the two load tails sit 21 mV apart (0.313 and 0.334 V), where they are equal without
+offset. The load OTAs' admittances then differ in phase as well as in size.
+
+No fix is built. An input within 2 mV of vcm keeps every row at both ends of the vcm range at the
+cold crossings (make offsets, doc/corners.rst), with 3.99 deg of phase error at the best code in
+power saving at sf_cold_1v62 and vcm 0.98 V, so the datasheet requires the LNA's DC to follow vcm
+within 2 mV. An on-chip coupling capacitor at the input with a resistor to the spare-gate node
+would remove the dependence at the cost of area and a small gain loss. It is left for a later
+stage, together with the tail-node work below.
+
+Power-saving phase error at the best code near its limit
+--------------------------------------------------------
+
+At the locked corners the power-saving phase error is at most 2.35 deg (slow_hot, best code 8,
+CI run). At the cold skewed crossings the best code falls to 6 or 7 and the phase error there
+reaches 2.83 deg at sf_cold_1v62 and 3.63 deg at sf_cold_1v62 with vcm at 0.98 V (make
+crossings), against 2.63 deg in normal mode at the same crossing. That leaves less than the
+1 deg that mismatch can add at the best code.
+
+Cause: the tail nodes keep their capacitance while their current, and with it the conductance of
+the pairs' sources, halves in power saving, so the tail-node pole falls and the quadrature term
+that the tail admittance gives (Phase error over the limit with the planned device table) grows.
+The trim adds to it below code 8.
+
+Not mended in this stage. Cutting the tail nodes' admittance is the next stage's design goal, and
+lp_phase_error_trimmed holds the figure at the four locked corners in CI.
