@@ -249,7 +249,7 @@ Reference halves with no way out of the DAC row
 -----------------------------------------------
 
 The first drawing of the power-saving half put xm1b beside the bias reference in the middle of the
-DAC row. LVS shorted nxb and gate_b to the segment nets seg2 and seg3 (layout branch, signoff run
+DAC row. LVS shorted nxb and gate_b to the segment nets seg2 and seg3 (signoff run
 of signoff/balun_core.toml with --only drc,lvs).
 
 Cause: every met2 slot of the DAC row but the nx slot carries a segment track across the whole
