@@ -709,15 +709,15 @@ from a 10 um square upwards and then bisects ten times.
      - 173
      - 103
    * - gain, DC-coupled port, switches off (dB)
-     - 6.039
-     - 6.451
-     - 6.070
-     - 6.005
+     - 6.040
+     - 6.452
+     - 6.071
+     - 6.006
    * - gain, AC-coupled through 110 x 110 um, switches on (dB)
-     - 5.967
-     - 6.374
-     - 5.981
-     - 5.938
+     - 5.968
+     - 6.375
+     - 5.982
+     - 5.939
    * - coupling capacitance of 110 x 110 um (pF)
      - 24.3
      - 27.1
@@ -744,7 +744,8 @@ from a 10 um square upwards and then bisects ten times.
      - 0.050
      - 0.030
 
-All figures are from the interface run on the extracted core. The slow_hot corner needs the most
+All figures are from the interface run on the extracted core, repeated on the core with the mode
+devices. The slow_hot corner needs the most
 capacitance, because its switches have the highest on-resistance and take 0.05 dB of the 0.1 dB
 even with very large coupling capacitors. A coupling capacitor of 110 x 110 um (cap_mim_m3_1)
 keeps the gain within 0.1 dB at every corner, and its own row (coupling_loss in
@@ -758,7 +759,10 @@ doc/plots.py (``make plots``) runs ``signoff sim signoff/balun.toml ac trim --co
 tt,slow_cold,slow_hot,fast_hot -j 2 --out build/plots`` on the extracted core (the plots run) and
 draws the pictures below from its run folders. The ac testbench writes its response with wrdata,
 and the trim testbench prints the imbalance at every code. The layout picture is drawn from
-build/layout/balun_core.gds with KLayout's Python module and the PDK's layer colours.
+build/layout/balun_core.gds with KLayout's Python module and the PDK's layer colours. The response
+and trim plots were drawn before the mode devices were added. In normal mode those devices move
+the trim table by at most 0.003 dB and the bandwidth by 1 MHz (extracted corner runs before and
+after), so the plots were not drawn again. The layout picture shows the core with them.
 
 .. figure:: plots/response.png
    :alt: differential gain and phase error against frequency at the four corners

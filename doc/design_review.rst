@@ -70,8 +70,8 @@ Findings
      - serious
      - Lengths of 0.35 um (pairs), 0.2 um (mirrors) and 0.5 um (tails), and the gain centred by the
        load pair's width (80/0.35 against 50/0.35 for the splitting pair).
-     - gain_typical 6.04 dB at tt, gain 6.01 to 6.45 dB, bandwidth at least 1619 MHz at
-       slow_hot.
+     - gain_typical 6.04 dB at tt, gain 6.01 to 6.45 dB, bandwidth at least 1618 MHz at
+       slow_hot (extracted corner run).
    * - R6
      - The load OTA's inverting input and output are one net in the flat extracted core, so a
        stability bench on the extracted core has nowhere to break the loop.
@@ -86,7 +86,8 @@ Findings
      - The first trim run found outn above outp at code 8 (0.04 dB at tt, 0.20 dB at slow_cold),
        the opposite of the plan's sign, so the trimmed DAC moved to ota_load_p, where a lower code
        corrects it on the trim's wide side.
-     - imbalance_trimmed at most 0.069 dB, best code 7 or 8 at every corner.
+     - imbalance_trimmed at most 0.067 dB, best code 7 or 8 at every corner (extracted corner
+       run).
    * - R8
      - Codes 0 and 15 run inside a sample keep that sample's mismatch, so the yield read 1.00
        whatever the mismatch.
@@ -111,7 +112,7 @@ Findings
      - CPU table in the plan.
      - The whole CI run took the wall time recorded in the README, with the layout, its DRC, LVS
        and extraction, every bench on the extracted core, the model bench at four corners and the
-       register's flow (412 s on 8 cores).
+       register's flow (901 s on 8 cores, with the mode rows and six faults).
    * - V1
      - vcm acts as a second signal input. The splitting tails move by half the input, the spare
        gates feed that back to vcm through their capacitance, and the load OTAs copy vcm to both
@@ -162,8 +163,8 @@ Findings
        ratios and the diode voltage at every corner. gain_formula is 0.011 dB at tt, where it is
        judged, and 0.48, 0.23 and 0.09 dB at slow_cold, slow_hot and fast_hot. The model's
        half-circuit bench holds both OTAs on one output node and prints the same current (74.5 uA
-       sunk at slow_cold, 27.2 uA sourced at fast_hot), and model_agreement is 0.091 dB at
-       slow_cold (model bench on the extracted core).
+       sunk at slow_cold, 27.2 uA sourced at fast_hot), and model_agreement is 0.090 dB at
+       slow_cold (model bench on the extracted core, CI run).
    * - S3
      - A tran433 waveform cut on a row boundary at 19.9 ns instead of 30 ns was read with exit 0
        and the same figures, because four whole periods remained after the fit start.
@@ -186,8 +187,8 @@ Findings
        half circuits now share the load OTAs' filtered reference as in the core (it takes 0.24 mS
        of common-mode admittance from each side at tt), and the whole load admittance follows the
        tail current.
-     - model_agreement is 0.023, 0.091, 0.040 and 0.045 dB at tt, slow_cold, slow_hot and
-       fast_hot (model bench on the extracted core). The model's imbalance follows the extracted
+     - model_agreement is 0.022, 0.090, 0.039 and 0.046 dB at tt, slow_cold, slow_hot and
+       fast_hot (model bench on the extracted core, CI run). The model's imbalance follows the extracted
        trim run within 0.061 dB at every code at tt.
    * - S5
      - Once the core is drawn, every bench simulates the netlist extracted from the GDS, so a fault
@@ -327,7 +328,7 @@ node admittance of each splitting OTA makes its driven device carry more signal 
 coupled one, and because the driven device is on the mirror side in one OTA and on the output side
 in the other, the mirror's lag weighs differently on the two outputs. The fix is smaller tail units
 (16/0.5), a wider splitting pair (50/0.35), faster mirrors (70/0.2) and a 3 pF MIM decap on vbn.
-The phase error is at most 1.23 deg on the schematic and 1.57 deg on the extracted core (phase_error
+The phase error is at most 1.23 deg on the schematic and 1.56 deg on the extracted core (phase_error
 row, slow_hot, schematic and extracted corner runs). The extracted core's tails carry 74 to 84 fF
 of wiring, its outputs 66 fF and its mirror nodes 37 to 40 fF, so the claim that the error grows
 with that capacitance held in this run, against a reviewer's run that added capacitance to the
