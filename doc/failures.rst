@@ -318,3 +318,19 @@ The trim adds to it below code 8.
 
 Not mended in this stage. Cutting the tail nodes' admittance is the next stage's design goal, and
 lp_phase_error_trimmed holds the figure at the four locked corners in CI.
+
+Headroom bench refuses the schematic
+------------------------------------
+
+Run with ``--schematic``, the headroom bench stops at its own agreement check in both modes and at
+every corner tried, so cm_headroom and lp_cm_headroom have no schematic figure (signoff sim of the
+headroom bench at slow_cold, sf_cold_1v62 and fs_cold_1v62, on the landed project as well).
+
+Cause: the bench sweeps the schematic with each device's fingers written as single devices, as
+Magic extracts them, and requires the netlist under sign-off to give the same dc point within
+1 mV. Under ``--schematic`` that netlist is the schematic itself, whose multi-finger devices the
+kit's models treat differently, and the two part by 12.7 mV at the 1.3 V end of the sweep at
+slow_cold (0.08 mV at the bench's vcm).
+
+No fix in this stage. The extracted core agrees with the sweep within 0.02 mV, so the signed-off
+rows stand. The headroom bench is to be rewritten with its device probes in a deck of its own.
