@@ -5,9 +5,17 @@
 
 .subckt balun_core in outp outn vcm iref en lp trim3 trim2 trim1 trim0 vdd vss
 
-* splitting pair, driven in antiphase
-xsplit_p in vcm_split outp vbn vdd vss ota_split
-xsplit_n vcm_split in outn vbn vdd vss ota_split
+* splitting pair, driven in antiphase from the coupled input
+xsplit_p in_g vcm_split outp vbn vdd vss ota_split
+xsplit_n vcm_split in_g outn vbn vdd vss ota_split
+
+* input coupling, so the signal gates share the spare gates' dc whatever the lna's
+* two plates stacked on one footprint, about 8 pF: in_g's 0.2 pF of gates then costs 0.2 dB
+xcc1 in_g in sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcc2 in in_g sky130_fd_pr__cap_mim_m3_2 w=45 l=45
+* the lna's turn-on step leaves through this and vcm_split's filter; 10.6 kohm settles it in about 2 us
+* and adds 0.25 nV/rtHz across the 200 ohm source
+xr_bias in_g vcm_split vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 * diode-connected loads
 xload_p vcm_load outp outp vbn tail_p vdd vss ota_load
@@ -17,6 +25,11 @@ xload_n vcm_load outn outn vbn tail_n vdd vss ota_load
 * outn comes out above outp at code 8, so the trim sits where a lower code corrects it
 xdac_p trim3 trim2 trim1 trim0 vbn tail_p vdd vss trim_dac
 xdac_n vdd vss vss vss vbn tail_n vdd vss trim_dac
+
+* outputs held at the load reference while off, so the wake starts from the on-state level
+* an lvt pfet with its gate low still conducts about 2 uA at 0.95 V at slow_cold, where an nfet does not
+xhold_p outp en vcm_load vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_n outn en vcm_load vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * modes: en low turns every tail off, lp high halves them
 xbias iref vbn en lp vdd vss bias_tree
