@@ -8,7 +8,7 @@ LOCKED_CORNERS := tt,slow_cold,slow_hot,fast_hot
 RUN_mc := signoff sim signoff/balun.toml yield --corner slow_cold --samples 1000 -j 8 --out build/mc
 RUN_crossings := signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 8 --out build/crossings
 VCM_ENDS := slow_cold_vcm_low,slow_cold_vcm_high,sf_cold_1v62_vcm_low,sf_cold_1v62_vcm_high,fs_cold_1v62_vcm_low,fs_cold_1v62_vcm_high
-RUN_offsets := signoff sim bench/crossings.toml tran433 trim headroom --corner $(VCM_ENDS) --at offset=-0.002,0.002 -j 8 --out build/offsets
+RUN_offsets := signoff sim bench/crossings.toml tran433 trim headroom --corner $(VCM_ENDS) --at offset=-0.5,0.65 -j 8 --out build/offsets
 
 .PHONY: sim test pytest signoff mc crossings offsets blocks layout vcm-filters interface modes plots flow iip3 trim-search
 

@@ -24,11 +24,19 @@ except deck.SimulationError as error:
     deck.fail(error)
 
 wave = Path(os.environ["SIGNOFF_DIR"]) / "formula.txt"
-result = subprocess.run([sys.executable, "-m", "measure", "gain", str(wave), "--freq", "10e6", "--start", "200e-9",
-                         "--stop", "700e-9"], cwd=deck.ROOT, capture_output=True, text=True)
-if result.returncode != 0:
-    deck.fail(result.stderr.strip())
-measured = deck.figures(result.stdout, ["gain_db"])["gain_db"]
+
+
+def gain_from(column):
+    result = subprocess.run([sys.executable, "-m", "measure", "gain", str(wave), "--freq", "10e6", "--start", "200e-9",
+                             "--stop", "700e-9", "--in", column], cwd=deck.ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        deck.fail(result.stderr.strip())
+    return deck.figures(result.stdout, ["gain_db"])["gain_db"]
+
+
+# the formula is the otas', so the core's gain is read from the signal gates behind the input coupling
+measured = gain_from("v(xdut.in_g)")
+pin = gain_from("v(in)")
 
 conductance = ota["gm3"] + 1 / MIXER_HALF_OHM + ota["go_split"] + ota["go_load"]
 formula = 20 * math.log10(2 * ota["gm1"] / conductance)
@@ -36,6 +44,7 @@ formula = 20 * math.log10(2 * ota["gm1"] / conductance)
 print(f"gain_error_db = {abs(measured - formula):.6f}")
 print(f"gain_measured_db = {measured:.6f}")
 print(f"gain_formula_db = {formula:.6f}")
+print(f"gain_pin_db = {pin:.6f}")
 for name in ("gm1", "gm3", "go_split", "go_load"):
     print(f"{name}_ms = {ota[name] * 1e3:.6f}")
 for name in BIAS:

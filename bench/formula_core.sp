@@ -10,9 +10,9 @@ xfix sig in outp outn vcm vcmref ifnode 0 fixture
 xpins trim3 trim2 trim1 trim0 en lp vdd 0 pin_drive code={code} en={en} lp={lp}
 
 .control
-save v(in) v(outp) v(outn)
+save v(in) v(xdut.in_g) v(outp) v(outn)
 tran 0.5n 700n
 set wr_singlescale
 set wr_vecnames
-wrdata formula.txt v(in) v(outp) v(outn)
+wrdata formula.txt v(in) v(xdut.in_g) v(outp) v(outn)
 .endc

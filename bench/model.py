@@ -1,3 +1,4 @@
+import cmath
 import math
 import subprocess
 import sys
@@ -23,6 +24,19 @@ HALF += [f"{name}_{side}_{part}" for name in ("gm1", "y3", "yo", "mix", "share")
          for part in ("re", "im")]
 TRIMMED = ["tail_p_ua", "y3_p_re", "y3_p_im"]
 DAC = [f"iout_ua_code{code}" for code in range(16)]
+COUPLING = ["coupling_re", "coupling_im"]
+
+# the input network from the pin to the signal gates, on the core under sign-off with the source at vcm
+COUPLING_CONTROL = f"""
+.control
+ac lin 1 {FREQ!r} {FREQ!r}
+let coupling = v(xdut.in_g) / v(in)
+let value = real(coupling)
+echo "coupling_re = $&value"
+let value = imag(coupling)
+echo "coupling_im = $&value"
+.endc
+"""
 
 
 def block(file_name, code=None):
@@ -34,6 +48,35 @@ def block(file_name, code=None):
         # a later .param wins in ngspice
         lines.append(f".param code={code}")
     return "\n".join(lines)
+
+
+def netlist_part(file_name):
+    """The circuit of a core deck without its .control block, as a body for deck.simulate."""
+    body = block(file_name)
+    return body[:body.lower().index(".control")]
+
+
+def subcircuit_lines(text, name):
+    lines, inside = [], False
+    for line in text.lower().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[0] == ".ends":
+            break
+        if inside:
+            lines.append(" ".join(words))
+    return lines
+
+
+def output_wiring(path):
+    """The extracted capacitance on outp and outn, none on the schematic, which draws no wiring."""
+    netlist = subcircuit_lines(Path(path).read_text(), "balun_core")
+    if netlist and netlist == subcircuit_lines(SCHEMATIC.read_text(), "balun_core"):
+        return {"outp": 0.0, "outn": 0.0}
+    return read_capacitance(path, ["outp", "outn"])
 
 
 def run(command, directory, what):
@@ -64,10 +107,11 @@ def main():
                                                  netlist=SCHEMATIC), TRIMMED)
                 for code in (0, 15)}
         dac = deck.figures(deck.simulate("block_trim_dac", block("block_trim_dac.sp"), netlist=SCHEMATIC), DAC)
-        wiring = read_capacitance(deck.environment("SIGNOFF_NETLIST"), ["outp", "outn"])
+        wiring = output_wiring(deck.environment("SIGNOFF_NETLIST"))
+        coupling = deck.figures(deck.simulate("coupling", netlist_part("ac.sp") + COUPLING_CONTROL), COUPLING)
 
         # parameters
-        parameters = model_parameters(half, ends, dac, wiring)
+        parameters = model_parameters(half, ends, dac, wiring, coupling)
         (directory / "balun_parameters.txt").write_text(
             "".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
 
@@ -87,6 +131,7 @@ def main():
         deck.fail(error)
 
     gain_error = abs(model["gain_db"] - transistors["gain_db"])
+    factor = complex(parameters["coupling_re"], parameters["coupling_im"])
     lines = [
         f"gain_error_db = {gain_error:.6f}",
         f"model_gain_db = {model['gain_db']:.6f}",
@@ -94,6 +139,8 @@ def main():
         f"imbalance_db = {model['imbalance_db']:.6f}",
         f"transistor_imbalance_db = {transistors['imbalance_db']:.6f}",
         f"in_mv = {transistors['in_mv']:.6f}",
+        f"coupling_db = {20 * math.log10(abs(factor)):.6f}",
+        f"coupling_deg = {math.degrees(cmath.phase(factor)):.6f}",
     ]
     for side in SIDES:
         conductance, capacitance = pole(parameters, side)
@@ -114,9 +161,9 @@ def main():
     print("\n".join(lines))
 
 
-def model_parameters(half, ends, dac, wiring):
+def model_parameters(half, ends, dac, wiring, coupling):
     omega = 2 * math.pi * FREQ
-    parameters = {"freq_hz": FREQ, "vlim": half["vlim"]}
+    parameters = {"freq_hz": FREQ, "vlim": half["vlim"], **coupling}
     for name in ("gm1", "y3", "yo"):
         for side in SIDES:
             for part in ("re", "im"):

@@ -1,10 +1,16 @@
 `timescale 1ps / 1fs
 
 // Defaults are the figures that the model bench wrote at tt, from the block schematics and the
-// extracted core's output wiring (signoff sim signoff/balun.toml model --corner tt). Admittances
-// are in siemens, capacitances in farads and currents in amperes.
+// extracted core's output wiring (signoff sim signoff/balun.toml model --corner tt). The input
+// network's factor is the schematic's at tt (the same run with --schematic), because the drawn core
+// does not carry the coupling yet. Admittances are in siemens, capacitances in farads and currents
+// in amperes.
 module balun_model #(
     parameter real freq_hz = 433e6,
+
+    // input network from the pin to the signal gates at freq_hz, v(in_g) / v(in)
+    parameter real coupling_re = 0.979495,
+    parameter real coupling_im = 0.00442352,
 
     // soft limit of the splitting pairs
     parameter real vlim = 0.147586,
@@ -69,6 +75,7 @@ module balun_model #(
     // fixed step of 1/64 period, rounded to the 1 fs precision that the delay keeps
     localparam real step_ps = $rtoi(1.0e15 / (64.0 * freq_hz) + 0.5) / 1000.0;
     localparam real h = step_ps * 1.0e-12;
+    localparam real theta = omega * h;
 
     // Gm1 enters by its magnitude. Its phase turns both sides alike to within a degree, which moves
     // the differential gain by less than 0.001 dB.
@@ -96,7 +103,7 @@ module balun_model #(
         endcase
     endfunction
 
-    // At small signal each output node obeys (G + j omega C) v = Gm1 vin + (g_mix + y_share) vmean
+    // At small signal each output node obeys (G + j omega C) v = Gm1 in_g + (g_mix + y_share) vmean
     // at freq_hz, with vmean the mean of the outputs. The real parts of the admittances are G.
     // Their imaginary parts already hold the devices' capacitance (and the load mirror's lag), so
     // they are turned into C at freq_hz and only the mixer's and the wiring's capacitance are added,
@@ -104,13 +111,21 @@ module balun_model #(
     // barely moves with the tail current.
     localparam real pull = g_mix + y_share;
     real scale, g_p, g_n, c_p, c_n, tau_p, tau_n, k_p, k_n, v, vmean, i3_p, excess_p, excess_n, drive_p, drive_n;
+    real in_g, in_last;
 
     initial begin
         outp = 0.0;
         outn = 0.0;
+        in_last = 0.0;
     end
 
     always #(step_ps) begin
+        // The gates see (coupling_re + j coupling_im) in at freq_hz. For a tone at freq_hz,
+        // (in cos(theta) - in_last) / sin(theta) is exactly j in, where a plain difference would lag by
+        // half a step.
+        in_g = coupling_re * in + coupling_im * (in * $cos(theta) - in_last) / $sin(theta);
+        in_last = in;
+
         // Y3 of the trimmed side follows its tail current
         scale = (tail_current(trim) / i_tail_8) ** y3_exponent;
         g_p = scale * y3_p_re + yo_p_re + g_mix;
@@ -137,7 +152,7 @@ module balun_model #(
             excess_n = i_tail_8 * $tanh(y3_n_re * outn / i_tail_8) - y3_n_re * outn;
 
             // soft limit of the splitting pairs
-            v = vlim * $tanh(in / vlim);
+            v = vlim * $tanh(in_g / vlim);
             drive_p = gm1_p * v - excess_p;
             drive_n = -gm1_n * v - excess_n;
             k_p = 1.0 - $exp(-h / tau_p);

@@ -1,3 +1,4 @@
+import cmath
 import math
 import subprocess
 import sys
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import icarus  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
-from measure.fit import balun_figures  # noqa: E402
+from measure.fit import balun_figures, fit_sine  # noqa: E402
 from measure.model import (input_ip3, parameter_list, read_parameters, tail_currents, tone_amplitudes,  # noqa: E402
                            trim_search)
 from measure.waveform import read_waveform  # noqa: E402
@@ -21,7 +22,7 @@ FREQ = 433e6
 
 # a model with round figures, the trimmed tail 10 uA a code about 400 uA
 KNOWN = {
-    "freq_hz": FREQ, "vlim": 0.15,
+    "freq_hz": FREQ, "vlim": 0.15, "coupling_re": 1.0, "coupling_im": 0.0,
     "gm1_p_re": 4.0e-3, "gm1_p_im": -0.4e-3, "gm1_n_re": 4.0e-3, "gm1_n_im": -0.4e-3,
     "y3_p_re": 3.4e-3, "y3_p_im": -0.1e-3, "y3_n_re": 3.4e-3, "y3_n_im": -0.1e-3,
     "yo_p_re": 0.16e-3, "yo_p_im": 0.13e-3, "yo_n_re": 0.16e-3, "yo_n_im": 0.13e-3,
@@ -43,16 +44,28 @@ def phasors(parameters, code):
         admittance[side] = conductance + 1j * omega * capacitance
     pull = (parameters["g_mix"] + parameters["y_share"]) / 2
     matrix = np.array([[admittance["p"] - pull, -pull], [-pull, admittance["n"] - pull]])
-    drive = [abs(complex(parameters["gm1_p_re"], parameters["gm1_p_im"])),
-             -abs(complex(parameters["gm1_n_re"], parameters["gm1_n_im"]))]
+    coupling = complex(parameters["coupling_re"], parameters["coupling_im"])
+    drive = [coupling * abs(complex(parameters["gm1_p_re"], parameters["gm1_p_im"])),
+             -coupling * abs(complex(parameters["gm1_n_re"], parameters["gm1_n_im"]))]
     return np.linalg.solve(matrix, drive)
 
 
-def simulate(parameters, code, directory, amplitude=1e-3):
+def run_model(parameters, code, directory, amplitude=1e-3):
     image = icarus.compile_bench("sine_tb.sv", parameters, directory)
     icarus.run(["vvp", "-n", str(image), f"+amplitude={amplitude!r}", f"+code={code}", "+file=model.txt"], directory)
-    wave = read_waveform(Path(directory) / "model.txt")
+    return read_waveform(Path(directory) / "model.txt")
+
+
+def simulate(parameters, code, directory, amplitude=1e-3):
+    wave = run_model(parameters, code, directory, amplitude)
     return balun_figures(wave.time, wave.column("v(in)"), wave.column("v(outp)"), wave.column("v(outn)"), FREQ, 10e-9)
+
+
+def output_phase_deg(wave):
+    """Phase of outp - outn against the input at FREQ."""
+    source = fit_sine(wave.time, wave.column("v(in)"), FREQ, 10e-9)
+    output = fit_sine(wave.time, wave.column("v(outp)") - wave.column("v(outn)"), FREQ, 10e-9)
+    return math.degrees(cmath.phase(cmath.exp(1j * (output.phase - source.phase))))
 
 
 # the model in Icarus
@@ -62,6 +75,22 @@ def test_model_follows_its_node_equations(tmp_path, code):
     figures = simulate(KNOWN, code, tmp_path)
     assert figures.gain_db == pytest.approx(20 * math.log10(abs(outp - outn)), abs=0.02)
     assert figures.imbalance_db == pytest.approx(20 * math.log10(abs(outp) / abs(outn)), abs=0.02)
+
+
+@pytest.mark.parametrize("magnitude, degrees", [(0.9, 5.0), (0.98, -2.0)])
+def test_coupling_scales_and_turns_the_outputs(tmp_path, magnitude, degrees):
+    factor = magnitude * cmath.exp(1j * math.radians(degrees))
+    coupled = dict(KNOWN, coupling_re=factor.real, coupling_im=factor.imag)
+    plain_wave = run_model(KNOWN, 8, tmp_path / "plain")
+    coupled_wave = run_model(coupled, 8, tmp_path / "coupled")
+    plain, figures = (balun_figures(wave.time, wave.column("v(in)"), wave.column("v(outp)"), wave.column("v(outn)"),
+                                    FREQ, 10e-9) for wave in (plain_wave, coupled_wave))
+    outp, outn = phasors(coupled, 8)
+    assert figures.gain_db == pytest.approx(20 * math.log10(abs(outp - outn)), abs=0.02)
+    assert figures.gain_db - plain.gain_db == pytest.approx(20 * math.log10(magnitude), abs=0.005)
+    assert output_phase_deg(coupled_wave) - output_phase_deg(plain_wave) == pytest.approx(degrees, abs=0.02)
+    assert figures.imbalance_db == pytest.approx(plain.imbalance_db, abs=0.002)
+    assert figures.phase_error_deg == pytest.approx(plain.phase_error_deg, abs=0.01)
 
 
 def test_lower_code_raises_outp(tmp_path):
