@@ -19,17 +19,29 @@ let out_cm_shift_mv = (out_cm_v - v(vcmref)) * 1000
 echo "out_cm_v = $&out_cm_v"
 echo "out_cm_shift_mv = $&out_cm_shift_mv"
 
-ac dec 40 1meg 10g
+ac dec 40 100k 10g
 let gain = db((v(outp) - v(outn)) / v(in))
 meas ac low find gain at=10meg > /dev/null
 let edge = low - 3
 meas ac corner when gain=edge fall=last > /dev/null
-meas ac top max gain > /dev/null
 let bw_mhz = corner / 1e6
 let gain10_db = low
-let peaking_db = top - low
 echo "bw_mhz = $&bw_mhz"
 echo "gain10_db = $&gain10_db"
+
+* the input coupling's high-pass reaches 10 MHz, so the band edges are also read from 100 MHz
+meas ac mid find gain at=100meg > /dev/null
+let edge_mid = mid - 3
+meas ac upper when gain=edge_mid fall=last > /dev/null
+meas ac lower when gain=edge_mid rise=1 > /dev/null
+meas ac top max gain > /dev/null
+let gain100_db = mid
+let bw_mid_mhz = upper / 1e6
+let highpass_mhz = lower / 1e6
+let peaking_db = top - mid
+echo "gain100_db = $&gain100_db"
+echo "bw_mid_mhz = $&bw_mid_mhz"
+echo "highpass_mhz = $&highpass_mhz"
 echo "peaking_db = $&peaking_db"
 
 * response for the datasheet's plots, phase error signed from 180 degrees
