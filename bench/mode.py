@@ -4,6 +4,11 @@ from pathlib import Path
 
 import deck
 
+sys.path.insert(0, str(deck.ROOT))
+from measure.errors import MeasureError  # noqa: E402
+from measure.settle import tone_offset  # noqa: E402
+from measure.waveform import read_waveform  # noqa: E402
+
 FREQ = 433e6
 FIRST = 50e-9
 # each mode is held long enough to read a change of up to about 1.1 us, beyond the row's limit
@@ -12,7 +17,9 @@ STOP = 2.55e-6
 SETTLED = 100e-9
 GAIN_DB = 0.1
 PHASE_DEG = 1.0
-VECTORS = "v(in) v(outp) v(outn)"
+PERIODS = 3
+GATE_OFFSET_MV = 0.4
+VECTORS = "v(in) v(outp) v(outn) v(xdut.in_g) v(xdut.vcm_split)"
 
 CONTROL = f"""
 .control
@@ -46,7 +53,13 @@ def main():
         deck.simulate("mode", f".param first={FIRST!r} second={SECOND!r}\n" + deck.body("mode.sp") + CONTROL)
         first = settle(directory / "mode.txt", FIRST, SECOND)
         second = settle(directory / "mode.txt", SECOND, STOP)
-    except deck.SimulationError as error:
+
+        # offset of the signal gates from the spare gates before the first edge and at the end
+        wave = read_waveform(directory / "mode.txt")
+        gates = wave.column("v(xdut.in_g)") - wave.column("v(xdut.vcm_split)")
+        gate_edge, gate_end = (tone_offset(wave.time, gates, FREQ, start, PERIODS)
+                               for start in (FIRST - PERIODS / FREQ, STOP - PERIODS / FREQ))
+    except (deck.SimulationError, MeasureError) as error:
         deck.fail(error)
 
     # the first edge leaves the run's own lp level
@@ -63,8 +76,14 @@ def main():
         f"gain_normal_db = {normal['gain_db']:.6f}",
         f"phase_error_saving_deg = {saving['phase_error_deg']:.6f}",
         f"phase_error_normal_deg = {normal['phase_error_deg']:.6f}",
+        f"gate_offset_edge_mv = {gate_edge * 1e3:.6f}",
+        f"gate_offset_end_mv = {gate_end * 1e3:.6f}",
     ]
     print("\n".join(lines))
+
+    for moment, offset in (("at the first edge", gate_edge), ("at the end of the record", gate_end)):
+        if abs(offset) * 1e3 > GATE_OFFSET_MV:
+            deck.fail(f"in_g lies {offset * 1e3:.3f} mV from vcm_split {moment}, more than {GATE_OFFSET_MV} mV")
 
 
 if __name__ == "__main__":

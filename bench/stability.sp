@@ -2,8 +2,11 @@
 
 * the core's top level with each load OTA's inverting input on a Tian probe
 .subckt balun_loop in outp outn vcm iref en lp trim3 trim2 trim1 trim0 vdd vss
-xsplit_p in vcm_split outp vbn vdd vss ota_split
-xsplit_n vcm_split in outn vbn vdd vss ota_split
+xsplit_p in_g vcm_split outp vbn vdd vss ota_split
+xsplit_n vcm_split in_g outn vbn vdd vss ota_split
+xcc1 in_g in sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcc2 in in_g sky130_fd_pr__cap_mim_m3_2 w=45 l=45
+xr_bias in_g vcm_split vss sky130_fd_pr__res_high_po w=0.69 l=20
 xload_p vcm_load break_p outp vbn tail_p vdd vss ota_load
 xload_n vcm_load break_n outn vbn tail_n vdd vss ota_load
 vloop_p outp break_p dc 0 ac {vac_p}
@@ -12,6 +15,8 @@ vloop_n outn break_n dc 0 ac {vac_n}
 iloop_n vss outn dc 0 ac {iac_n}
 xdac_p trim3 trim2 trim1 trim0 vbn tail_p vdd vss trim_dac
 xdac_n vdd vss vss vss vbn tail_n vdd vss trim_dac
+xhold_p outp en vcm_load vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_n outn en vcm_load vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias iref vbn en lp vdd vss bias_tree
 xr_split vcm vcm_split vss sky130_fd_pr__res_high_po w=0.69 l=20
 xcs1 vss vcm_split vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48

@@ -80,7 +80,8 @@ def settling(windows: Windows, edge: float, settled_span: float, gain_db: float,
              phase_deg: float | None = None) -> Settling:
     """Settled values, the means over the windows that lie wholly in the record's last SETTLED_SPAN,
     and the time from EDGE to the end of the last window whose gain lies more than GAIN_DB from its
-    settled value, or whose phase departure lies more than PHASE_DEG from its own where that is given."""
+    settled value, or whose phase departure lies more than PHASE_DEG from its own where that is given.
+    A record whose settled windows still lie apart or drift is refused."""
     if not (gain_db > 0 and (phase_deg is None or phase_deg > 0)):
         raise MeasureError("tolerances must be positive")
     period = float(windows.start[1] - windows.start[0])
@@ -106,6 +107,25 @@ def settling(windows: Windows, edge: float, settled_span: float, gain_db: float,
         raise MeasureError(f"the phase still moves by more than {phase_deg / 2:g} deg in the last windows: "
                            f"the record is too short to settle")
 
+    # a slow tail can stay within half a tolerance over the settled span and still carry the settled
+    # values off, so the settled windows' trend, carried over the whole span from the edge, must also
+    # stay within half a tolerance, which bounds the settled values' error for any exponential tail
+    # whose time constant is no longer than that span
+    starts = windows.start[settled]
+    if starts.size < 2:
+        raise MeasureError(f"only one whole window lies in the last {settled_span * 1e9:g} ns of the record, "
+                           f"too few to judge its drift")
+    span = float(windows.end[-1]) - edge
+    trends = [("gain", windows.gain_db[settled] - gain, gain_db, "dB")]
+    if phase_deg is not None:
+        trends.append(("phase", _wrap_deg(windows.phase_departure_deg[settled] - departure), phase_deg, "deg"))
+    for label, values, tolerance, unit in trends:
+        drift = abs(float(np.polyfit(starts - starts[0], values, 1)[0])) * span
+        if drift > tolerance / 2:
+            raise MeasureError(f"the {label} still drifts: the trend of the last {settled_span * 1e9:g} ns, carried "
+                               f"over the {span * 1e9:.0f} ns from the edge, moves it by {drift:.3g} {unit}, more "
+                               f"than half the {tolerance:g} {unit} tolerance: the record is too short to settle")
+
     gain_time = _last_out(windows, edge, gain_off > gain_db)
     phase_time = 0.0 if phase_deg is None else _last_out(windows, edge, phase_off > phase_deg)
     return Settling(max(gain_time, phase_time), gain_time, phase_time, gain, departure, amplitude)
@@ -113,14 +133,12 @@ def settling(windows: Windows, edge: float, settled_span: float, gain_db: float,
 
 def tone_amplitude(time, values, freq: float, start: float, periods: int) -> float:
     """Amplitude of the tone at FREQ over PERIODS whole periods from START."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape:
-        raise MeasureError("time and values must be 1-D arrays of equal length")
-    stop = start + periods / freq
-    if not (time[0] <= start and stop <= time[-1] + SLACK / freq):
-        raise MeasureError(f"{periods} periods from {start * 1e9:g} ns do not lie within the record")
-    return _window_fit(time, values, freq, start, stop).amplitude
+    return _periods_fit(time, values, freq, start, periods).amplitude
+
+
+def tone_offset(time, values, freq: float, start: float, periods: int) -> float:
+    """Mean of VALUES over PERIODS whole periods of FREQ from START, the tone fitted out."""
+    return _periods_fit(time, values, freq, start, periods).offset
 
 
 def excursion(time, values, begin: float, end: float) -> float:
@@ -133,6 +151,17 @@ def excursion(time, values, begin: float, end: float) -> float:
     if not np.any(inside):
         raise MeasureError(f"no sample between {begin * 1e9:g} and {end * 1e9:g} ns")
     return float(np.max(np.abs(values[inside])))
+
+
+def _periods_fit(time, values, freq, start, periods):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise MeasureError("time and values must be 1-D arrays of equal length")
+    stop = start + periods / freq
+    if not (time[0] <= start and stop <= time[-1] + SLACK / freq):
+        raise MeasureError(f"{periods} periods from {start * 1e9:g} ns do not lie within the record")
+    return _window_fit(time, values, freq, start, stop)
 
 
 def _window_fit(time, values, freq, start, stop):

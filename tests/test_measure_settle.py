@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.settle import excursion, settling, sliding_windows, tone_amplitude
+from measure.settle import excursion, settling, sliding_windows, tone_amplitude, tone_offset
 from measure.waveform import read_waveform
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -174,6 +174,26 @@ def test_departure_in_the_last_windows_fails():
                      "--end", 100e-9, "--settled", 60e-9, "--gain-db", 0.1), "too short to settle")
 
 
+@pytest.mark.parametrize("time_constant, drifts", [(500e-9, True), (100e-9, False)])
+def test_slow_tail_cut_short_fails(time_constant, drifts):
+    # the departure falls by 8 degrees toward 1.5 and the record ends 1.4 us after the edge; with 500 ns
+    # the last 100 ns lie within 0.06 degree of their mean, but half a degree above the final value
+    edge, stop = 20e-9, 1.42e-6
+    time = np.linspace(0.0, stop, round(stop * FREQ * 32) + 1)
+    after = np.clip(time - edge, 0.0, None)
+    departure = 1.5 + 8.0 * np.exp(-after / time_constant)
+    angle = 2 * np.pi * FREQ * time
+    half = np.radians(departure) / 2
+    windows = sliding_windows(time, 0.005 * np.cos(angle), 0.005 * np.cos(angle + half),
+                              -0.005 * np.cos(angle - half), FREQ, edge, stop)
+    if drifts:
+        with pytest.raises(MeasureError, match="the phase still drifts.*too short to settle"):
+            settling(windows, edge, 100e-9, 0.1, 1.0)
+    else:
+        found = settling(windows, edge, 100e-9, 0.1, 1.0)
+        assert found.phase_time == pytest.approx(time_constant * math.log(8.0), abs=2 * PERIOD)
+
+
 @pytest.mark.parametrize(
     "name, message",
     [
@@ -195,6 +215,7 @@ def test_broken_file_fails(name, message):
         (["--stop", 220e-9, "--end", 19e-9, "--settled", 30e-9, "--gain-db", 0.1], "does not lie within the run"),
         (["--stop", 220e-9, "--end", 24e-9, "--settled", 30e-9, "--gain-db", 0.1], "fewer than two windows"),
         (["--stop", 220e-9, "--settled", 1e-9, "--gain-db", 0.1], "no whole window lies in the last 1 ns"),
+        (["--stop", 220e-9, "--settled", 8e-9, "--gain-db", 0.1], "too few to judge its drift"),
         (["--stop", 220e-9, "--settled", 30e-9, "--gain-db", -0.1], "tolerances must be positive"),
         (["--stop", 220e-9, "--settled", 30e-9, "--gain-db", 0.1, "--mixer", "v(mixp)", "v(mixq)"],
          "no column 'v(mixq)'"),
@@ -220,13 +241,17 @@ def test_missing_input_tone_fails():
         sliding_windows(time, np.zeros_like(time), tone, -tone, FREQ, 0.0, 40e-9)
 
 
-def test_excursion_and_amplitude():
+def test_excursion_amplitude_and_offset():
     time = np.linspace(0, 40e-9, 8001)
     values = 0.02 * np.cos(2 * np.pi * FREQ * time) - 0.05 * (time > 30e-9)
     assert excursion(time, values, 0.0, 25e-9) == pytest.approx(0.02, rel=1e-4)
     assert excursion(time, values, 0.0, 40e-9) == pytest.approx(0.07, rel=1e-3)
     assert tone_amplitude(time, values, FREQ, 2e-9, 10) == pytest.approx(0.02, rel=1e-4)
+    assert tone_offset(time, values + 0.3, FREQ, 2e-9, 10) == pytest.approx(0.3, abs=1e-5)
+    assert tone_offset(time, values, FREQ, 31e-9, 3) == pytest.approx(-0.05, abs=1e-5)
     with pytest.raises(MeasureError, match="no sample"):
         excursion(time, values, 41e-9, 42e-9)
     with pytest.raises(MeasureError, match="do not lie within the record"):
         tone_amplitude(time, values, FREQ, 30e-9, 10)
+    with pytest.raises(MeasureError, match="do not lie within the record"):
+        tone_offset(time, values, FREQ, 38e-9, 3)
