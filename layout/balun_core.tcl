@@ -42,6 +42,18 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+# met2 to met4 in one place, on a met3 pad of the minimum area
+proc via23 {x y} {
+    via2 $x $y
+    via3 $x $y
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+proc via4 {x y} {
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
 # horizontal met2 track and vertical met3 wire, given by their centre lines
 proc track {x1 x2 y {width 0.4}} {
     set half [expr {$width / 2.0}]
@@ -54,9 +66,18 @@ proc riser {x y1 y2 {width 0.5}} {
 
 # one generated device with its origin at (x, y)
 proc device {name type x y args} {
+    return [turned $name $type 0 $x $y {*}$args]
+}
+
+# the same, turned clockwise by 90, 180 or 270 degrees
+proc turned {name type angle x y args} {
     set cell [magic::gencell_makecell sky130::$type {*}$args]
     box 0 0 0 0
-    getcell $cell child 0 0 parent [i $x] [i $y]
+    if {$angle == 0} {
+        getcell $cell child 0 0 parent [i $x] [i $y]
+    } else {
+        getcell $cell $angle child 0 0 parent [i $x] [i $y]
+    }
     identify $name
     return $cell
 }
@@ -819,8 +840,8 @@ set decap_y [expr {$mirror_y + 10.0}]
 # columns: name, centre, pair finger width, device A drain and gate, device B drain and gate, pair source
 set columns {
     load_p  -31 10   lp_mirror vcm_load  outp      outp      tail_p
-    split_p  -8 6.25 sp_mirror in        outp      vcm_split split_p_tail
-    split_n   8 6.25 outn      in        sn_mirror vcm_split split_n_tail
+    split_p  -8 6.25 sp_mirror in_g      outp      vcm_split split_p_tail
+    split_n   8 6.25 outn      in_g      sn_mirror vcm_split split_n_tail
     load_n   31 10   ln_mirror vcm_load  outn      outn      tail_n
 }
 set dummies {load_p {-40 -22} split_p {-17} split_n {17} load_n {22 40}}
@@ -981,19 +1002,26 @@ foreach sign {-1 1} {
     via2 $x [expr {$decap_y - 3.0}]
 }
 
-# input and vcm_load on the axis
-riser 0 0 [expr {$pair_y + 3.95}]
-drop 0 [expr {$pair_y + 3.95}]
-riser 0 [expr {$pair_y + 5.825}] [expr {$decap_y - 1.8}]
-drop 0 [expr {$pair_y + 5.825}]
-via2 0 [expr {$decap_y - 1.8}]
+# in rises on met3 to just above the tail group and goes on up to the coupling capacitor on
+# met5, over in_g, which comes back down on met4 to the signal gates' strap
+set in_turn [expr {$group_top + 1.3}]
+riser 0 0 $in_turn
+via3 0 $in_turn
+via4 0 $in_turn
+via1h 0 [expr {$pair_y + 3.95}]
+via23 0 [expr {$pair_y + 3.95}]
 
-# decaps of the vcm filters, under the bias decap
+# vcm_load just off the axis, so that in_g's riser does not lie over it
+riser 1 [expr {$pair_y + 5.825}] [expr {$decap_y - 1.8}]
+drop 1 [expr {$pair_y + 5.825}]
+via2 1 [expr {$decap_y - 1.8}]
+
+# decaps of the vcm filters, under the bias decap and the coupling capacitor
 set decap_x {-25 0 25}
 set row_y [list [expr {$decap_y + 6.4}] [expr {$decap_y + 18.9}] [expr {$decap_y + 31.4}]]
 set decap_top [expr {$decap_y + 37.8}]
 set decaps {
-    0 -25 vcm_split  0 0 vcm_load  0 25 vcm_split
+    0 -25 vcm_split  0 0 vcm_split 0 25 vcm_load
     1 -25 vcm_split  1 0 vcm_split 1 25 vcm_split
     2 0 vcm_split
 }
@@ -1023,7 +1051,7 @@ foreach y [lrange $row_y 0 1] {
 track -38.5 36.8 [expr {[lindex $row_y 0] + 5.275}]
 track -38.5 36.8 [expr {[lindex $row_y 1] + 5.275}]
 track -38.5 11.3 [expr {[lindex $row_y 2] + 5.275}]
-track -11.3 38.5 [expr {[lindex $row_y 0] - 5.275}]
+track 13.7 38.5 [expr {[lindex $row_y 0] - 5.275}]
 vss_ring -37.7 $decap_y 37.7 $decap_top
 
 # vcm_split on the left of the decaps, vcm_load on the right
@@ -1044,20 +1072,51 @@ foreach {x net} {-40.5 split 40.5 load} {
 }
 track -40.7 40.7 $vcm_y
 
-# bias decap over the vcm decaps, top plate on vbn
+# bias decap over the right of the vcm decaps, where its bottom plate on vss shields the
+# vcm_load filter from the input; top plate on vbn
+set mim_x 23.2
 set mim_y [expr {$decap_y + 18.85}]
-device c_vbn sky130_fd_pr__cap_mim_m3_1 0 $mim_y w 38 l 38 wmax 40 lmax 40
+turned c_vbn sky130_fd_pr__cap_mim_m3_1 180 $mim_x $mim_y w 38 l 38 wmax 40 lmax 40
+
+# input coupling over the left of them, cc1 (met3 on in, met4 on in_g) under cc2 (met4 on
+# in_g, met5 on in) with the contact columns on opposite sides
+# cc2's plate sits 0.2 um west of cc1's, so that it covers cc1's top contact and stays 1.34 um
+# from cc1's met4 column, which is on in
+set cc_x 0.4
+set cc_y [expr {$decap_y + 22.35}]
+device cc1 sky130_fd_pr__cap_mim_m3_1 [expr {$cc_x - 21.77}] $cc_y w 45 l 45 wmax 50 lmax 50
+turned cc2 sky130_fd_pr__cap_mim_m3_2 180 [expr {$cc_x - 24.045}] $cc_y w 45 l 45 wmax 50 lmax 50
+set cc_bottom [expr {$cc_y - 22.5}]
+rect metal5 -0.8 [expr {$in_turn - 0.8}] 0.8 [expr {$cc_bottom + 4.8}]
+rect metal4 -0.2 [expr {$pair_y + 3.95}] 0.2 [expr {$cc_bottom - 0.2}]
+
+# cc1's plate on in joins cc2's through its own column
+foreach dy {2.0 4.0} {
+    via4 [expr {$cc_x + 1.75}] [expr {$cc_bottom + $dy}]
+}
+rect metal5 -0.8 [expr {$cc_bottom + 1.2}] [expr {$cc_x + 2.55}] [expr {$cc_bottom + 4.8}]
+
+# bias resistor between the mirror ring and the decaps, vcm_split at its west end
+set rb_y [expr {($mirror_y + 6.2 + $decap_y) / 2.0}]
+turned r_bias sky130_fd_pr__res_high_po_0p69 90 -12.6 $rb_y l 20 guard 0
+via1 -23.6 $rb_y
+rect metal2 -23.75 [expr {$decap_y - 3.0}] -23.45 $rb_y
+via1 -1.6 $rb_y
+via23 -1.6 $rb_y
+rect metal4 -1.6 [expr {$rb_y - 0.165}] 0.2 [expr {$rb_y + 0.165}]
 
 # supply rails, reached by the tail group's buses
 foreach sign {-1 1} {
     track [expr {$sign * 40}] [expr {$sign * 47.0}] [dict get $tails vss] 1.0
     track [expr {$sign * 40}] [expr {$sign * 45.5}] [dict get $tails vdd] 1.0
 }
-track -43.8 -40 [dict get $tails vbn] 0.5
+track 40 43.8 [dict get $tails vbn] 0.5
 foreach sign {-1 1} {
     set vss_x [expr {$sign * 46.5}]
     set vdd_x [expr {$sign * 45}]
-    riser $vss_x 0 $decap_top 1.0
+    # the left rail stops under the coupling capacitor's edge, where cc2's column on in_g lies
+    set decap_tie [expr {$sign < 0 ? $decap_y + 0.8 : $decap_y + 14.0}]
+    riser $vss_x 0 [expr {$sign < 0 ? $decap_tie + 0.2 : $decap_top}] 1.0
     riser $vdd_x 0 [expr {$mirror_y + 1.0}] 1.0
     foreach dx {-0.25 0.25} {
         via2 [expr {$vss_x + $dx}] [dict get $tails vss]
@@ -1066,27 +1125,59 @@ foreach sign {-1 1} {
     via2 $vdd_x $mirror_y
 
     # pair ring and decap ring to vss
-    set y [expr {$pair_y + 4.0}]
+    set y [expr {$pair_y - 5.0}]
     via1 [expr {$sign * 42}] $y
     track [expr {$sign * 42}] $vss_x $y
     via2 $vss_x $y
-    set y [expr {$decap_y + 14.0}]
-    rect metal1 [expr {$sign * 37.7}] [expr {$y - 0.15}] $vss_x [expr {$y + 0.15}]
-    drop $vss_x $y
+    rect metal1 [expr {$sign * 37.7}] [expr {$decap_tie - 0.15}] $vss_x [expr {$decap_tie + 0.15}]
+    drop $vss_x $decap_tie
 }
 
-# mim bottom plate to vss on the right, top plate to vbn on the left
-rect metal4 19.43 [expr {$mim_y - 2.0}] 46.8 [expr {$mim_y + 2.0}]
-via3 46.5 $mim_y
-rect metal4 -43.8 [expr {$mim_y - 2.0}] -19.0 [expr {$mim_y + 2.0}]
+# bias decap's bottom plate to the right vss rail on met3, top plate to vbn on met4
+rect metal3 [expr {$mim_x + 19.7}] [expr {$mim_y - 2.0}] 46.0 [expr {$mim_y + 2.0}]
+rect metal4 [expr {$mim_x + 19.3}] [expr {$mim_y - 2.0}] 43.8 [expr {$mim_y + 2.0}]
 set vbn_y [dict get $tails vbn]
-rect metal4 -43.8 $vbn_y -43.2 [expr {$mim_y + 2.0}]
-rect metal3 -43.8 [expr {$vbn_y - 0.3}] -43.2 [expr {$vbn_y + 0.3}]
-via3 -43.5 $vbn_y
-via2 -43.5 $vbn_y
+rect metal4 43.2 $vbn_y 43.8 [expr {$mim_y + 2.0}]
+rect metal3 43.2 [expr {$vbn_y - 0.3}] 43.8 [expr {$vbn_y + 0.3}]
+via3 43.5 $vbn_y
+via2 43.5 $vbn_y
+
+# hold switches beside the pair ring, each in its own n-well ring on the vdd rail
+# the drain goes down to the output's track and the source up to the load pairs' vcm_load strap
+set hold_y [expr {$pair_y + 1.8}]
+set en_y 2.5
+via3 [dict get $tails en_x] $en_y
+rect metal4 -42.665 [expr {$en_y - 0.165}] 42.665 [expr {$en_y + 0.165}]
+foreach {sign name angle} {-1 hold_p 90 1 hold_n 270} {
+    set x [expr {$sign * 44.0}]
+    turned $name sky130_fd_pr__pfet_01v8_lvt $angle $x $hold_y w 1 l 0.35 nf 1 viagb 100
+    set ring_x [expr {$x + $sign * 1.33}]
+    via1 $ring_x $hold_y
+    via2 $ring_x $hold_y
+
+    via1h $x [expr {$hold_y - 0.32}]
+    rect metal2 [expr {$x - 0.15}] [expr {$pair_y - 2.0}] [expr {$x + 0.15}] [expr {$hold_y - 0.32}]
+    set load_y [expr {$pair_y + 5.825}]
+    via1h $x [expr {$hold_y + 0.32}]
+    rect metal2 [expr {$x - 0.15}] [expr {$hold_y + 0.32}] [expr {$x + 0.15}] [expr {$load_y + 0.15}]
+    track $x [expr {$sign * 38.2}] $load_y 0.3
+    via1 [expr {$sign * 38.2}] $load_y
+
+    # en from the bus under the tail group, up on met4 clear of the vbn riser
+    set gate_x [expr {$x - $sign * 0.82}]
+    set en_x [expr {$sign * 42.5}]
+    via1 $gate_x $hold_y
+    track $gate_x $en_x $hold_y 0.26
+    via23 $en_x $hold_y
+    rect metal4 [expr {$en_x - 0.165}] $en_y [expr {$en_x + 0.165}] $hold_y
+
+    # the outer gate contact is unused, and its pad alone is under met1's minimum area
+    set outer_x [expr {$x + $sign * 0.82}]
+    rect metal1 [expr {$outer_x - 0.115}] [expr {$hold_y - 0.2}] [expr {$outer_x + 0.115}] [expr {$hold_y + 0.2}]
+}
 
 # substrate ring round the core, tied to both vss rails
-set ring_top [expr {$vcm_y + 1.5}]
+set ring_top [expr {max($vcm_y + 1.5, $cc_y + 23.5)}]
 vss_ring -48.5 -1.5 48.5 $ring_top
 foreach x {-46.5 46.5} {
     riser $x -1.5 0 1.0
@@ -1111,6 +1202,7 @@ foreach {name center width drain_a gate_a drain_b gate_b source} $columns {
     tag $source metal2 [expr {$center - 7.5}] $pair_y
 }
 tag vcm_split metal2 -38.5 [expr {$decap_y + 10}]
+tag in_g metal2 0 [expr {$pair_y + 3.95}]
 tag vcm_load metal2 38.5 [expr {$decap_y + 1}]
 
 select top cell
