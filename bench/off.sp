@@ -26,10 +26,14 @@ xpins trim3 trim2 trim1 trim0 en_held lp vdd 0 pin_drive code={code} lp={lp}
 .control
 * off after the core has been on, as the radio duty-cycles it: counted from 1 us to 5 us after en
 * falls, so vbn must be held at once rather than left to decay through the tails
-save i(vdd) v(xdut.vbn)
+save i(vdd) v(xdut.vbn) v(outp) v(outn) v(xdut.vcm_load)
 tran 5n 8u uic
 meas tran after_on avg i(vdd) from=4u to=8u > /dev/null
 meas tran vbn_after_on avg v(xdut.vbn) from=4u to=8u > /dev/null
+let held_p = abs(v(outp) - v(xdut.vcm_load))
+let held_n = abs(v(outn) - v(xdut.vcm_load))
+meas tran after_on_p max held_p from=4u to=8u > /dev/null
+meas tran after_on_n max held_n from=4u to=8u > /dev/null
 let after_on_ua = -after_on * 1e6
 let after_on_vbn_mv = vbn_after_on * 1e3
 echo "after_on_idd_ua = $&after_on_ua"
@@ -40,11 +44,17 @@ echo "after_on_vbn_mv = $&after_on_vbn_mv"
 * settled leakage from above
 alterparam on = 0
 reset
-save i(vdd) v(xdut.vbn)
+save i(vdd) v(xdut.vbn) v(outp) v(outn) v(xdut.vcm_load)
 tran 20n 200u uic
 meas tran early avg i(vdd) from=100u to=150u > /dev/null
 meas tran late avg i(vdd) from=150u to=200u > /dev/null
 meas tran vbn_late avg v(xdut.vbn) from=150u to=200u > /dev/null
+
+* the outputs against the load reference while off, from 1 us after the ramps
+let held_p = abs(v(outp) - v(xdut.vcm_load))
+let held_n = abs(v(outn) - v(xdut.vcm_load))
+meas tran power_up_p max held_p from=2u to=200u > /dev/null
+meas tran power_up_n max held_n from=2u to=200u > /dev/null
 let power_up_ua = -late * 1e6
 let power_up_change_pct = (early - late) / late * 100
 let vbn_mv = vbn_late * 1e3
@@ -57,6 +67,19 @@ echo "off_idd_ua = $&off_idd_ua"
 echo "power_up_idd_ua = $&power_up_ua"
 echo "power_up_change_pct = $&power_up_change_pct"
 echo "vbn_mv = $&vbn_mv"
+
+let off_output_mv = tran1.after_on_p
+if tran1.after_on_n > off_output_mv
+  let off_output_mv = tran1.after_on_n
+end
+if power_up_p > off_output_mv
+  let off_output_mv = power_up_p
+end
+if power_up_n > off_output_mv
+  let off_output_mv = power_up_n
+end
+let off_output_mv = off_output_mv * 1e3
+echo "off_output_mv = $&off_output_mv"
 
 * iref left on with en low flows into the off switch
 alterparam stray = 1
