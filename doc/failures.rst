@@ -295,12 +295,12 @@ different operating points. The headroom bench shows it: with the input 30 mV be
 sf_cold_1v62 the two load tails sit 21 mV apart (0.313 and 0.334 V), where they are equal without
 offset. The load OTAs' admittances then differ in phase as well as in size.
 
-No fix is built. An input within 2 mV of vcm keeps every row at both ends of the vcm range at the
-cold crossings (make offsets, doc/corners.rst), with 3.99 deg of phase error at the best code in
-power saving at sf_cold_1v62 and vcm 0.98 V, so the datasheet requires the LNA's DC to follow vcm
-within 2 mV. An on-chip coupling capacitor at the input with a resistor to the spare-gate node
-would remove the dependence at the cost of area and a small gain loss. It is left for a later
-stage, together with the tail-node work below.
+Fix: the input is now coupled on chip. About 8 pF of stacked MIM (C_c) passes the signal from
+in to a new node in_g, which carries both signal gates, and 10.6 kohm of res_high_po (R_b) ties
+in_g to vcm_split, so the signal gates and the spare gates share one dc level whatever the LNA's.
+With the source's dc 0.5 V below and 0.65 V above vcm at slow_cold, tran433 on the schematic gives
+the same gain and phase error as with the source at vcm, and the lna_dc rows hold the figure on
+the extracted core. The datasheet's 2 mV requirement is gone.
 
 Power-saving phase error at the best code near its limit
 --------------------------------------------------------
@@ -334,3 +334,106 @@ slow_cold (0.08 mV at the bench's vcm).
 
 No fix in this stage. The extracted core agrees with the sweep within 0.02 mV, so the signed-off
 rows stand. The headroom bench is to be rewritten with its device probes in a deck of its own.
+
+Input coupled into vcm_load
+---------------------------
+
+The coupling capacitor was first drawn over the right half of the vcm filters' decaps, with the
+vbn MIM moved to the left. On the extracted core at tt the imbalance at code 8 went from -0.040 dB
+(schematic) to +0.091 dB and the phase error rose to 1.18 deg (tran433 at tt, extracted).
+
+Cause: the capacitor's bottom plate, which is the in pin, lay over half of the vcm_load decap, its
+metal 2 track and its filter resistor, and Magic extracted 9.1 fF from in to vcm_load. The load
+OTAs pass vcm_load to both outputs as common mode, and about 0.5 % of the input then appeared as
+imbalance and phase error.
+
+Fix: the capacitor now lies over the vcm_split filter, which feeds both splitting OTAs alike, and
+the vbn MIM moved to the right with its vss plate over the vcm_load filter. in to vcm_load fell
+below 0.5 fF, and the imbalance at tt is -0.000 dB. In the same pass in_g's riser was moved off
+vcm_load's and the left vss rail was cut short under the capacitor, which took in_g's capacitance
+to vss from 21.7 to 17.0 fF and the phase error at tt from 1.145 to 1.136 deg.
+
+Formula gain read across the coupling
+-------------------------------------
+
+With the input coupled, the formula bench still read its 10 MHz gain from the in pin, and
+gain_formula gave 0.814 dB at tt against 0.3 dB (formula bench on the schematic at tt).
+
+Cause: C_c and R_b form a high-pass whose skirt reaches 10 MHz, and the formula is the OTAs' gain
+from their gates, not the pin's.
+
+Fix: the bench reads the gain at the signal gates, v(outp, outn) / v(in_g), and prints the pin's
+figure beside it (gain_pin_db). gain_formula is then 0.246 dB at tt on the schematic. Most of what
+remains is also the coupling's: at 10 MHz vcm_split follows in_g at -15.7 dB through R_b into its
+10 pF decap, so the spare gates move with the signal. Read across v(in_g) - v(vcm_split), the
+OTAs' own differential input, the error is 0.10 dB. The row keeps the reading at in_g.
+
+Bandwidth referred to the coupling's skirt
+------------------------------------------
+
+The bandwidth row refers its -3 dB edge to the 10 MHz gain. With the input coupled, that gain
+lies on the high-pass skirt (5.04 dB at tt against 5.68 dB at 100 MHz), and the edge moved out to
+2612 MHz where the midband reference gives 2443 MHz (ac bench on the schematic at tt).
+
+Cause: the input's high-pass corner lies near 4 MHz, so 10 MHz is no longer midband.
+
+Fix: the ac bench also reads the edge and the high-pass corner from the 100 MHz gain (bw_mid_mhz,
+highpass_mhz), and the own row bandwidth_midband holds that edge to 800 MHz at the four corners.
+The locked bandwidth row keeps its 10 MHz reference, and lp_bandwidth now uses the midband figure.
+
+Wake bench reading its own power-up
+-----------------------------------
+
+With the coupling and the hold switches on the schematic, the wake bench at slow_cold read a wake
+time of 0.60 us from the phase, against 0.171 us without the coupling, and the outputs sat at
+0.795 V when en rose.
+
+Cause: the bench ramped the supply and raised en 1.4 us later. The mixer port's coupling
+capacitors charge through the fixture's mixer bias with about 6 us, and the hold switches carried
+that charging current, while in_g and vcm_split still settled with the coupling's slow pole. The
+settle measure accepted the drifting record, because each late window had only to lie within half
+a tolerance of the last 100 ns.
+
+Fix: the wake bench starts from the DC operating point with en low, where the coupling, the vcm
+filters and the mixer's coupling capacitors are settled, and raises en and iref 50 ns later. It
+prints v(in_g) - v(vcm_split) at en's edge and at the end of the record and fails above 0.4 mV,
+and the mode bench does the same. The settle measure now carries the trend of the settled windows
+over the whole span from the edge and refuses a record whose trend exceeds half a tolerance (a
+500 ns settling cut 1.4 us after the edge fails in tests/test_measure_settle.py). The wake time at
+slow_cold is 0.139 us on the schematic.
+
+Common-mode dip at wake
+-----------------------
+
+wake_cm_step reads 312.8 mV at tt and 319.7 mV at slow_cold on the extracted core (wake bench),
+against 50 mV. The outputs and the mixer's side of the coupling capacitors dip together by about
+0.31 V for about 5 ns, some 45 ns after en rises, and the common mode that lasts to the end of
+the wake is -6.8 mV at tt and -26.5 mV at slow_cold.
+
+Cause: while off, each OTA's pfet mirror gate floats to about 1.64 V, and in the on state it sits
+at 0.81 V. When vbn crosses the tails' threshold, both devices of each pair draw current, the
+diode-side one from the mirror gate and the output-side one from the output, while the pfets stay
+off until the gate has fallen about 0.6 V. The output therefore shares the mirror gate's charge,
+roughly in the ratio of their capacitances, however fast the tail current arrives. The gate
+cannot be held near its on-state level while off without the pfet conducting, which the off
+current does not allow.
+
+Tried, on the schematic at tt unless named: the hold switches kept on for 150 ns past en, from
+1/0.35 to 40/0.35, left 240 to 164 mV, limited by vcm_load's 1.7 pF decap, which supplies the
+charge; iref ramped over 300 ns and over 1 us left 275 and 236 mV; an nfet_01v8_lvt clamp from
+each splitting OTA's output to vcm_load with its gate on that OTA's mirror gate, w 2 and 8, l 0.15,
+left 310.7 and 309.4 mV, because the mirror gate falls together with the output.
+
+Outcome: not mended. The row stays on signoff/pending with its figure. The hold switches do hold
+the off state (off_output_level, 0.36 mV at slow_cold against 439 mV without them, extracted), so
+the step that lasts is the on-state offset alone.
+
+Model bench refusing the schematic
+----------------------------------
+
+The model bench stopped under ``--schematic`` with no capacitor on outp and outn, because it reads
+the output wiring from the extracted netlist, so the model could not be checked on the schematic
+while the coupling was being drawn.
+
+Fix: the bench takes zero wiring when the netlist's balun_core is the schematic's, line for line,
+and still fails on any other netlist that carries no output capacitance.
