@@ -2,15 +2,14 @@
 
 // Defaults are the figures that the model bench wrote at tt, from the block schematics and the
 // extracted core's output wiring (signoff sim signoff/balun.toml model --corner tt). The input
-// network's factor is the schematic's at tt (the same run with --schematic), because the drawn core
-// does not carry the coupling yet. Admittances are in siemens, capacitances in farads and currents
-// in amperes.
+// network's factor comes from the same bench's .ac of the extracted core with the coupling drawn.
+// Admittances are in siemens, capacitances in farads and currents in amperes.
 module balun_model #(
     parameter real freq_hz = 433e6,
 
     // input network from the pin to the signal gates at freq_hz, v(in_g) / v(in)
-    parameter real coupling_re = 0.979495,
-    parameter real coupling_im = 0.00442352,
+    parameter real coupling_re = 0.976767,
+    parameter real coupling_im = 0.00422367,
 
     // soft limit of the splitting pairs
     parameter real vlim = 0.147586,

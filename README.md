@@ -6,26 +6,29 @@ a voltage-mode double-balanced passive mixer, with 6 dB of differential gain, fr
 1.62 to 1.98 V over -40 to 85 C. It is an OTA power-splitting balun. Two identical five-transistor
 OTAs are driven in antiphase from the one input and each output is loaded by a diode-connected OTA,
 so each side's gain is gm1 over the load conductance. Gain balance is set by a 4-bit
-current-steering trim on one load OTA's tail rather than by a transformer.
+current-steering trim on one load OTA's tail rather than by a transformer. The input is coupled on
+chip through about 8 pF of stacked MIM to in_g, the splitting OTAs' signal gates, which 10.6 kohm
+of res_high_po biases from vcm_split, so the LNA's DC may lie anywhere from 0 to vdd.
 
 ```
-              vcm_split                 vcm_load
-               |                          |
-   in ---+--[+ ota_split_p -]     [+ ota_load_p -]--+        outp, outn to the mixer's RF port
-         |         |                      |         |        (4 kohm res_high_po, off switch pair
-         |         +---------- outp ------+---------+         and 100 fF MIM on each side)
-         |
-         +--[- ota_split_n +]--vcm_split
-                   |
-                   +---------- outn ------+---------+
-                                          |         |
-                                  [+ ota_load_n -]--+
-                                   |
-                                  vcm_load
+                        vcm_split                 vcm_load
+                         |                          |
+   in --||-- in_g ---+--[+ ota_split_p -]     [+ ota_load_p -]--+        outp, outn to the mixer's RF port
+        C_c   |      |         |                      |         |        (4 kohm res_high_po, off switch pair
+             R_b     |         +---------- outp ------+---------+         and 100 fF MIM on each side)
+              |      |
+         vcm_split   +--[- ota_split_n +]--vcm_split
+                               |
+                               +---------- outn ------+---------+
+                                                      |         |
+                                              [+ ota_load_n -]--+
+                                               |
+                                              vcm_load
 
    vcm --rc--> vcm_split (10 pF MOS decap), vcm --rc--> vcm_load (1.7 pF MOS decap)
    iref --> bias_tree --vbn (3 pF MIM decap)--> every tail unit and DAC segment
    en --> bias_tree: off switch holds vbn at vss;   lp --> bias_tree: second half of the reference
+   en low --> hold switches tie outp and outn to vcm_load
    trim3..trim0 --> trim_dac --> tail of ota_load_p;   code 8 --> trim_dac --> tail of ota_load_n
 ```
 
@@ -35,49 +38,77 @@ The core is drawn (layout/balun_core.tcl) and every bench of signoff/balun.toml 
 netlist that signoff extracts from its GDS with Magic, capacitance only, except the parts named
 below the table. The worst corner is taken over tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C),
 slow_hot (ss, 1.62 V, 85 C) and fast_hot (ff, 1.98 V, 85 C). Each figure is given for the extracted
-core in normal mode, for the schematic at the same corner, and for the extracted core in power
-saving (en and lp high), where the own lp_ row judges the same figure. Rows that the specification
-judges at one corner were run at all four, and the range over the four corners follows in
-parentheses.
+core with the input coupling and the hold switches, beside the figure that the extracted core had
+before them, and for the extracted core in power saving (en and lp high), where the own lp_ row
+judges the same figure. Rows that the specification judges at one corner were run at all four,
+and the range over the four corners follows in parentheses.
 
-| row | limit | extracted core | schematic | power saving, extracted (lp_ row) |
+| row | limit | extracted core | before the input coupling, extracted | power saving, extracted (lp_ row) |
 |---|---|---|---|---|
-| gain_typical (tt) | 5.5 to 6.5 dB | 6.04 dB (6.01 to 6.45 dB) | 6.02 dB (5.91 to 6.51 dB) | 6.22 dB (6.19 to 6.57 dB) |
-| gain | 4.5 to 8 dB | 6.01 dB fast_hot, 6.45 dB slow_cold | 5.91 dB fast_hot, 6.51 dB slow_cold | 6.19 dB slow_hot, 6.57 dB slow_cold |
-| bandwidth | at least 800 MHz | 1618 MHz, slow_hot | 1964 MHz, slow_hot | 1010 MHz, slow_hot |
-| imbalance_trimmed | at most 0.2 dB | 0.067 dB, slow_hot | 0.081 dB, slow_hot | 0.102 dB, fast_hot |
-| phase_error | at most 4 deg | 1.56 deg, slow_hot | 1.23 deg, slow_hot | 2.35 deg, slow_hot |
-| noise | at most 12 nV/rtHz | 5.01 nV/rtHz, slow_hot | 5.00 nV/rtHz, slow_hot | 6.03 nV/rtHz, slow_hot |
-| trim_yield (slow_cold) | at least 0.95 | 1.00 of 100 samples (1.00 at every corner) | 1.00 of 100 samples (1.00 at every corner) | |
-| supply_current (tt) | at most 2.9 mA (1.3 mA in power saving) | 2.253 mA (2.213 to 2.264 mA) | 2.253 mA (2.211 to 2.266 mA) | 1.171 mA (1.152 to 1.175 mA) |
-| cm_headroom (slow_cold) | at least 50 mV | 136 mV (129 mV at slow_hot) | not run (below) | 202 mV (202 to 283 mV) |
-| load_stability | at least 60 deg | 75.7 deg, slow_cold | not run (below) | 78.3 deg, slow_cold |
-| gain_formula (tt) | at most 0.3 dB | 0.011 dB (0.48 dB at slow_cold) | 0.015 dB (0.52 dB at slow_cold) | |
-| input_p1db (stretch) | at least 60 mV | 323 mV, slow_cold | 356 mV, slow_cold | |
-| phase_error_trimmed (own) | at most 4 deg | 1.82 deg, slow_cold (best code 7) | 1.41 deg, slow_cold (best code 7) | 2.35 deg, slow_hot (best code 8) |
+| gain_typical (tt) | 5.5 to 6.5 dB | 5.80 dB (5.74 to 6.23 dB) | 6.04 dB (6.01 to 6.45 dB) | 5.98 dB (5.97 to 6.35 dB) |
+| gain | 4.5 to 8 dB | 5.74 dB fast_hot, 6.23 dB slow_cold | 6.01 dB fast_hot, 6.45 dB slow_cold | 5.97 dB slow_hot, 6.35 dB slow_cold |
+| bandwidth (from the 10 MHz gain) | at least 800 MHz | 1696 MHz, slow_hot | 1618 MHz, slow_hot | |
+| bandwidth_midband (own, from the 100 MHz gain) | at least 800 MHz | 1614 MHz, slow_hot | | 1005 MHz, slow_hot |
+| imbalance_trimmed | at most 0.2 dB | 0.058 dB, fast_hot | 0.067 dB, slow_hot | 0.083 dB, fast_hot |
+| phase_error | at most 4 deg | 1.63 deg, slow_hot | 1.56 deg, slow_hot | 2.46 deg, slow_hot |
+| noise | at most 12 nV/rtHz | 5.27 nV/rtHz, slow_hot | 5.01 nV/rtHz, slow_hot | 6.34 nV/rtHz, slow_hot |
+| trim_yield (slow_cold) | at least 0.95 | 1.00 of 100 samples (1.00 at every corner) | 1.00 of 100 samples | |
+| supply_current (tt) | at most 2.9 mA (1.3 mA in power saving) | 2.253 mA (2.213 to 2.264 mA) | 2.253 mA (2.213 to 2.264 mA) | 1.170 mA (1.152 to 1.175 mA) |
+| cm_headroom (slow_cold) | at least 50 mV | 136 mV (129 mV at slow_hot) | 136 mV (129 mV at slow_hot) | 202 mV (202 to 283 mV) |
+| load_stability | at least 60 deg | 75.7 deg, slow_cold | 75.7 deg, slow_cold | 78.3 deg, slow_cold |
+| gain_formula (tt) | at most 0.3 dB | 0.279 dB (0.008 to 0.439 dB, fast_hot) | 0.011 dB (0.48 dB at slow_cold) | |
+| input_p1db (stretch) | at least 60 mV | 330 mV, slow_cold | 323 mV, slow_cold | |
+| phase_error_trimmed (own) | at most 4 deg | 1.87 deg, slow_cold (best code 7) | 1.82 deg, slow_cold (best code 7) | 2.46 deg, slow_hot (best code 8) |
 | trim_bracket (own, slow_cold) | at least 0.95 | 1.00 of 100 samples | 1.00 of 100 samples | |
-| vcm_phase (own) | at most 0.5 deg | 0.0083 deg, fast_hot | 0.0082 deg, fast_hot | |
-| vcm_gain (own) | at most 0.1 dB | 0.00002 dB, fast_hot | 0.00001 dB, fast_hot | |
-| off_current (own) | at most 1 uA | 0.101 uA, fast_hot (0.018 to 0.101 uA) | | |
-| wake_time (own, tt and slow_cold) | at most 1 us | 0.192 us, slow_cold (0.106 to 0.192 us at the four corners) | | |
-| mode_change_time (own, tt and slow_cold) | at most 1 us | 0.014 us, tt and slow_cold (0.014 to 0.018 us at the four corners) | | |
-| gain, drawn core alone (balun_core.toml) | 4.5 to 8 dB | 6.01 dB, fast_hot | | |
-| model_agreement | at most 0.3 dB | 0.090 dB, slow_cold (0.022 dB at tt) | | |
-| logic_bench (tt) | 0 failures | 0 | | |
-| logic_reset (tt) | 0 unknown bits | 0 | | |
-| logic_routed (tt) | 0 violations | 0 | | |
-| logic_setup (tt) | at least 0 ns | 11.309 ns, slow corner of the flow | | |
-| logic_hold (tt) | at least 0 ns | 0.103 ns, fast corner of the flow | | |
+| vcm_phase (own) | at most 0.5 deg | 0.053 deg, fast_hot | 0.0083 deg, fast_hot | |
+| vcm_gain (own) | at most 0.1 dB | 0.0021 dB, fast_hot | 0.00002 dB, fast_hot | |
+| lna_dc_low_phase_error (own, slow_cold) | at most 4 deg | 1.57 deg, source's DC at 0.45 V (the same at every corner as at 0.95 V) | | |
+| lna_dc_high_phase_error (own, slow_cold) | at most 4 deg | 1.57 deg, source's DC at 1.60 V (the same at every corner as at 0.95 V) | | |
+| lna_dc_gain (own, slow_cold) | 4.5 to 8 dB | 6.23 dB, source's DC at 1.60 V | | |
+| lna_settle_time (own, tt and slow_cold) | at most 3 us | 2.11 us, slow_cold (1.71 to 2.20 us at the four corners) | | |
+| off_current (own) | at most 1 uA | 0.129 uA, fast_hot (0.027 to 0.129 uA) | 0.101 uA, fast_hot | |
+| off_output_level (own, slow_cold and fast_hot) | at most 50 mV | 0.51 mV, fast_hot (0.36 to 0.51 mV at the four corners) | outputs floating, 0.43 V at slow_cold 1.4 us after power-up | |
+| wake_time (own, tt and slow_cold) | at most 1 us | 0.139 us, slow_cold (0.122 to 0.141 us at the four corners) | 0.192 us, slow_cold, from a 1.4 us off time | |
+| wake_cm_step (own, tt and slow_cold) | at most 50 mV | **320 mV, slow_cold, unmet** (283 to 320 mV at the four corners) | | |
+| mode_change_time (own, tt and slow_cold) | at most 1 us | 0.016 us, tt (0.014 to 0.018 us at the four corners) | 0.014 us | |
+| gain, drawn core alone (balun_core.toml) | 4.5 to 8 dB | 5.74 dB, fast_hot | 6.01 dB, fast_hot | |
+| model_agreement | at most 0.3 dB | 0.130 dB, slow_cold (0.062 dB at tt) | 0.090 dB, slow_cold | |
+| logic_bench (tt) | 0 failures | 0 | 0 | |
+| logic_reset (tt) | 0 unknown bits | 0 | 0 | |
+| logic_routed (tt) | 0 violations | 0 | 0 | |
+| logic_setup (tt) | at least 0 ns | 11.309 ns, slow corner of the flow | 11.309 ns | |
+| logic_hold (tt) | at least 0 ns | 0.103 ns, fast corner of the flow | 0.103 ns | |
 
 The extracted figures in both modes come from the extracted corner run, `signoff sim
-signoff/balun.toml tran433 ac trim noise idd formula vcm headroom stability p1db yield off --corner
-tt,slow_cold,slow_hot,fast_hot`, which also runs every lp_ row at those corners. It was made on
-2026-12-24 from the sources of the CI run, which judges each row at its own corners on the
-extracted core and gave the same figures. The wake and mode-change figures at the four corners
-come from `make modes` (the modes run). The model and logic figures come from the CI run. The
-schematic figures come from the same corner command with `--schematic` (the schematic corner run),
-made before the mode devices were added to bias_tree. With them, tran433 on the schematic at tt
-still gives 6.02 dB and 0.84 deg in normal mode (6.22 dB and 1.24 deg in power saving).
+signoff/balun.toml tran433 ac trim noise idd formula vcm headroom stability p1db yield off
+lna_settle --corner tt,slow_cold,slow_hot,fast_hot -j 8`, made on 2026-12-24 from the sources of
+the CI run below, which runs the lp_ and lna_dc rows at the same corners. The lna_dc rows are judged
+at slow_cold alone, and the run's tran433 at each corner with the source's DC at 0.45 V and at 1.60 V
+gave the same gain and phase error as with the source at vcm to all printed digits. The wake and
+mode-change figures at the four corners come from `make modes` (the modes run), the model figures
+from the model bench at each corner run alone (the model run), and the logic figures from the CI
+run. The column before the input coupling repeats the figures of the previous landing's corner,
+modes and CI runs on the core with the mode devices (commit 7e161fd), whose wake bench raised en
+1.4 us after a supply ramp.
+
+What the coupling costs, extracted, against the core before it: 0.22 to 0.27 dB of gain at 433 MHz
+(0.245 dB at tt, within the plan's 0.5 dB), of which the model bench's .ac puts 0.18 to 0.23 dB in
+the network from the pin to in_g (v(in_g)/v(in) at 433 MHz, with a phase lead of 0.19 to 0.31 deg);
+0.23 to 0.26 nV/rtHz of input noise (within the plan's 0.3), mostly R_b's; a high-pass corner of
+3.1 to 4.4 MHz, read as the -3 dB point below the 100 MHz gain (ac bench); 0.05 to 0.08 deg of phase
+error at code 8; and 541 um2 of area. The upper band edge, read from the 100 MHz gain, is 1614 MHz
+at slow_hot. The locked bandwidth row refers its edge to the 10 MHz gain, which now lies on the
+coupling's high-pass skirt (0.4 to 0.8 dB below the 100 MHz gain), so that row reads wider than the
+midband edge, and the own row bandwidth_midband judges the midband edge (doc/failures.rst,
+Bandwidth referred to the coupling's skirt). The formula bench reads its 10 MHz gain at in_g, the
+OTAs' gates, and prints the pin's figure beside it (5.01 dB at tt against 5.57 dB at in_g).
+
+wake_cm_step is unmet and stands on signoff/pending. When the tails start, the outputs and the
+mixer's side of its coupling capacitors dip together by about 0.31 V for about 5 ns, because each
+OTA's pfet mirror gate floats near vdd while off and the outputs share its charge as it falls. Three
+attempts are recorded in doc/failures.rst (Common-mode dip at wake). The common mode that lasts,
+at the end of the wake, is 6.8 mV at tt and 26.5 mV at slow_cold, and the hold switches keep the
+outputs within 0.51 mV of vcm_load while off, where they floated before.
 
 A few figures are taken from the schematic on the extracted side too. The headroom bench sweeps the
 schematic, whose device probes extraction renames, with each device's fingers written as separate
@@ -88,10 +119,13 @@ slow_cold), so the bench stops and has no schematic figure. The stability bench 
 loops in a testbench built from the block schematics and adds the extracted core's wiring
 capacitance to their nodes, so it has no schematic form. The idd bench takes the load tail currents
 from the schematic and the supply current from the extracted core. The 10 MHz gain formula holds at
-tt, where the specification judges it, but not at slow_cold. There the splitting OTAs sink 74.5 uA
-each from their outputs (the formula bench prints this current at every corner, and D2 in
-doc/design_review.rst has the cause), which shifts the load pair's operating point in the core,
-while the formula's OTA benches hold each output at vcm.
+tt, where the specification judges it, with 0.021 dB to spare, and at slow_cold and slow_hot, but
+not at fast_hot (0.439 dB). Two things part the core from the formula. The splitting OTAs carry a
+systematic output current (74.5 uA sunk at slow_cold, 27.2 uA sourced at fast_hot; the formula bench
+prints it at every corner, and D2 in doc/design_review.rst has the cause), which shifts the load
+pair's operating point in the core while the formula's OTA benches hold each output at vcm. And at
+10 MHz vcm_split follows in_g through R_b into its decap, so the spare gates move with the signal
+(doc/failures.rst, Formula gain read across the coupling).
 
 Power saving halves every tail unit by switching in a second, equal half of the bias reference.
 Its gain is 0.12 to 0.37 dB higher than in normal mode, its bandwidth about 60 % of it and its phase
@@ -101,14 +135,18 @@ the figures of each mode.
 
 Every row holds for vcm from 0.92 to 0.98 V: `make crossings` runs the benches with vcm at both
 ends at slow_cold and at the cold skewed crossings, where the narrowest headroom is 57.6 mV (sf at
-1.62 V, -40 C, vcm 0.98 V). The input is DC-coupled, and its DC must follow vcm within 2 mV,
-because an offset moves the phase error by about 0.25 deg a millivolt in normal mode and 0.5 deg a
-millivolt in power saving (`make offsets`, doc/corners.rst and doc/failures.rst).
+1.62 V, -40 C, vcm 0.98 V). The input is AC-coupled, so the LNA's DC level does not enter the
+signal path: `make offsets` reruns the tran433, trim and headroom benches at those vcm ends with the
+source 0.5 V below and 0.65 V above vcm, in both modes (doc/corners.rst). The LNA's turn-on step
+settles through R_b into vcm_split in at most 2.2 us, which sets the power-up sequence of the
+datasheet (Power-up sequence).
 
-Extraction adds 66.5 fF of wiring to outp and 66.2 fF to outn, 76 to 86 fF to the tail nodes and
+Extraction adds 67.2 fF of wiring to outp and 67.1 fF to outn, 76 to 86 fF to the tail nodes and
 36 to 40 fF to the mirror nodes (stability bench), which is more than the plan's budget and costs
 bandwidth and phase error against the schematic (doc/failures.rst). The drawn core measures
-10991 um2 (balun_core.area_um2 in signoff), against the plan's target of 0.02 mm2. It passes
+97.42 x 118.37 um, 11532 um2 (balun_core.area_um2 in signoff), against the plan's target of
+0.02 mm2. The input coupling, R_b and their straps take about 2420 um2 of drawn area, most of it
+over the vcm filters' decaps, and added 541 um2 to the outline. It passes
 DRC (the kit's KLayout deck and Magic's full rules) and LVS in signoff/balun_core.toml.
 
 The model_agreement row compares the real-number model (model/balun_model.sv in Icarus) with the
@@ -141,7 +179,18 @@ devices at fixed pitches joined by straps on metal 1 to metal 4. From the bottom
 - the four lvt pairs in one p-tap ring, each as ABBA ABBA two-finger units with a dummy at each
   end, the two splitting pairs side by side about the core's axis;
 - the four pfet mirrors in the same order in one n-well;
-- the vcm filters' MOS decaps with the vbn MIM over them and a filter resistor at each side.
+- the vcm filters' MOS decaps, with the input coupling capacitor over the vcm_split decaps on the
+  left and the vbn MIM over the vcm_load decap on the right, a filter resistor at each side, and
+  R_b between the mirrors and the decaps.
+
+The input coupling capacitor is two MIMs of 45 x 45 um stacked on one footprint: cap_mim_m3_1 with
+its metal 3 plate on in and its metal 4 plate on in_g, and cap_mim_m3_2 above it from that metal 4
+plate to a metal 5 plate on in. It lies over the vcm_split filter, which feeds both splitting OTAs
+alike, because over the vcm_load filter its plate coupled the input into both outputs as common
+mode (doc/failures.rst, Input coupled into vcm_load). in rises on the axis on metal 3 and then
+metal 5, and in_g comes back down on metal 4 to the signal gates' strap, where it is labelled. The
+hold switches sit beside the pair ring, each in its own n-well ring on the vdd rail, with en brought
+on metal 4 from a bus under the tail group.
 
 The bias reference (xm1, A) and its power-saving half (xm1b, B) are one ten-finger device whose
 fingers run ABBAABBAAB: xm1 takes its gate from the vbn strap above and xm1b from gate_b below. The
@@ -171,8 +220,8 @@ yield bench with 1000 mismatch samples at slow_cold. `make crossings` runs the b
 the whole core's benches, in both modes, at the locked corners, at twelve crossings of process,
 supply, temperature and passives, and with vcm at both ends of its range (0.92 and 0.98 V) at
 slow_cold and at the cold skewed crossings, from bench/crossings.toml. `make offsets` runs the
-tran433, trim and headroom benches at those vcm ends with the input 2 mV below and above vcm. `make blocks` runs only the block benches at
-the locked corners and prints their figures. `make vcm-filters` runs the vcm and tran433 benches at
+tran433, trim and headroom benches at those vcm ends with the source 0.5 V below and 0.65 V above
+vcm, in both modes. `make blocks` runs only the block benches at the locked corners and prints their figures. `make vcm-filters` runs the vcm and tran433 benches at
 typical on a copy of the schematic without its vcm filters. Its rows miss there, so make ends with
 an error after the figures are printed.
 
@@ -195,8 +244,8 @@ signed off.
 
 | pin | direction | description |
 |---|---|---|
-| in | input | RF input from the LNA, 200 ohm source, its DC within 2 mV of vcm |
-| outp, outn | output | differential output to the mixer's RF port, common mode 34 mV below vcm (slow_cold) to 17 mV above it (fast_hot), from the ac bench of the extracted corner run |
+| in | input | RF input from the LNA, 200 ohm source, AC-coupled on chip (about 8 pF to in_g, high-pass corner 3.1 to 4.4 MHz), any DC from 0 to vdd |
+| outp, outn | output | differential output to the mixer's RF port, held at vcm_load while en is low, common mode 34 mV below vcm (slow_cold) to 17 mV above it (fast_hot), from the ac bench of the extracted corner run |
 | vcm | input | common-mode reference, 0.95 V at every corner (every row holds from 0.92 to 0.98 V), DC only |
 | iref | input | 50 uA reference current into the pin (the pin sits at about 0.76 V), turned off by the radio while en is low |
 | en | input | enable from the radio's sequencer, static CMOS on vdd, high for on; low holds vbn at vss |
@@ -210,8 +259,8 @@ sections, one for the splitting OTAs' spare gates and one for the load OTAs' ref
 the spare gates return part of the input swing through their gate capacitance. With the filters
 removed and 10 kohm behind vcm, the gain at tt falls from 6.02 to 2.97 dB and the phase
 error rises from 0.84 to 11.2 degrees (`make vcm-filters` against the schematic corner run). The filters'
-decaps (1400 um2 of MOS gate) and the 38 x 38 um MIM on vbn, drawn over them, take the top 40 um of
-the drawn core.
+decaps (1400 um2 of MOS gate), the 38 x 38 um MIM on vbn and the input coupling capacitor, drawn
+over them, take the upper part of the drawn core.
 
 ## Files
 
