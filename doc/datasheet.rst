@@ -6,13 +6,14 @@ ISM-band radio on SKY130. It converts the low-noise amplifier's single-ended out
 differential drive for a voltage-mode double-balanced passive mixer, with 6 dB of differential
 gain from one supply of 1.62 to 1.98 V over -40 to 85 C. The core (balun_core) is built from
 transistors, resistors and capacitors of the sky130A PDK and drawn in Magic. It measures
-10991 um2. Besides its normal mode it has a power-saving mode at about half the supply current and
+11532 um2. Besides its normal mode it has a power-saving mode at about half the supply current and
 an off mode that draws leakage only (Modes).
 
 The balun is an OTA power-splitting balun. Two identical five-transistor OTAs (ota_split) are
 driven in antiphase from the one input, and each output is loaded by a diode-connected OTA
 (ota_load), so each side's gain is the splitting OTA's transconductance over the load OTA's
-conductance in parallel with the mixer's port. Gain balance is set by a 4-bit current-steering
+conductance in parallel with the mixer's port. The input is coupled on chip, so the LNA's DC
+level may lie anywhere from 0 to vdd. Gain balance is set by a 4-bit current-steering
 trim DAC (trim_dac) on the tail of ota_load_p. A second trim_dac, tied to code 8, sits on the tail
 of ota_load_n so that both load tails have the same devices.
 
@@ -21,25 +22,31 @@ Block diagram
 
 ::
 
-                 vcm_split                 vcm_load
-                  |                          |
-      in ---+--[+ ota_split_p -]     [+ ota_load_p -]--+
-            |         |                      |   tail  |
-            |         +---------- outp ------+---------+---- outp
-            |                                    |
-            |                             trim_dac (trim3..trim0)
-            |
-            +--[- ota_split_n +]--vcm_split
-                      |
-                      +---------- outn ------+---------+---- outn
-                                             |   tail  |
-                                     [+ ota_load_n -]--+
-                                      |          |
-                                   vcm_load   trim_dac (code 8)
+                           vcm_split                 vcm_load
+                            |                          |
+      in --||-- in_g ---+--[+ ota_split_p -]     [+ ota_load_p -]--+
+           C_c   |      |         |                      |   tail  |
+                R_b     |         +---------- outp ------+---------+---- outp
+                 |      |                                    |
+            vcm_split   |                             trim_dac (trim3..trim0)
+                        |
+                        +--[- ota_split_n +]--vcm_split
+                                  |
+                                  +---------- outn ------+---------+---- outn
+                                                         |   tail  |
+                                                 [+ ota_load_n -]--+
+                                                  |          |
+                                               vcm_load   trim_dac (code 8)
 
       vcm --RC--> vcm_split (10 pF MOS decap)     vcm --RC--> vcm_load (1.7 pF MOS decap)
       iref --> bias_tree --> vbn (3 pF MIM decap) --> every tail unit and DAC segment
       en --> bias_tree (off switch on vbn)        lp --> bias_tree (second half of the reference)
+      en low --> hold switches (pfet_01v8_lvt 1/0.35) tie outp and outn to vcm_load
+
+C_c is two 45 x 45 um MIM capacitors stacked on one footprint (cap_mim_m3_1 and cap_mim_m3_2, about
+8 pF), and R_b is 10.6 kohm of res_high_po (w 0.69, l 20 um) to vcm_split. The signal gates and the
+spare gates of the splitting OTAs then share one DC level whatever the LNA's, and the coupling
+costs 0.18 to 0.23 dB of gain at 433 MHz between the pin and in_g (model testbench, extracted).
 
 Pins
 ----
@@ -53,10 +60,12 @@ Pins
      - description
    * - in
      - input
-     - RF input from the LNA, DC-coupled, biased at vcm by the LNA
+     - RF input from the LNA, AC-coupled on chip, any DC level from 0 to vdd; the LNA's bias must be
+       up before en rises (Power-up sequence)
    * - outp, outn
      - output
-     - differential output to the mixer's RF port, which must be AC-coupled (see Mixer interface)
+     - differential output to the mixer's RF port, which must be AC-coupled (see Mixer interface);
+       held at vcm_load while en is low
    * - vcm
      - input
      - common-mode reference, 0.95 V (0.92 to 0.98 V) at every corner, DC only, source impedance
@@ -68,7 +77,8 @@ Pins
    * - en
      - input
      - enable from the radio's sequencer, static CMOS, active high; low turns the core off
-       (Modes), and must stay low until the trim register has been reset
+       (Modes), and must stay low until the trim register has been reset and the input has settled
+       (Power-up sequence)
    * - lp
      - input
      - power saving from the trim register, static CMOS, active high, 0 after reset
@@ -96,9 +106,9 @@ Operating conditions
    * - temperature
      - -40 to 85 C
    * - input
-     - 433 MHz from a 200 ohm source whose DC is within 2 mV of vcm
+     - 433 MHz from a 200 ohm source at any DC level from 0 to vdd
    * - vcm
-     - 0.95 V nominal, 0.92 to 0.98 V, driven from at most 10 kohm
+     - 0.95 V nominal, 0.92 to 0.98 V, driven from at most 10 kohm, up before en rises
    * - iref
      - 50 uA into the pin
    * - load
@@ -166,72 +176,93 @@ extracted corner run (see Runs), except the input common mode (interface run) an
      - specification
      - testbench, netlist
    * - differential gain at 433 MHz
-     - 6.01 (fast_hot)
-     - 6.04
-     - 6.45 (slow_cold)
+     - 5.74 (fast_hot)
+     - 5.80
+     - 6.23 (slow_cold)
      - dB
      - 4.5 to 8, and 5.5 to 6.5 at tt
      - tran433, extracted
-   * - differential gain at 10 MHz
-     - 5.67 (fast_hot)
-     - 5.86
-     - 6.40 (slow_cold)
+   * - differential gain at 100 MHz
+     - 5.41 (fast_hot)
+     - 5.62
+     - 6.17 (slow_cold)
      - dB
-     -
+     - 
+     - ac, extracted
+   * - differential gain at 10 MHz
+     - 4.59 (fast_hot)
+     - 5.01
+     - 5.69 (slow_cold)
+     - dB
+     - 
      - ac, extracted
    * - -3 dB bandwidth, from the 10 MHz gain
-     - 1618 (slow_hot)
-     - 1986
-     - 1986 (tt)
+     - 1696 (slow_hot)
+     - 2114
+     - 2133 (fast_hot)
      - MHz
      - at least 800
      - ac, extracted
-   * - gain peaking above the 10 MHz gain
+   * - upper -3 dB frequency, from the 100 MHz gain
+     - 1614 (slow_hot)
+     - 1982
+     - 1982 (tt)
+     - MHz
+     - at least 800 (own row)
+     - ac, extracted
+   * - input high-pass corner, -3 dB below the 100 MHz gain
+     - 3.12 (slow_hot)
+     - 3.73
+     - 4.40 (fast_hot)
+     - MHz
+     - 
+     - ac, extracted
+   * - gain peaking above the 100 MHz gain
      - 0.07 (slow_cold)
      - 0.35
-     - 0.72 (fast_hot)
+     - 0.71 (fast_hot)
      - dB
-     -
+     - 
      - ac, extracted
    * - phase error from 180 deg at 433 MHz
-     - 0.75 (fast_hot)
-     - 1.07
-     - 1.56 (slow_hot)
+     - 0.82 (fast_hot)
+     - 1.14
+     - 1.63 (slow_hot)
      - deg
      - at most 4
      - tran433, extracted
    * - amplitude imbalance at 433 MHz, outp over outn
-     - -0.19 (slow_cold)
-     - -0.03
-     - +0.03 (fast_hot)
+     - -0.17 (slow_cold)
+     - -0.00
+     - +0.06 (fast_hot)
      - dB
-     -
+     - 
      - tran433, extracted
    * - imbalance at the best trim code
-     - 0.0002 (slow_cold)
-     - 0.027
-     - 0.067 (slow_hot)
+     - 0.0002 (tt)
+     - 0.0002
+     - 0.058 (fast_hot)
      - dB
      - at most 0.2
      - trim, extracted
    * - phase error at the best trim code
-     - 0.75 (fast_hot)
-     - 1.07
-     - 1.82 (slow_cold)
+     - 0.82 (fast_hot)
+     - 1.14
+     - 1.87 (slow_cold)
      - deg
      - at most 4
      - trim, extracted
    * - input-referred noise density at 433 MHz, 200 ohm source excluded, 10 kohm on vcm included
-     - 3.34 (slow_cold)
-     - 4.17
-     - 5.01 (slow_hot)
+     - 3.52 (slow_cold)
+     - 4.40
+     - 5.27 (slow_hot)
      - nV/rtHz
      - at most 12
      - noise, extracted
    * - input 1 dB compression point, peak
-     - 323 (slow_cold)
-     - 344
-     - 344 (tt)
+     - 330 (slow_cold)
+     - 354
+     - 354 (tt)
      - mV
      - at least 60
      - p1db, extracted
@@ -243,33 +274,33 @@ extracted corner run (see Runs), except the input common mode (interface run) an
      - at most 2.9 at tt
      - idd, extracted
    * - supply current at codes 0 and 15
-     -
-     - 2.262 and 2.246
-     -
+     - 
+     - 2.261 and 2.246
+     - 
      - mA
-     -
+     - 
      - idd, extracted
    * - output common mode
      - 0.916 (slow_cold)
      - 0.940
      - 0.967 (fast_hot)
      - V
-     -
+     - 
      - ac, extracted
-   * - input common mode
-     - 0.950
-     - 0.950
-     - 0.950
+   * - DC level of the source at the in pin
+     - 0
+     - 
+     - vdd
      - V
-     -
-     - interface, extracted
+     - own rows at 0.45 and 1.60 V, slow_cold
+     - tran433, extracted
    * - distance from vcm to the nearer edge of the vcm window
      - 129 (slow_hot)
      - 167
-     - 195 (fast_hot)
+     - 196 (fast_hot)
      - mV
      - at least 50 at slow_cold
-     - headroom, schematic, dc point matched to the extraction within 0.22 mV
+     - headroom, schematic, dc point matched to the extraction within 0.02 mV
    * - load OTA phase margin
      - 75.7 (slow_cold)
      - 76.2
@@ -281,36 +312,36 @@ extracted corner run (see Runs), except the input common mode (interface run) an
      - 1.00
      - 1.00
      - 1.00
-     -
+     - 
      - at least 0.95 at slow_cold
      - yield, extracted
    * - sigma of the untrimmed imbalance, 100 mismatch samples
-     - 0.153 (slow_hot)
-     - 0.175
-     - 0.236 (slow_cold)
+     - 0.147 (slow_hot)
+     - 0.170
+     - 0.218 (slow_cold)
      - dB
-     -
+     - 
      - yield, extracted
    * - gain change from an ideal vcm source to 10 kohm
-     - 0.00001 (slow_cold)
-     - 0.00002
-     - 0.00002 (fast_hot)
+     - 0.0018 (slow_hot)
+     - 0.0019
+     - 0.0021 (fast_hot)
      - dB
      - at most 0.1
      - vcm, extracted
    * - phase change from an ideal vcm source to 10 kohm
-     - 0.0054 (slow_hot)
-     - 0.0070
-     - 0.0082 (fast_hot)
+     - 0.038 (slow_cold)
+     - 0.046
+     - 0.053 (fast_hot)
      - deg
      - at most 0.5
      - vcm, extracted
    * - area
-     -
-     - 10991
-     -
+     - 
+     - 11532
+     - 
      - um2
-     -
+     - 
      - balun_core.area_um2 from signoff run signoff/balun_core.toml, drawn layout
 
 The vcm window (headroom testbench, swept on the schematic with the extracted core's dc point
@@ -318,10 +349,14 @@ checked) lies between 0.783 and 1.422 V at tt and narrows to 0.814 to 1.137 V at
 row holds for vcm from 0.92 to 0.98 V, which ``make crossings`` shows with vcm at both ends at
 slow_cold and at the cold skewed crossings (sf and fs at 1.62 V and -40 C). The narrowest case is
 sf_cold_1v62 with vcm at 0.98 V, whose window ends at 1.038 V, 57.6 mV above vcm (doc/corners.rst).
-The LNA's DC level must follow vcm within 2 mV, because an offset between the input and vcm moves
-the phase error (Mixer interface).
-The 1000-sample run at slow_cold on the extracted core finds a sigma of 0.212 dB for the untrimmed
-imbalance and every sample within the trim's reach.
+The 1000-sample run at slow_cold, on the extracted core before the input coupling, found a sigma of
+0.212 dB for the untrimmed imbalance and every sample within the trim's reach. The 100-sample yield
+testbench on the core with the coupling gives 0.218 dB there (above).
+
+The input's high-pass corner is set by C_c and R_b, and at 10 MHz vcm_split still follows in_g
+through R_b into its decap, so the gain at 10 MHz lies 0.4 to 0.8 dB below the gain at 100 MHz.
+The specification's bandwidth is referred to the 10 MHz gain and therefore reads wider than the
+upper -3 dB frequency from the 100 MHz gain, which an own row holds to 800 MHz.
 
 Trim
 ----
@@ -347,85 +382,85 @@ the extracted corner run, without mismatch. The best code is 8 at tt, slow_hot a
      - slow_hot (dB)
      - fast_hot (dB)
    * - 0
-     - +1.539
-     - +1.443
-     - +1.477
-     - +1.738
+     - +1.562
+     - +1.464
+     - +1.498
+     - +1.761
    * - 1
-     - +1.323
-     - +1.218
-     - +1.266
-     - +1.499
+     - +1.347
+     - +1.239
+     - +1.288
+     - +1.523
    * - 2
-     - +1.117
-     - +1.002
-     - +1.063
-     - +1.271
+     - +1.141
+     - +1.023
+     - +1.086
+     - +1.295
    * - 3
-     - +0.913
-     - +0.788
-     - +0.863
-     - +1.048
+     - +0.937
+     - +0.811
+     - +0.886
+     - +1.072
    * - 4
-     - +0.712
-     - +0.579
-     - +0.664
-     - +0.830
+     - +0.737
+     - +0.601
+     - +0.688
+     - +0.855
    * - 5
-     - +0.522
-     - +0.381
-     - +0.477
-     - +0.623
+     - +0.547
+     - +0.403
+     - +0.501
+     - +0.648
    * - 6
-     - +0.337
-     - +0.188
-     - +0.294
-     - +0.422
+     - +0.363
+     - +0.211
+     - +0.318
+     - +0.448
    * - 7
-     - +0.156
-     - -0.000
-     - +0.115
-     - +0.227
+     - +0.182
+     - +0.023
+     - +0.140
+     - +0.253
    * - 8
-     - -0.027
-     - -0.190
-     - -0.067
-     - +0.031
+     - -0.000
+     - -0.166
+     - -0.043
+     - +0.058
    * - 9
-     - -0.197
-     - -0.366
-     - -0.236
-     - -0.152
+     - -0.170
+     - -0.342
+     - -0.211
+     - -0.125
    * - 10
-     - -0.360
-     - -0.534
-     - -0.397
-     - -0.328
+     - -0.332
+     - -0.510
+     - -0.371
+     - -0.300
    * - 11
-     - -0.522
-     - -0.703
-     - -0.558
-     - -0.501
+     - -0.495
+     - -0.678
+     - -0.532
+     - -0.474
    * - 12
-     - -0.683
-     - -0.869
-     - -0.718
-     - -0.671
+     - -0.655
+     - -0.844
+     - -0.692
+     - -0.643
    * - 13
-     - -0.836
-     - -1.027
-     - -0.870
-     - -0.835
+     - -0.808
+     - -1.002
+     - -0.844
+     - -0.807
    * - 14
-     - -0.984
-     - -1.179
-     - -1.017
-     - -0.993
+     - -0.956
+     - -1.154
+     - -0.990
+     - -0.964
    * - 15
-     - -1.131
-     - -1.331
-     - -1.163
-     - -1.149
+     - -1.103
+     - -1.305
+     - -1.136
+     - -1.120
 
 Modes
 -----
@@ -448,11 +483,11 @@ register, and both are static CMOS levels on vdd.
    * - power saving
      - 1
      - 1
-     - every tail unit and DAC segment carries about half its current, 1.171 mA at tt
+     - every tail unit and DAC segment carries about half its current, 1.170 mA at tt
    * - off
      - 0
      - x
-     - no tail current; vdd draws leakage only, at most 0.10 uA
+     - no tail current; vdd draws leakage only, at most 0.13 uA; outp and outn held at vcm_load
 
 Power saving switches a second, equal half of the bias reference (xm1b with its own cascode xm2b)
 in parallel with the first. For the same 50 uA of iref, vbn falls until each half carries 25 uA,
@@ -467,21 +502,26 @@ holds vbn, and iref with it, at vss, so every tail unit, DAC segment and the bia
 defined gate voltage. The radio must turn its iref source off with en. If iref stays on, its
 50 uA flows into the switch, the pin sits at 19 to 29 mV, and the supply that feeds iref carries
 50.0 uA (off testbench, CI run). The vcm filters' decaps stay charged from the vcm pin, which the
-radio keeps driven, and the outputs float on the mixer's resistor and coupling capacitors.
+radio keeps driven. Two pfet_01v8_lvt switches (1/0.35 um, gates on en, wells on vdd) hold outp
+and outn at vcm_load, within 0.51 mV of it at every corner (off testbench, extracted corner run),
+where they floated on leakage before and stepped by about 0.5 V at wake. An lvt pfet with its gate
+low still conducts about 2 uA at 0.95 V at slow_cold, where an nfet with its gate at vdd does not.
+While en is high the switches are off and add about 1 fF to each output.
 
 After reset the trim register gives lp 0 and trim 4'b1000, so the core comes up in normal mode at
 code 8. Before reset, trim and lp are unknown, so en must stay low until reset has been asserted
 (Trim register). One trim code does not serve both modes, because the trim step and the
 systematic imbalance differ between them: the radio stores one code for each mode and writes it
-with lp. Without mismatch the best code is 8 in power saving at all four corners, and 8 in normal
+with lp. Without mismatch the best code in power saving is 8 at tt, slow_cold and slow_hot and 9 at
+fast_hot, and in normal
 mode except at slow_cold, where it is 7.
 
 Power-saving characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The typical figure is the one at tt, and min and max are taken over the four corners. Each figure
-is the normal testbench run with lp high, on the extracted core, from the CI run (or the extracted
-corner run where a row is judged at one corner in CI), without mismatch.
+is the normal testbench run with lp high, on the extracted core, from the extracted corner run,
+without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -495,50 +535,50 @@ corner run where a row is judged at one corner in CI), without mismatch.
      - own row
      - testbench, netlist
    * - differential gain at 433 MHz, code 8
-     - 6.19 (slow_hot)
-     - 6.22
-     - 6.57 (slow_cold)
+     - 5.97 (slow_hot)
+     - 5.98
+     - 6.35 (slow_cold)
      - dB
      - 4.5 to 8
      - tran433, extracted
-   * - -3 dB bandwidth, from the 10 MHz gain
-     - 1010 (slow_hot)
-     - 1241
-     - 1241 (tt)
+   * - upper -3 dB frequency, from the 100 MHz gain
+     - 1005 (slow_hot)
+     - 1236
+     - 1236 (tt)
      - MHz
      - at least 800
      - ac, extracted
    * - phase error from 180 deg at 433 MHz, code 8
-     - 1.03 (fast_hot)
-     - 1.64
-     - 2.35 (slow_hot)
+     - 1.13 (fast_hot)
+     - 1.73
+     - 2.46 (slow_hot)
      - deg
      - at most 4
      - tran433, extracted
    * - imbalance at the best trim code
-     - 0.045 (tt)
-     - 0.045
-     - 0.102 (fast_hot)
+     - 0.059 (slow_cold)
+     - 0.070
+     - 0.083 (fast_hot)
      - dB
      - at most 0.2
      - trim, extracted
    * - phase error at the best trim code
-     - 1.03 (fast_hot)
-     - 1.64
-     - 2.35 (slow_hot)
+     - 0.67 (fast_hot, code 9)
+     - 1.73
+     - 2.46 (slow_hot)
      - deg
      - at most 4
      - trim, extracted
    * - input-referred noise at 433 MHz
-     - 4.05 (slow_cold)
-     - 5.02
-     - 6.03 (slow_hot)
+     - 4.26 (slow_cold)
+     - 5.30
+     - 6.34 (slow_hot)
      - nV/rtHz
      - at most 12
      - noise, extracted
    * - supply current, code 8, no signal
      - 1.152 (slow_hot)
-     - 1.171
+     - 1.170
      - 1.175 (fast_hot)
      - mA
      - at most 1.3 at tt
@@ -561,7 +601,8 @@ corner run where a row is judged at one corner in CI), without mismatch.
 Against normal mode, power saving raises the gain by 0.12 to 0.37 dB, because the splitting OTAs'
 systematic output current shifts with the bias, lowers the bandwidth to about 60 % and raises the
 phase error by about half, because the tail nodes' poles fall with the current. At the cold skewed
-crossings the phase error at the best code reaches 3.63 deg (make crossings, doc/corners.rst), and
+crossings the phase error at the best code reached 3.63 deg on the core before the input coupling
+(make crossings, doc/corners.rst), and
 Design failures (Power-saving phase error at the best code near its limit) gives the cause.
 
 Off current, wake and mode change
@@ -569,16 +610,20 @@ Off current, wake and mode change
 
 The off testbench (bench/off.sp) draws iref from vdd through its own source, gated by en, so the
 supply current counts it. It takes the mean vdd current from 1 to 5 us after en falls, the core
-having been on since a 1 us supply ramp, and over 150 to 200 us after a supply ramp with en low.
-The wake testbench (bench/wake.sp) ramps the supply with en low, holds it off for 1.4 us, then
-raises en and iref together with a 5 mV tone at 433 MHz on the input. The load is the mixer's RF
-port AC-coupled through two 110 x 110 um MIM capacitors, as in the interface testbench. Gain and
-phase error are fitted in three-period windows that slide by one period, and the wake time runs
-from en's edge to the end of the last window whose gain lies more than 0.1 dB, or whose phase
-error lies more than 1 deg, from the settled values. The excursion is the largest differential
-voltage at the mixer's side of the coupling capacitors during the wake. The mode testbench
-(bench/mode.sp) toggles lp while the core is on and gives the longer of the two settling times to
-0.1 dB of the new mode's gain.
+having been on since a 1 us supply ramp, and over 150 to 200 us after a supply ramp with en low, and
+it reads the outputs' largest distance from vcm_load over the same spans. The wake testbench
+(bench/wake.sp) starts from the operating point with en low, where the input coupling, the vcm
+filters and the mixer's coupling capacitors have settled, and raises en and iref together 50 ns
+later with a 5 mV tone at 433 MHz on the input. The load is the mixer's RF port AC-coupled through
+two 110 x 110 um MIM capacitors, as in the interface testbench. Gain and phase error are fitted in
+three-period windows that slide by one period, and the wake time runs from en's edge to the end of
+the last window whose gain lies more than 0.1 dB, or whose phase error lies more than 1 deg, from the
+settled values. A record whose settled windows still drift is refused. The excursion is the
+largest differential voltage at the mixer's side of the coupling capacitors during the wake, and
+the common-mode step the largest departure of that side's common mode from its value at en's edge.
+The mode testbench (bench/mode.sp) toggles lp while the core is on and gives the longer of the two
+settling times to 0.1 dB of the new mode's gain. Both testbenches fail if in_g lies more than
+0.4 mV from vcm_split at the edge or at the end of the record.
 
 .. list-table::
    :header-rows: 1
@@ -591,16 +636,16 @@ voltage at the mixer's side of the coupling capacitors during the wake. The mode
      - fast_hot
      - limit (own row)
    * - off current, after the core has been on (uA)
-     - 0.022
-     - 0.018
+     - 0.037
      - 0.027
-     - 0.101
+     - 0.042
+     - 0.129
      - at most 1
    * - off current, from power-up (uA)
-     - 0.0012
+     - 0.0015
      - 0.0006
-     - 0.0029
-     - 0.077
+     - 0.0035
+     - 0.079
      -
    * - iref supply current with iref left on while off (uA)
      - 50.0
@@ -608,42 +653,126 @@ voltage at the mixer's side of the coupling capacitors during the wake. The mode
      - 50.0
      - 50.1
      -
+   * - outputs' largest distance from vcm_load while off (mV)
+     - 0.37
+     - 0.36
+     - 0.44
+     - 0.51
+     - at most 50 (slow_cold, fast_hot)
    * - wake time (us)
-     - 0.136
-     - 0.192
-     - 0.159
-     - 0.106
+     - 0.134
+     - 0.139
+     - 0.141
+     - 0.122
      - at most 1
    * - largest differential excursion at the mixer during the wake (mV)
-     - 18.5
-     - 22.3
-     - 18.2
-     - 18.5
+     - 11.5
+     - 12.3
+     - 12.2
+     - 10.9
      -
    * - settled differential amplitude at the mixer (mV)
-     - 9.88
-     - 10.36
-     - 9.90
-     - 9.83
+     - 9.33
+     - 9.81
+     - 9.39
+     - 9.26
+     -
+   * - largest common-mode departure at the mixer during the wake (mV)
+     - 312.8
+     - 319.7
+     - 309.8
+     - 283.3
+     - at most 50 (tt, slow_cold), unmet
+   * - common-mode departure at the mixer at the end of the wake (mV)
+     - -6.8
+     - -26.5
+     - -14.5
+     - +12.3
      -
    * - mode change time, normal to power saving (us)
      - 0.009
-     - 0.007
-     - 0.007
+     - 0.016
+     - 0.012
      - 0.012
      -
    * - mode change time, power saving to normal (us)
-     - 0.014
-     - 0.014
      - 0.018
      - 0.016
+     - 0.021
+     - 0.018
      - at most 1 (the longer)
 
-The off figures come from the CI run. The wake and mode change figures come from ``make modes``,
-which runs both testbenches at the four corners. CI runs them at tt and slow_cold, where they give
-the same figures. During the wake the phase settles last at every corner. The excursion includes
-the tone and is at most 2.2 times the settled amplitude, while the outputs' common mode rises from
-its off level (0.43 V at slow_cold to 0.58 V at fast_hot) to its operating level.
+The off figures come from the extracted corner run. The wake and mode change figures come from
+``make modes`` (the modes run), which runs both testbenches at the four corners; CI runs them at tt
+and slow_cold, where they give the same figures. The mode change times are the longer of the gain's
+and the phase's settling in each direction, and the row judges the gain's, 0.014 to 0.018 us. During
+the wake the phase settles last at every corner.
+
+The common-mode departure at the mixer misses its own row, which stays on the pending list. When
+vbn crosses the tails' threshold, about 45 ns after en, the outputs and the mixer's side dip
+together by about 0.31 V for about 5 ns, because each OTA's pfet mirror gate floats near vdd while
+off and the outputs share its charge as it falls to its operating level (Design failures,
+Common-mode dip at wake). What remains at the end of the 1.4 us record is the on-state offset of
+the outputs from vcm_load. The dip is over about 60 ns after en, within the wake time, so a radio
+that waits for the wake time before it uses the mixer's output does not see it.
+
+Power-up sequence
+~~~~~~~~~~~~~~~~~
+
+The input coupling blocks the LNA's DC, but it must settle before the balun is woken. When the LNA
+turns on, its DC step reaches in_g through C_c and leaves through R_b into vcm_split, which sits
+behind its filter and the vcm source, so the radio brings the core up in this order:
+
+1. vdd.
+2. vcm, driven from at most 10 kohm.
+3. Reset of the trim register (Trim register), with en low.
+4. The LNA's bias.
+5. After the input has settled (below), en together with iref.
+
+The input settling testbench (bench/lna_settle.sp) holds en low with no tone and vcm driven from
+10 kohm, starts from the operating point with the source's DC at vdd, and lets it fall to vcm with a
+20 ns edge, the largest step an LC-loaded LNA can make at its turn-on. The settling time runs from
+the edge until in_g lies, and stays, within 1 mV of vcm_split. While the charge of C_c leaves, it
+pulls vcm_split and the vcm pin down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - limit (own row)
+   * - input settling time after the LNA's turn-on (us)
+     - 1.93
+     - 2.11
+     - 2.20
+     - 1.71
+     - at most 3 (tt, slow_cold)
+   * - dip of the vcm pin, 10 kohm source (mV)
+     - 131
+     - 102
+     - 99
+     - 161
+     -
+   * - lowest level of vcm_split (V)
+     - 0.679
+     - 0.729
+     - 0.729
+     - 0.634
+     -
+
+The figures come from the extracted corner run. The radio therefore waits at least 3 us from the
+LNA's bias to en. Its vcm source sees a dip of up to 161 mV, which recovers within the same time,
+and any other circuit on the same vcm node sees it too.
+
+If vcm instead arrives together with en, the core wakes from a vcm_split and a vcm_load still
+charging: at slow_cold the outputs start at 0.39 V, the wake time is 1.86 us against 1 us, and the
+mixer's common mode departs by 426 mV and still lies 281 mV from its start at the end of the record
+(``signoff sim signoff/balun.toml wake --corner slow_cold --at late=1``, the late-vcm run, extracted).
+vcm must therefore be up before en.
 
 Mixer interface
 ---------------
@@ -651,18 +780,14 @@ Mixer interface
 The outputs sit at vcm plus the load OTAs' offset, 0.916 V at slow_cold. An nfet_01v8 mixer switch
 whose gate is at vdd cannot conduct at that level at 1.62 V, so the mixer's RF port must be
 AC-coupled and the mixer must bias its own side of the coupling capacitors low enough for its
-switches. The input is DC-coupled at vcm, and an offset between the LNA's DC and vcm appears at the
-outputs as a differential offset twice as large. The coupling capacitors keep that offset away from
-the mixer.
+switches.
 
-The offset also unbalances the two load OTAs' operating points and moves the phase error, by about
-0.25 deg a millivolt in normal mode and 0.5 deg a millivolt in power saving at the cold corners.
-The LNA's DC level must therefore follow vcm within 2 mV, for example by taking its output bias from
-the same reference. ``make offsets`` runs the tran433, trim and headroom testbenches with the input
-2 mV below and above vcm at both ends of the vcm range, at slow_cold and at the cold skewed
-crossings, in both modes, and every row holds. The closest is the phase error at the best code in
-power saving, 3.99 deg at sf_cold_1v62 with vcm at 0.98 V and the input 2 mV below it, against
-4 deg (doc/corners.rst, Input offset at the ends of the vcm range).
+The input is AC-coupled, so the LNA's DC level does not reach the splitting OTAs. ``make offsets``
+runs the tran433, trim and headroom testbenches with the source's DC 0.5 V below and 0.65 V above
+vcm at both ends of the vcm range, at slow_cold and at the cold skewed crossings, in both modes, and
+every row holds with the same figures at both offsets. The closest is the phase error at the best
+code in power saving, 3.69 deg at sf_cold_1v62 with vcm at 0.98 V, against 4 deg (doc/corners.rst,
+Input offset at the ends of the vcm range).
 
 The interface testbench (bench/interface.sp, run by ``make interface``) drives two copies of the
 extracted core from the same source. One drives the port of the row testbenches directly, with its
@@ -744,8 +869,9 @@ from a 10 um square upwards and then bisects ten times.
      - 0.050
      - 0.030
 
-All figures are from the interface run on the extracted core, repeated on the core with the mode
-devices. The slow_hot corner needs the most
+All figures are from the interface run on the extracted core with the mode devices, made before the
+input coupling and the hold switches were added. The coupling lowers the gain of both ports alike,
+and the interface run was not repeated on the core with it. The slow_hot corner needs the most
 capacitance, because its switches have the highest on-resistance and take 0.05 dB of the 0.1 dB
 even with very large coupling capacitors. A coupling capacitor of 110 x 110 um (cap_mim_m3_1)
 keeps the gain within 0.1 dB at every corner, and its own row (coupling_loss in
@@ -759,10 +885,12 @@ doc/plots.py (``make plots``) runs ``signoff sim signoff/balun.toml ac trim --co
 tt,slow_cold,slow_hot,fast_hot -j 2 --out build/plots`` on the extracted core (the plots run) and
 draws the pictures below from its run folders. The ac testbench writes its response with wrdata,
 and the trim testbench prints the imbalance at every code. The layout picture is drawn from
-build/layout/balun_core.gds with KLayout's Python module and the PDK's layer colours. The response
-and trim plots were drawn before the mode devices were added. In normal mode those devices move
-the trim table by at most 0.003 dB and the bandwidth by 1 MHz (extracted corner runs before and
-after), so the plots were not drawn again. The layout picture shows the core with them.
+build/layout/balun_core.gds with KLayout's Python module and the PDK's layer colours. The pictures
+were drawn before the input coupling and the hold switches were added, and were not drawn again,
+because the design machines have no matplotlib. Against them, the core with the coupling has a
+high-pass corner at 3.1 to 4.4 MHz, 0.22 to 0.27 dB less gain at 433 MHz, and a trim table within
+0.03 dB of the one drawn (the Trim table above holds the new figures). The layout picture does not
+show the coupling capacitor.
 
 .. figure:: plots/response.png
    :alt: differential gain and phase error against frequency at the four corners
@@ -787,13 +915,17 @@ layout/balun_core.tcl draws the core in Magic from the PDK's device generators. 
 up, the core holds the tail group (the splitting tails' units interleaved, the load tails, both
 trim DACs and the bias tree's copy device in one common-centroid group, then the steering switches,
 the bias reference and the mode switches in one row, with the inverters and the bias mirror below),
-the four lvt pairs in ABBA units, the four pfet mirrors in one n-well, and the vcm filters' MOS
-decaps with the vbn MIM over them. The bias reference and its power-saving half are one ten-finger
+the four lvt pairs in ABBA units with the two hold switches beside them, the four pfet mirrors in one
+n-well, R_b, and the vcm filters' MOS decaps with the input coupling capacitor over the vcm_split
+decaps and the vbn MIM over the vcm_load decap. The coupling capacitor is two 45 x 45 um MIMs
+stacked on one footprint (metal 3 and metal 5 plates on in, a shared metal 4 plate on in_g), over
+the vcm_split filter, which feeds both splitting OTAs alike. The bias reference and its power-saving half are one ten-finger
 device with the fingers in the order ABBAABBAAB, and their cascodes share a second one in the same
 order. outp runs on the left half and outn on the right as mirror images. vdd and vss rise on
 metal 3 at both sides, and a p-tap ring surrounds the core. The ports are labelled on metal in the
 top cell: in, trim3..trim0, en, lp, iref, vdd and vss at the bottom edge, outp and outn at the left
-and right edges, and vcm at the top. The core passes DRC (the PDK's KLayout deck and Magic's
+and right edges, and vcm at the top. The inner nets in_g, vcm_split and vcm_load are labelled, so
+testbenches can probe them in the extracted netlist. The core measures 97.42 x 118.37 um. The core passes DRC (the PDK's KLayout deck and Magic's
 rules) and LVS in signoff/balun_core.toml.
 
 Real-number model
@@ -823,7 +955,9 @@ long for CI, an input IP3 sweep and a trim search, run on the model.
      - output real
      - output voltages about the output common mode (V)
 
-Each side's output is the splitting OTA's transconductance Gm1 times the soft-limited input
+The input first passes the coupling network, a complex factor from the pin to in_g at 433 MHz
+(coupling_re + j coupling_im), applied to the tone through its value one step earlier. Each side's
+output is the splitting OTA's transconductance Gm1 times the soft-limited gate voltage
 (vlim tanh(v/vlim)), over the sum of the load OTA's admittance Y3, the splitting OTA's output
 admittance Yo and the mixer's half port. The real parts set the conductance. The imaginary parts,
 the mixer's capacitance and the extracted wiring of the output set one pole, which is stepped
@@ -833,7 +967,8 @@ mean by the mixer's resistor and the load OTAs' shared reference. Every figure i
 parameter. The defaults are the tt figures, and the model testbench (bench/model.py) writes the
 parameters of any corner from block testbenches of the schematic blocks: a half circuit of each
 output at its operating point in the core (.ac at 433 MHz), the trim DAC's current at each code,
-and a DC sweep of ota_split for vlim.
+a DC sweep of ota_split for vlim, and an .ac of the core under sign-off at 433 MHz for the coupling
+factor v(in_g)/v(in).
 
 .. list-table::
    :header-rows: 1
@@ -845,36 +980,39 @@ and a DC sweep of ota_split for vlim.
      - slow_hot
      - fast_hot
    * - differential gain at 433 MHz, model (dB)
-     - 6.064
-     - 6.545
-     - 6.112
-     - 5.962
+     - 5.859
+     - 6.356
+     - 5.930
+     - 5.734
    * - differential gain at 433 MHz, extracted (dB)
-     - 6.041
-     - 6.454
-     - 6.072
-     - 6.007
+     - 5.797
+     - 6.226
+     - 5.851
+     - 5.739
    * - model less extracted, magnitude (dB), at most 0.3
-     - 0.023
-     - 0.091
-     - 0.040
-     - 0.045
+     - 0.062
+     - 0.130
+     - 0.079
+     - 0.005
    * - imbalance at code 8, model (dB)
      - -0.030
      - -0.185
      - -0.068
      - +0.024
+   * - coupling factor v(in_g)/v(in), extracted (dB, deg)
+     - -0.204, +0.25
+     - -0.188, +0.21
+     - -0.181, +0.19
+     - -0.228, +0.31
    * - output pole, outp and outn, model (MHz)
-     - 3323, 3329
-     - 2755, 2760
-     - 2389, 2393
-     - 4130, 4139
+     - 3310, 3313
+     - 2747, 2749
+     - 2382, 2384
+     - 4111, 4115
 
-The figures come from the model run (model testbench, extracted core), which was made before the
-mode devices were drawn. On the core with them, the CI run gives a model agreement of 0.022 dB at tt
-and at most 0.090 dB (slow_cold), and the model has no lp or en input yet. At tt the model's imbalance
-lies within 0.061 dB of the extracted trim table above at every code, and within 0.053, 0.040 and
-0.103 dB (code 15) at slow_cold, slow_hot and fast_hot.
+The figures come from the model run (model testbench, extracted core with the input coupling). The
+model has no lp or en input yet. The trim and iip3 figures below were made on the core before the
+input coupling, whose imbalance at each code lies within 0.03 dB of the present one.
 
 Two records too long for CI run on the model. ``make iip3`` drives two tones at 432 and 434 MHz at
 tt, code 8, and fits the third-order products from 1 to 16 mV per tone (slopes of 1.001 and
@@ -1018,14 +1156,18 @@ extracts from build/layout/balun_core.gds (capacitance only) unless a row says o
      - command
    * - extracted corner run
      - ``signoff sim signoff/balun.toml tran433 ac trim noise idd formula vcm headroom stability
-       p1db yield off --corner tt,slow_cold,slow_hot,fast_hot`` (the run that the README's results
-       table names), which runs the power-saving rows at the same corners
+       p1db yield off lna_settle --corner tt,slow_cold,slow_hot,fast_hot -j 8`` (the run that the
+       README's results table names), which runs the power-saving and lna_dc rows at the same
+       corners
    * - CI run
      - ``bash .ci/run`` on a fresh clone, which runs ``signoff run`` on both configurations and
        judges each row at its own corners
    * - modes run
      - ``make modes``, which runs ``signoff sim signoff/balun.toml wake mode --corner
-       tt,slow_cold,slow_hot,fast_hot -j 8 --out build/modes``
+       tt,slow_cold,slow_hot,fast_hot -j 8 --out build/modes`` (make ends with an error, because
+       wake_cm_step misses)
+   * - late-vcm run
+     - ``signoff sim signoff/balun.toml wake --corner slow_cold --at late=1``
    * - crossings and offsets runs
      - ``make crossings`` and ``make offsets``, recorded in the corners page
    * - interface run
@@ -1034,8 +1176,7 @@ extracts from build/layout/balun_core.gds (capacitance only) unless a row says o
    * - plots run
      - ``make plots``, which runs doc/plots.py
    * - model run
-     - ``signoff sim signoff/balun.toml model --corner tt,slow_cold,slow_hot,fast_hot``, each corner
-       run alone, and ``make iip3`` and ``make trim-search`` on the model
+     - ``signoff sim signoff/balun.toml model --corner CORNER -j 1`` at each of the four corners, and ``make iip3`` and ``make trim-search`` on the model
    * - logic run
      - ``signoff sim signoff/balun.toml logic``
    * - flow run
