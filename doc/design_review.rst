@@ -275,7 +275,7 @@ Findings
      - serious
      - The radio must turn iref off with en. The off and wake benches draw iref from vdd, gated by
        en, so off_current counts it. The datasheet states the current that flows if iref stays on.
-     - off_current: at most 0.10 uA (fast_hot, CI run). With iref left on the off bench reads
+     - off_current: at most 0.13 uA (fast_hot, extracted corner run). With iref left on the off bench reads
        50.0 uA and the pin sits at 19 to 29 mV. The missing off switch is a planted fault that
        off_current catches (3.7 to 5.0 uA).
    * - T4
@@ -315,8 +315,110 @@ across modes and bands.
 Two more faults came out of the stage's own runs. ``make sim`` failed on a fresh clone because it
 did not draw the layout first. It now depends on ``make layout``, and every command of the README's
 Use section was run in order on a fresh clone. The phase error depends strongly on the LNA's DC
-offset from vcm, so the datasheet requires the LNA's DC to follow vcm within 2 mV (Design
-failures, Phase error sensitive to the LNA's DC offset).
+offset from vcm, so the datasheet then required the LNA's DC to follow vcm within 2 mV (Design
+failures, Phase error sensitive to the LNA's DC offset). The input is now coupled on chip and the
+requirement is gone (Fourth round, below).
+
+Fourth round
+------------
+
+After the modes landed, the review ran cases outside CI on the extracted core and read the plan for
+the input coupling, the off states and the phase work against the built netlists. U1 to U4 concern
+the plan, V1 to V5 the landed core (the V ids of this round are its own). V2 and V3 concern the
+phase across bands, modes and mismatch, which the next stage takes up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - U1
+     - With C_c and R_b between the pin and the gates, the formula's and the model's benches still
+       drove the gates directly, so gain_formula and model_agreement would compare unlike things.
+     - serious
+     - The formula bench reads its 10 MHz gain at in_g and prints the pin's figure beside it. The
+       model takes the coupling factor v(in_g)/v(in) at 433 MHz from an .ac of the core at its
+       corner and applies it to its input.
+     - gain_formula: 0.279 dB at tt (CI run and extracted corner run; 0.246 dB on the schematic),
+       with the pin's figure 5.01 dB against 5.57 dB at in_g. model_agreement: 0.005 to 0.130 dB at
+       the four corners (model run), with coupling factors of -0.18 to -0.23 dB and +0.19 to +0.31
+       deg. tests/test_model.py checks that the factor moves the model's gain and phase by its own
+       magnitude and angle.
+   * - U2
+     - The LNA's turn-on step settles through R_b into vcm_split with a slow pole of about 0.5 us,
+       so a balun woken with the LNA reads its own settling, and the vcm pin dips.
+     - serious
+     - The datasheet gives the power-up sequence (vdd, vcm, register reset, LNA bias, then en with
+       iref) and the vcm pin's dip. Own row lna_settle_time, from its own testbench with en low and
+       no tone.
+     - lna_settle_time: 1.93 us at tt and 2.11 us at slow_cold (1.71 to 2.20 us at the four
+       corners) against 3 us; the vcm pin dips 99 to 161 mV from 10 kohm (extracted corner run).
+       Datasheet, Power-up sequence.
+   * - U3
+     - With the coupling, the wake bench raised en before in_g and the mixer's coupling capacitors
+       had settled, and the settle measure accepted a record that still drifted.
+     - serious
+     - The wake bench starts from the operating point with en low. The wake and mode benches print
+       v(in_g) - v(vcm_split) at the edge and at the end and fail above 0.4 mV. The settle measure
+       refuses a record whose settled windows still drift.
+     - wake_time: 0.134 us at tt and 0.139 us at slow_cold, in_g close to vcm_split at
+       every corner (modes run, at most 0.151 mV). tests/test_measure_settle.py: a 500 ns settling cut 1.4 us after
+       the edge fails as still drifting. The wake record is half as long as before.
+   * - U4
+     - CI: the stage's benches could take the whole run past 20 minutes.
+     - serious
+     - lna_settle_time runs without a tone from an operating point (about 5 s a corner); the lna_dc
+       rows run at slow_cold alone; the wake bench runs 1.45 us instead of 2.9 us; off_output_level
+       runs at two corners.
+     - The CI run's wall time is recorded in the README.
+   * - V1
+     - The phase error moved 0.25 deg a millivolt of the LNA's DC offset (0.5 in power saving), and
+       the datasheet asked for 2 mV, which no LNA holds.
+     - serious
+     - The input is coupled on chip: C_c (two stacked 45 x 45 um MIMs, about 8 pF) to in_g and R_b
+       (res_high_po, 10.6 kohm) to vcm_split. The 2 mV requirement is gone.
+     - lna_dc_low_phase_error and lna_dc_high_phase_error: 1.57 deg at slow_cold with the source's
+       DC at 0.45 and 1.60 V, the same as at vcm; lna_dc_gain 6.23 dB (extracted corner run).
+       ``make offsets``: every row holds at both offsets at the cold crossings in both modes. The
+       planted fault with C_c bypassed reads 122.7 deg (lna_dc_high_phase_error at slow_cold,
+       extracted).
+   * - V2
+     - Power saving with mismatch: the best-code phase error exceeds 4 deg in 3.8 % of samples at
+       slow_cold.
+     - serious
+     - Next stage: own row lp_phase_yield and the phase work.
+     - Not built yet.
+   * - V3
+     - Power saving at 868 and 915 MHz falls below 4.5 dB at slow_hot.
+     - serious
+     - Next stage: power saving is stated as a 315 and 433 MHz mode, with band rows.
+     - Not built yet.
+   * - V4
+     - Off, the outputs floated on leakage and stepped by about 0.5 V at wake, which the mixer's
+       coupling carried to its side for microseconds.
+     - serious
+     - Two pfet_01v8_lvt hold switches (1/0.35) tie outp and outn to vcm_load while en is low. The
+       wake bench prints the mixer side's common-mode step, and own row off_output_level holds the
+       off level.
+     - off_output_level: at most 0.51 mV (0.36 to 0.51 mV at the four corners, extracted corner
+       run); without the switches 439 mV at slow_cold, the planted fault that the row catches. The
+       step that lasts to the end of the wake is 6.8 mV at tt and 26.5 mV at slow_cold. wake_cm_step
+       is unmet at 312.8 and 319.7 mV, from a 5 ns dip as the pfet mirrors wake, and stays on
+       signoff/pending after three attempts (Design failures, Common-mode dip at wake).
+   * - V5
+     - A vcm reference that arrives with en gave a wake of 1.07 us and outputs at the rails.
+     - moderate
+     - The power-up sequence puts vcm before en, and the datasheet gives the figure.
+     - Late-vcm run at slow_cold: wake 1.86 us, outputs from 0.39 V, mixer common mode 426 mV off
+       its start (datasheet, Power-up sequence).
+
+The fourth round's minor findings (when the radio finds its trim code, the vcm top at sf 1.62 V
+-40 C, the largest code step in power saving, the off current at fast_hot and the supply
+rejection) are for the next stage, with the phase work.
 
 Changes made while designing
 ----------------------------
