@@ -299,8 +299,9 @@ Fix: the input is now coupled on chip. About 8 pF of stacked MIM (C_c) passes th
 in to a new node in_g, which carries both signal gates, and 10.6 kohm of res_high_po (R_b) ties
 in_g to vcm_split, so the signal gates and the spare gates share one dc level whatever the LNA's.
 With the source's dc 0.5 V below and 0.65 V above vcm at slow_cold, tran433 on the schematic gives
-the same gain and phase error as with the source at vcm, and the lna_dc rows hold the figure on
-the extracted core. The datasheet's 2 mV requirement is gone.
+the same gain and phase error as with the source at vcm, and on the extracted core the lna_dc rows
+read 1.57 deg and 6.23 dB at slow_cold with the source's DC at 0.45 and 1.60 V, again the same as at
+vcm (extracted corner run). The datasheet's 2 mV requirement is gone.
 
 Power-saving phase error at the best code near its limit
 --------------------------------------------------------
