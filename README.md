@@ -268,7 +268,7 @@ over them, take the upper part of the drawn core.
 |---|---|
 | spice/ | ota_split, ota_load, trim_dac, bias_tree (with the off switch, the power-saving half of the reference and their inverters) and balun_core, one hand-written subcircuit a file |
 | layout/ | balun_core.tcl, the Magic script that draws the core with the kit's device generators (`make layout`) |
-| bench/ | ngspice decks, one a row; fixture.sp holds the source, the vcm reference, the mixer load, the AC-coupled mixer port and the pin driver for the trim code, en and lp; off.sp, wake.py and mode.py are the mode benches; the command benches are Python scripts around bench/deck.py; block_*.sp are the block benches, crossings.toml and interface.toml the configurations of the crossings run and the interface bench, and logic.py and flow.py run the register's testbenches and its flow |
+| bench/ | ngspice decks, one a row; fixture.sp holds the source, the vcm reference, the mixer load, the AC-coupled mixer port and the pin driver for the trim code, en and lp; off.sp, wake.py and mode.py are the mode benches and lna_settle.py the input coupling's settling bench; the command benches are Python scripts around bench/deck.py; block_*.sp are the block benches, crossings.toml and interface.toml the configurations of the crossings run and the interface bench, and logic.py and flow.py run the register's testbenches and its flow |
 | measure/ | sine fit, gain, imbalance, phase, trim search, compression, loop gain, headroom window, wiring capacitance and settling in sliding windows, with tests in tests/ |
 | signoff/ | balun.limits.toml and balun_core.limits.toml (locked copies), balun.toml (every row, benches on the extracted core), balun_core.toml (DRC, LVS and the gain row on the drawn core alone), pending |
 | model/ | balun_model.sv, the real-number model; its Icarus testbenches (sine_tb.sv, two_tone_tb.sv), icarus.py, and the make iip3 and make trim-search scripts |
