@@ -159,13 +159,17 @@ of wall time). They stand at tt alone, because no analog corner bears on them. d
 gives the model's own figures and the register's.
 
 The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME, CI=true and nothing beside
-the clone) took 901 s of wall time on 8 cores and ended SIGNOFF PASS for both configurations, with
-signoff/pending empty. The six planted faults of signoff/balun.toml were caught: the phase error
-reads 180 deg, model_agreement 1.10 to 1.48 dB, the logic bench 7 failures for the reset to
-4'b0000 and 32 for the register that captures on the falling edge, off_current 3.7 to 5.0 uA
-without the off switch, and lp_supply_current 2.253 mA with the reference's power-saving half
-unconnected. The layout fault of signoff/balun_core.toml fails LVS. The lock was not compared in
-that run, since nothing lay beside the clone.
+the clone) took 876 s of wall time on 8 cores on 2026-12-24. signoff/balun_core.toml ended SIGNOFF
+PASS. signoff/balun.toml ended SIGNOFF OPEN, because wake_cm_step (319.7 mV against 50 mV) misses and
+stands on signoff/pending, with every other row met. The eight planted faults of signoff/balun.toml
+were caught: the phase error reads 180 deg with ota_split_n non-inverting, model_agreement 1.14 to
+1.52 dB with the load pair at half width, the logic bench 7 failures for the reset to 4'b0000 and
+32 for the register that captures on the falling edge, off_current 3.6 to 5.7 uA without the off
+switch, lp_supply_current 2.253 mA with the reference's power-saving half unconnected,
+lna_dc_high_phase_error 122.7 deg with the coupling capacitor bypassed, and off_output_level 439 to
+492 mV without the hold switches. The layout fault of signoff/balun_core.toml fails LVS. The lock
+was not compared in that run, since nothing lay beside the clone; `signoff lock` beside the shared
+documents passes.
 
 ## Layout
 
