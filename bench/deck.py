@@ -33,6 +33,17 @@ def fail(message):
     sys.exit(2)
 
 
+# the input coupling must have settled, or a bench reads its own power-up
+GATE_OFFSET_MV = 0.4
+
+
+def check_gate_offsets(offsets):
+    """Fail when v(in_g) - v(vcm_split), given in volts for each named moment, exceeds GATE_OFFSET_MV."""
+    for moment, offset in offsets:
+        if abs(offset) * 1e3 > GATE_OFFSET_MV:
+            fail(f"in_g lies {offset * 1e3:.3f} mV from vcm_split {moment}, more than {GATE_OFFSET_MV} mV")
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:

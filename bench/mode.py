@@ -18,7 +18,6 @@ SETTLED = 100e-9
 GAIN_DB = 0.1
 PHASE_DEG = 1.0
 PERIODS = 3
-GATE_OFFSET_MV = 0.4
 VECTORS = "v(in) v(outp) v(outn) v(xdut.in_g) v(xdut.vcm_split)"
 
 CONTROL = f"""
@@ -81,9 +80,7 @@ def main():
     ]
     print("\n".join(lines))
 
-    for moment, offset in (("at the first edge", gate_edge), ("at the end of the record", gate_end)):
-        if abs(offset) * 1e3 > GATE_OFFSET_MV:
-            deck.fail(f"in_g lies {offset * 1e3:.3f} mV from vcm_split {moment}, more than {GATE_OFFSET_MV} mV")
+    deck.check_gate_offsets([("at the first edge", gate_edge), ("at the end of the record", gate_end)])
 
 
 if __name__ == "__main__":

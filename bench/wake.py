@@ -21,7 +21,6 @@ SETTLED = 100e-9
 GAIN_DB = 0.1
 PHASE_DEG = 1.0
 PERIODS = 3
-GATE_OFFSET_MV = 0.4
 VECTORS = ("v(in)", "v(outp)", "v(outn)", "v(mixp)", "v(mixn)", "v(xdut.in_g)", "v(xdut.vcm_split)", "v(vcm)")
 
 CONTROL = """
@@ -96,9 +95,7 @@ def main():
     print("\n".join(lines))
 
     # an offset at en's edge means the off state had not settled, one at the end that the wake had not
-    for moment, offset in (("at en's edge", gate_edge), ("at the end of the record", gate_end)):
-        if abs(offset) * 1e3 > GATE_OFFSET_MV:
-            deck.fail(f"in_g lies {offset * 1e3:.3f} mV from vcm_split {moment}, more than {GATE_OFFSET_MV} mV")
+    deck.check_gate_offsets([("at en's edge", gate_edge), ("at the end of the record", gate_end)])
 
 
 if __name__ == "__main__":

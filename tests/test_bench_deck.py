@@ -58,3 +58,14 @@ def test_unreadable_run_parameter_fails(run_folder, monkeypatch, capsys):
     with pytest.raises(SystemExit):
         deck.run_parameters()
     assert "cannot pass SIGNOFF_LP='high'" in capsys.readouterr().err
+
+
+def test_settled_gates_pass():
+    deck.check_gate_offsets([("at the edge", 0.39e-3), ("at the end", -0.39e-3)])
+
+
+@pytest.mark.parametrize("offset", [0.41e-3, -0.41e-3])
+def test_gate_offset_over_the_limit_fails(offset, capsys):
+    with pytest.raises(SystemExit):
+        deck.check_gate_offsets([("at the edge", 0.0), ("at the end", offset)])
+    assert "from vcm_split at the end, more than 0.4 mV" in capsys.readouterr().err
