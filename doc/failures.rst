@@ -438,3 +438,18 @@ while the coupling was being drawn.
 
 Fix: the bench takes zero wiring when the netlist's balun_core is the schematic's, line for line,
 and still fails on any other netlist that carries no output capacitance.
+
+First drawing of the coupling against the rules
+-----------------------------------------------
+
+The first layout with the coupling capacitor, R_b and the hold switches failed Magic's DRC in three
+places: each hold switch's unused outer gate contact left a metal 1 pad under the minimum area,
+bare via2 and via3 stacks left metal 3 pads under the minimum area, and separate metal 5 tabs on
+the upper capacitor broke the metal 5 width and spacing rules.
+
+Cause: the script's via helpers draw only the cut and its enclosures, and the generator's unused
+contact carries no strap.
+
+Fix: the unused gate pad is widened to the minimum area, the stacked vias go through the helper
+that also draws the metal 3 landing, and the upper capacitor's top plate takes one metal 5 strap.
+The core passes DRC and LVS in signoff/balun_core.toml (CI run).
