@@ -450,6 +450,7 @@ the upper capacitor broke the metal 5 width and spacing rules.
 Cause: the script's via helpers draw only the cut and its enclosures, and the generator's unused
 contact carries no strap.
 
-Fix: the unused gate pad is widened to the minimum area, the stacked vias go through the helper
-that also draws the metal 3 landing, and the upper capacitor's top plate takes one metal 5 strap.
+Fix: the unused gate pad is widened to the minimum area, the stacked vias go through a helper
+(via23) that also draws the metal 3 landing, and the in riser and its strap to the upper
+capacitor's contacts are drawn as two joined metal 5 rectangles.
 The core passes DRC and LVS in signoff/balun_core.toml (CI run).
