@@ -13,6 +13,8 @@ vloop_p outp break_p dc 0 ac {vac_p}
 iloop_p vss outp dc 0 ac {iac_p}
 vloop_n outn break_n dc 0 ac {vac_n}
 iloop_n vss outn dc 0 ac {iac_n}
+xcn_p in_g outp sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+xcn_n in_g outn sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xdac_p trim3 trim2 trim1 trim0 vbn tail_p vdd vss trim_dac
 xdac_n vdd vss vss vss vbn tail_n vdd vss trim_dac
 xhold_p outp en vcm_load vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

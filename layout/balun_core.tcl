@@ -1105,6 +1105,15 @@ via1 -1.6 $rb_y
 via23 -1.6 $rb_y
 rect metal4 -1.6 [expr {$rb_y - 0.165}] 0.2 [expr {$rb_y + 0.165}]
 
+# neutralising capacitors in the gap between the pair and mirror rings, mirrored about the axis
+# each bottom plate overlaps its output's riser, and one met4 bar takes both top plates to in_g
+# at 6.8 um off the axis each plate stays the 1.34 um of capm.11 clear of vcm_split's riser
+set neutral_y [expr {$pair_y + 8.1}]
+foreach {sign name angle} {-1 cn_p 180 1 cn_n 0} {
+    turned $name sky130_fd_pr__cap_mim_m3_1 $angle [expr {$sign * 6.8}] $neutral_y w 2.6 l 2.6
+}
+rect metal4 -5.2 [expr {$neutral_y - 0.2}] 5.2 [expr {$neutral_y + 0.2}]
+
 # supply rails, reached by the tail group's buses
 foreach sign {-1 1} {
     track [expr {$sign * 40}] [expr {$sign * 47.0}] [dict get $tails vss] 1.0

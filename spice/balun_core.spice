@@ -21,6 +21,12 @@ xr_bias in_g vcm_split vss sky130_fd_pr__res_high_po w=0.69 l=20
 xload_p vcm_load outp outp vbn tail_p vdd vss ota_load
 xload_n vcm_load outn outn vbn tail_n vdd vss ota_load
 
+* neutralisation, about 15 fF each
+* the splitting pairs' tails pass part of the single-ended drive to both outputs as a common-mode
+* current in quadrature, and these return an equal and opposite one from in_g
+xcn_p in_g outp sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+xcn_n in_g outn sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+
 * balance trim on outp, the outn side held at code 8
 * outn comes out above outp at code 8, so the trim sits where a lower code corrects it
 xdac_p trim3 trim2 trim1 trim0 vbn tail_p vdd vss trim_dac
