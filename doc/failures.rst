@@ -454,3 +454,47 @@ Fix: the unused gate pad is widened to the minimum area, the stacked vias go thr
 (via23) that also draws the metal 3 landing, and the in riser and its strap to the upper
 capacitor's contacts are drawn as two joined metal 5 rectangles.
 The core passes DRC and LVS in signoff/balun_core.toml (CI run).
+
+Systematic phase error
+----------------------
+
+The extracted core left a phase error at the best trim code of -1.86 deg at 433 MHz and -4.36 deg
+at 915 MHz at slow_cold in normal mode, and -2.34 deg at 433 MHz in power saving. The error is
+one-signed and grows about linearly with frequency.
+
+Cause: each splitting pair is driven at one gate, and its tail node's capacitance passes part of
+that drive as a common-mode current in quadrature, of the same sign at both outputs. The current
+trim moves the trimmed load's mirror pole and corrects the phase only as a side effect of the
+amplitude (0.30 deg a code in normal mode, 0.56 deg in power saving, at 433 MHz).
+
+Tried, with ideal capacitors added to the extracted core of the CI run, .ac at the 16 codes,
+nominal devices:
+
+- Capacitance on outn alone, the element of a phase trim. 20 and 40 fF bring the slow_cold
+  normal-mode figure at 433 MHz to -1.00 and -0.14 deg, but the unequal load moves the imbalance
+  with frequency. At fast_hot in power saving, 915 MHz, the code-8 imbalance grows from +0.35 dB to
+  +0.73 and +1.09 dB, and with 40 fF code 15 still leaves 0.46 dB. A switched capacitance would
+  therefore need a code for each band and would not trim phase apart from amplitude. Not taken.
+- Two equal capacitors from in_g to outp and outn, which inject the opposite common-mode current
+  and leave the differential gain alone. At slow_cold, 10, 15, 20 and 25 fF gave -1.03, -0.62,
+  -0.20 and +0.22 deg at 433 MHz. The error they cancel falls with the faster devices, so the same
+  capacitor overshoots at fast_hot (+0.40 deg at 12 fF, +0.71 at 15 fF, +1.22 at 20 fF). 15 fF
+  balances the corners: +0.27 (tt), -0.62 (slow_cold), -0.01 (slow_hot) and +0.71 deg (fast_hot)
+  at 433 MHz, and -1.71 to +1.17 deg at 915 MHz, for 0.05 dB of gain at tt. Over 20 mismatch
+  samples at slow_cold the power-saving best-code phase moved from a mean of -2.56 deg to -0.56
+  deg, its spread (0.80 deg) unchanged.
+
+Outcome: the two capacitors are drawn as a mirrored pair of 2.6 x 2.6 um MIMs, each top plate on
+in_g and each bottom plate on its output's riser. The kit's MIM follows the capacitance corner
+(15.1 fF at tt, 18.1 fF at slow_cold, 12.6 fF at fast_hot) and the wiring adds 0.9 fF a side. On
+the extracted core (band bench, four corners) the best-code phase error at 433 MHz in normal mode
+is 0.29 to 0.55 deg, and at 915 MHz at most 1.32 deg, for 0.04 to 0.06 dB of gain.
+
+Two-point sweep losing its end
+------------------------------
+
+The band bench's first deck read 433 and 868 MHz from ``ac lin 2 433meg 868meg``, and ngspice
+returned one data row, 433 MHz alone.
+
+Fix: the deck sweeps three points (433, 650.5 and 868 MHz) and reads the two ends, and the lookup
+fails on any band point missing from a grid instead of interpolating.
