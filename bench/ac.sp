@@ -12,7 +12,7 @@ xfix sig in outp outn vcm vcmref ifnode 0 fixture
 xpins trim3 trim2 trim1 trim0 en lp vdd 0 pin_drive code={code} en={en} lp={lp}
 
 .control
-save v(in) v(outp) v(outn) v(vcmref)
+save v(in) v(outp) v(outn) v(vcmref) v(vdd)
 op
 let out_cm_v = (v(outp) + v(outn)) / 2
 let out_cm_shift_mv = (out_cm_v - v(vcmref)) * 1000
@@ -43,6 +43,16 @@ echo "gain100_db = $&gain100_db"
 echo "bw_mid_mhz = $&bw_mid_mhz"
 echo "highpass_mhz = $&highpass_mhz"
 echo "peaking_db = $&peaking_db"
+
+* supply rejection at 433 MHz, the signal gain over the gain from a ripple on vdd
+meas ac signal_db find gain at=433meg > /dev/null
+alter vsig acmag = 0
+alter vdd acmag = 1
+ac lin 1 433meg 433meg
+let supply_db = db((v(outp) - v(outn)) / v(vdd))
+let psrr_db = ac1.signal_db - supply_db
+echo "psrr_db = $&psrr_db"
+setplot ac1
 
 * response for the datasheet's plots, phase error signed from 180 degrees
 let phase_error_deg = 180 / pi * ph(-v(outp) / v(outn))
