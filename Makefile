@@ -10,7 +10,8 @@ RUN_crossings := signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 8 --out
 VCM_ENDS := slow_cold_vcm_low,slow_cold_vcm_high,sf_cold_1v62_vcm_low,sf_cold_1v62_vcm_high,fs_cold_1v62_vcm_low,fs_cold_1v62_vcm_high
 RUN_offsets := signoff sim bench/crossings.toml tran433 trim headroom --corner $(VCM_ENDS) --at offset=-0.5,0.65 -j 8 --out build/offsets
 
-.PHONY: sim test pytest signoff mc crossings offsets blocks layout vcm-filters interface modes plots flow iip3 trim-search
+.PHONY: sim test pytest signoff mc crossings offsets blocks layout vcm-filters interface modes plots flow iip3 trim-search \
+	phase-yield trim-drift
 
 # the benches simulate the extracted core, so the layout comes first
 sim: layout
@@ -88,3 +89,20 @@ trim-search: layout
 	signoff sim signoff/balun.toml model --corner $(LOCKED_CORNERS) -j 2 --out build/trim-search/run
 	set -o pipefail; $(PYTHON) model/trim_search.py build/trim-search/run/spec/model --work build/trim-search/records \
 		| tee build/trim-search.txt
+
+# mismatch samples outside CI, each summed up in build/NAME.txt under the command that ran them
+RUN_phase-yield := signoff sim signoff/balun.toml phase_yield --corner slow_cold -j 2 --out build/phase-yield
+RUN_trim-drift := signoff sim signoff/balun.toml trim_drift --corner tt --samples 100 -j 2 --out build/trim-drift
+
+# the best-code phase of the phase-yield rows' samples at slow_cold, for the datasheet
+# the summary is written even when a row misses, and make then ends with signoff's error
+phase-yield: layout
+	$(RUN_$@); status=$$?; set -o pipefail; \
+	$(PYTHON) bench/phase_yield.py build/$@/spec/phase_yield --corner slow_cold --command "$(RUN_$@)" \
+		| tee build/$@.txt && exit $$status
+
+# the trim found at 27 C in each mode and kept at -40 and 85 C
+trim-drift: layout
+	$(RUN_$@)
+	set -o pipefail; $(PYTHON) bench/trim_drift.py build/$@/spec/trim_drift --corner tt --command "$(RUN_$@)" \
+		| tee build/$@.txt
