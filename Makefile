@@ -91,8 +91,8 @@ trim-search: layout
 		| tee build/trim-search.txt
 
 # mismatch samples outside CI, each summed up in build/NAME.txt under the command that ran them
-RUN_phase-yield := signoff sim signoff/balun.toml phase_yield --corner slow_cold -j 2 --out build/phase-yield
-RUN_trim-drift := signoff sim signoff/balun.toml trim_drift --corner tt --samples 100 -j 2 --out build/trim-drift
+RUN_phase-yield := signoff sim signoff/balun.toml phase_yield --corner slow_cold -j 8 --out build/phase-yield
+RUN_trim-drift := signoff sim signoff/balun.toml trim_drift --corner tt --samples 100 -j 8 --out build/trim-drift
 
 # the best-code phase of the phase-yield rows' samples at slow_cold, for the datasheet
 # the summary is written even when a row misses, and make then ends with signoff's error
