@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import subprocess
@@ -118,3 +119,29 @@ def figures(log, names):
 
 def body(file_name):
     return (ROOT / "bench" / file_name).read_text()
+
+
+def run_or_summarise(run, summarise, description, corner):
+    """Run the bench for signoff, or, given a folder of its mismatch samples, print their summary.
+
+    SUMMARISE takes the folder and the corner and returns the summary's title and lines.
+    """
+    if len(sys.argv) == 1:
+        run()
+        return
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", type=Path, help="the bench's run folders (spec/BENCH of a signoff sim run)")
+    parser.add_argument("--corner", default=corner)
+    parser.add_argument("--command", required=True, help="the command that made the runs, for the record")
+    arguments = parser.parse_args()
+
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from measure.errors import MeasureError
+    try:
+        title, lines = summarise(arguments.folder, arguments.corner)
+    except MeasureError as error:
+        print(f"{Path(sys.argv[0]).stem}: error: {error}", file=sys.stderr)
+        sys.exit(2)
+    print(f"# {title}; made by: {arguments.command}")
+    print("\n".join(lines))

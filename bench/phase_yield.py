@@ -1,6 +1,4 @@
-import argparse
 import sys
-from pathlib import Path
 
 import deck
 
@@ -27,29 +25,10 @@ def run():
         print(f"{prefix}imbalance_db = {mode.imbalance_db:.6f}")
 
 
-def summary(folder, corner, command):
-    try:
-        samples = [sample_figures(sample, YIELD_NAMES) for sample in sample_folders(folder, corner)]
-        lines = distribution_report(samples)
-    except MeasureError as error:
-        print(f"phase-yield: error: {error}", file=sys.stderr)
-        sys.exit(2)
-    print(f"# phase error at each sample's best trim code, 433 MHz, {corner}; made by: {command}")
-    print("\n".join(lines))
-
-
-def main():
-    # signoff runs the bench without arguments; a folder of its samples asks for their summary
-    if len(sys.argv) == 1:
-        run()
-        return
-    parser = argparse.ArgumentParser(description="Distribution of the phase_yield bench's mismatch samples.")
-    parser.add_argument("folder", type=Path, help="the bench's run folders (spec/phase_yield of a signoff sim run)")
-    parser.add_argument("--corner", default="slow_cold")
-    parser.add_argument("--command", required=True, help="the command that made the runs, for the record")
-    arguments = parser.parse_args()
-    summary(arguments.folder, arguments.corner, arguments.command)
+def summary(folder, corner):
+    samples = [sample_figures(sample, YIELD_NAMES) for sample in sample_folders(folder, corner)]
+    return f"phase error at each sample's best trim code, 433 MHz, {corner}", distribution_report(samples)
 
 
 if __name__ == "__main__":
-    main()
+    deck.run_or_summarise(run, summary, "Distribution of the phase_yield bench's mismatch samples.", "slow_cold")

@@ -1,6 +1,4 @@
-import argparse
 import sys
-from pathlib import Path
 
 import deck
 
@@ -33,29 +31,10 @@ def run():
         print(f"{name} = {value}" if name.endswith("_code") else f"{name} = {value:.6f}")
 
 
-def summary(folder, corner, command):
-    try:
-        samples = [sample_figures(sample, drift_names()) for sample in sample_folders(folder, corner)]
-        lines = drift_report(samples)
-    except MeasureError as error:
-        print(f"trim-drift: error: {error}", file=sys.stderr)
-        sys.exit(2)
-    print(f"# trim found at 27 C and kept over temperature, 433 MHz, {corner}; made by: {command}")
-    print("\n".join(lines))
-
-
-def main():
-    # signoff runs the bench without arguments; a folder of its samples asks for their summary
-    if len(sys.argv) == 1:
-        run()
-        return
-    parser = argparse.ArgumentParser(description="Summary of the trim_drift bench's mismatch samples.")
-    parser.add_argument("folder", type=Path, help="the bench's run folders (spec/trim_drift of a signoff sim run)")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--command", required=True, help="the command that made the runs, for the record")
-    arguments = parser.parse_args()
-    summary(arguments.folder, arguments.corner, arguments.command)
+def summary(folder, corner):
+    samples = [sample_figures(sample, drift_names()) for sample in sample_folders(folder, corner)]
+    return f"trim found at 27 C and kept over temperature, 433 MHz, {corner}", drift_report(samples)
 
 
 if __name__ == "__main__":
-    main()
+    deck.run_or_summarise(run, summary, "Summary of the trim_drift bench's mismatch samples.", "tt")

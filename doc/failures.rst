@@ -498,3 +498,25 @@ returned one data row, 433 MHz alone.
 
 Fix: the deck sweeps three points (433, 650.5 and 868 MHz) and reads the two ends, and the lookup
 fails on any band point missing from a grid instead of interpolating.
+
+Phase yield in power saving
+---------------------------
+
+On the core before the neutralising capacitors, lp_phase_yield read 0.98 at slow_cold (98 of 100
+samples within 4 deg, worst -4.26 deg, extracted), against 0.99.
+
+Cause: the one-signed systematic phase error in power saving (mean -2.50 deg over the samples) and
+the pairs' mismatch spread (sigma 0.73 deg) together reach past 4 deg.
+
+Fix: the neutralising capacitors (Systematic phase error, above) move the mean to +0.05 deg with
+the same spread; the row reads 1.00, worst -2.05 deg (``make phase-yield``, extracted).
+
+Temperature set from a loop variable
+------------------------------------
+
+The trim-drift bench first stepped the temperature with ``option temp = $temp`` inside a ``foreach``
+loop. ngspice changed the temperature but printed "bad type given for option temp", which the
+bench's log check rightly takes for a failed run.
+
+Fix: the bench writes one copy of the sweep for each temperature with the value spelled out. It
+matched fresh runs at -40 and 85 C to six digits, with and without mismatch.
