@@ -42,11 +42,21 @@ Block diagram
       iref --> bias_tree --> vbn (3 pF MIM decap) --> every tail unit and DAC segment
       en --> bias_tree (off switch on vbn)        lp --> bias_tree (second half of the reference)
       en low --> hold switches (pfet_01v8_lvt 1/0.35) tie outp and outn to vcm_load
+      in_g --C_n (15 fF MIM)--> outp,   in_g --C_n (15 fF MIM)--> outn
 
 C_c is two 45 x 45 um MIM capacitors stacked on one footprint (cap_mim_m3_1 and cap_mim_m3_2, about
 8 pF), and R_b is 10.6 kohm of res_high_po (w 0.69, l 20 um) to vcm_split. The signal gates and the
 spare gates of the splitting OTAs then share one DC level whatever the LNA's, and the coupling
-costs 0.18 to 0.23 dB of gain at 433 MHz between the pin and in_g (model testbench, extracted).
+costs 0.22 to 0.26 dB of gain at 433 MHz between the pin and in_g (model testbench, CI run,
+extracted).
+
+Two neutralising capacitors C_n (cap_mim_m3_1, 2.6 x 2.6 um, about 15 fF each) run from in_g to
+outp and outn. Each splitting pair is driven at one gate, and its tail node passes part of that
+drive to both outputs as a common-mode current in quadrature, which leaves a phase error of one
+sign that the current trim corrects only as a side effect of the amplitude. C_n injects the
+opposite current and leaves the differential gain alone, less 0.04 to 0.06 dB. It brings the
+phase error at the best code at 433 MHz to at most 0.55 deg at the four corners (trim testbench,
+extracted corner run), from 1.87 deg without it (Design failures, Systematic phase error).
 
 Pins
 ----
@@ -176,93 +186,93 @@ extracted corner run (see Runs), except the input common mode (interface run) an
      - specification
      - testbench, netlist
    * - differential gain at 433 MHz
-     - 5.74 (fast_hot)
-     - 5.80
-     - 6.23 (slow_cold)
+     - 5.70 (fast_hot)
+     - 5.75
+     - 6.17 (slow_cold)
      - dB
      - 4.5 to 8, and 5.5 to 6.5 at tt
      - tran433, extracted
    * - differential gain at 100 MHz
-     - 5.41 (fast_hot)
-     - 5.62
-     - 6.17 (slow_cold)
+     - 5.38 (fast_hot)
+     - 5.58
+     - 6.13 (slow_cold)
      - dB
      - 
      - ac, extracted
    * - differential gain at 10 MHz
-     - 4.59 (fast_hot)
-     - 5.01
-     - 5.69 (slow_cold)
+     - 4.56 (fast_hot)
+     - 4.98
+     - 5.66 (slow_cold)
      - dB
      - 
      - ac, extracted
    * - -3 dB bandwidth, from the 10 MHz gain
-     - 1696 (slow_hot)
-     - 2114
-     - 2133 (fast_hot)
+     - 1634 (slow_hot)
+     - 2046
+     - 2074 (fast_hot)
      - MHz
      - at least 800
      - ac, extracted
    * - upper -3 dB frequency, from the 100 MHz gain
-     - 1614 (slow_hot)
-     - 1982
-     - 1982 (tt)
+     - 1554 (slow_hot)
+     - 1916
+     - 1916 (tt)
      - MHz
      - at least 800 (own row)
      - ac, extracted
    * - input high-pass corner, -3 dB below the 100 MHz gain
-     - 3.12 (slow_hot)
-     - 3.73
-     - 4.40 (fast_hot)
+     - 3.11 (slow_hot)
+     - 3.72
+     - 4.39 (fast_hot)
      - MHz
      - 
      - ac, extracted
    * - gain peaking above the 100 MHz gain
-     - 0.07 (slow_cold)
-     - 0.35
-     - 0.71 (fast_hot)
+     - 0.04 (slow_cold)
+     - 0.30
+     - 0.65 (fast_hot)
      - dB
      - 
      - ac, extracted
    * - phase error from 180 deg at 433 MHz
-     - 0.82 (fast_hot)
-     - 1.14
-     - 1.63 (slow_hot)
+     - 0.02 (slow_cold)
+     - 0.37
+     - 0.55 (fast_hot)
      - deg
      - at most 4
      - tran433, extracted
    * - amplitude imbalance at 433 MHz, outp over outn
-     - -0.17 (slow_cold)
-     - -0.00
-     - +0.06 (fast_hot)
+     - -0.18 (slow_cold)
+     - -0.02
+     - +0.04 (fast_hot)
      - dB
      - 
      - tran433, extracted
    * - imbalance at the best trim code
-     - 0.0002 (tt)
-     - 0.0002
-     - 0.058 (fast_hot)
+     - 0.007 (slow_cold)
+     - 0.016
+     - 0.067 (slow_hot)
      - dB
      - at most 0.2
      - trim, extracted
    * - phase error at the best trim code
-     - 0.82 (fast_hot)
-     - 1.14
-     - 1.87 (slow_cold)
+     - 0.29 (slow_cold, code 7)
+     - 0.37
+     - 0.55 (fast_hot)
      - deg
      - at most 4
      - trim, extracted
    * - input-referred noise density at 433 MHz, 200 ohm source excluded, 10 kohm on vcm included
-     - 3.52 (slow_cold)
-     - 4.40
-     - 5.27 (slow_hot)
+     - 3.55 (slow_cold)
+     - 4.44
+     - 5.31 (slow_hot)
      - nV/rtHz
      - at most 12
      - noise, extracted
    * - input 1 dB compression point, peak
-     - 330 (slow_cold)
-     - 354
-     - 354 (tt)
+     - 323 (slow_cold)
+     - 348
+     - 348 (tt)
      - mV
      - at least 60
      - p1db, extracted
@@ -280,6 +290,13 @@ extracted corner run (see Runs), except the input common mode (interface run) an
      - mA
      - 
      - idd, extracted
+   * - supply rejection at 433 MHz, differential gain from in over that from vdd
+     - 35.2 (slow_cold)
+     - 36.2
+     - 36.3 (fast_hot)
+     - dB
+     - 
+     - ac, extracted
    * - output common mode
      - 0.916 (slow_cold)
      - 0.940
@@ -302,9 +319,9 @@ extracted corner run (see Runs), except the input common mode (interface run) an
      - at least 50 at slow_cold
      - headroom, schematic, dc point matched to the extraction within 0.02 mV
    * - load OTA phase margin
-     - 75.7 (slow_cold)
-     - 76.2
-     - 78.1 (fast_hot)
+     - 75.0 (slow_cold)
+     - 75.6
+     - 77.6 (fast_hot)
      - deg
      - at least 60
      - stability, schematic half-circuits with the extracted wiring capacitance
@@ -316,9 +333,9 @@ extracted corner run (see Runs), except the input common mode (interface run) an
      - at least 0.95 at slow_cold
      - yield, extracted
    * - sigma of the untrimmed imbalance, 100 mismatch samples
-     - 0.147 (slow_hot)
-     - 0.170
-     - 0.218 (slow_cold)
+     - 0.118 (slow_hot)
+     - 0.137
+     - 0.189 (slow_cold)
      - dB
      - 
      - yield, extracted
@@ -332,7 +349,7 @@ extracted corner run (see Runs), except the input common mode (interface run) an
    * - phase change from an ideal vcm source to 10 kohm
      - 0.038 (slow_cold)
      - 0.046
-     - 0.053 (fast_hot)
+     - 0.054 (fast_hot)
      - deg
      - at most 0.5
      - vcm, extracted
@@ -351,7 +368,7 @@ slow_cold and at the cold skewed crossings (sf and fs at 1.62 V and -40 C). The 
 sf_cold_1v62 with vcm at 0.98 V, whose window ends at 1.038 V, 57.6 mV above vcm (doc/corners.rst).
 The 1000-sample run at slow_cold, on the extracted core before the input coupling, found a sigma of
 0.212 dB for the untrimmed imbalance and every sample within the trim's reach. The 100-sample yield
-testbench on the core with the coupling gives 0.218 dB there (above).
+testbench on the present core gives 0.189 dB there (above).
 
 The input's high-pass corner is set by C_c and R_b, and at 10 MHz vcm_split still follows in_g
 through R_b into its decap, so the gain at 10 MHz lies 0.4 to 0.8 dB below the gain at 100 MHz.
@@ -370,7 +387,7 @@ that is steered off goes to vdd, so the supply current hardly depends on the cod
 
 The table gives the imbalance at 433 MHz (outp over outn) at every code, from the trim testbench of
 the extracted corner run, without mismatch. The best code is 8 at tt, slow_hot and fast_hot and
-7 at slow_cold. One code moves the imbalance by 0.15 to 0.24 dB.
+7 at slow_cold. One code moves the imbalance by 0.14 to 0.24 dB.
 
 .. list-table::
    :header-rows: 1
@@ -382,85 +399,85 @@ the extracted corner run, without mismatch. The best code is 8 at tt, slow_hot a
      - slow_hot (dB)
      - fast_hot (dB)
    * - 0
-     - +1.562
-     - +1.464
-     - +1.498
-     - +1.761
+     - +1.537
+     - +1.436
+     - +1.459
+     - +1.739
    * - 1
-     - +1.347
-     - +1.239
-     - +1.288
-     - +1.523
+     - +1.324
+     - +1.214
+     - +1.251
+     - +1.502
    * - 2
-     - +1.141
-     - +1.023
-     - +1.086
-     - +1.295
+     - +1.119
+     - +0.999
+     - +1.051
+     - +1.275
    * - 3
-     - +0.937
-     - +0.811
-     - +0.886
-     - +1.072
+     - +0.917
+     - +0.788
+     - +0.853
+     - +1.053
    * - 4
-     - +0.737
-     - +0.601
-     - +0.688
-     - +0.855
+     - +0.718
+     - +0.580
+     - +0.657
+     - +0.837
    * - 5
-     - +0.547
-     - +0.403
-     - +0.501
-     - +0.648
+     - +0.529
+     - +0.384
+     - +0.471
+     - +0.630
    * - 6
-     - +0.363
-     - +0.211
-     - +0.318
-     - +0.448
+     - +0.345
+     - +0.193
+     - +0.291
+     - +0.431
    * - 7
-     - +0.182
-     - +0.023
-     - +0.140
-     - +0.253
+     - +0.165
+     - +0.007
+     - +0.114
+     - +0.237
    * - 8
-     - -0.000
-     - -0.166
-     - -0.043
-     - +0.058
+     - -0.016
+     - -0.182
+     - -0.067
+     - +0.042
    * - 9
-     - -0.170
-     - -0.342
-     - -0.211
-     - -0.125
+     - -0.185
+     - -0.357
+     - -0.234
+     - -0.140
    * - 10
-     - -0.332
-     - -0.510
-     - -0.371
-     - -0.300
+     - -0.347
+     - -0.524
+     - -0.393
+     - -0.314
    * - 11
-     - -0.495
-     - -0.678
-     - -0.532
-     - -0.474
+     - -0.509
+     - -0.691
+     - -0.553
+     - -0.487
    * - 12
-     - -0.655
-     - -0.844
-     - -0.692
-     - -0.643
+     - -0.668
+     - -0.856
+     - -0.711
+     - -0.656
    * - 13
-     - -0.808
-     - -1.002
-     - -0.844
-     - -0.807
+     - -0.821
+     - -1.012
+     - -0.862
+     - -0.819
    * - 14
-     - -0.956
-     - -1.154
-     - -0.990
-     - -0.964
+     - -0.968
+     - -1.164
+     - -1.008
+     - -0.976
    * - 15
-     - -1.103
-     - -1.305
-     - -1.136
-     - -1.120
+     - -1.114
+     - -1.315
+     - -1.152
+     - -1.131
 
 Modes
 -----
@@ -512,9 +529,8 @@ After reset the trim register gives lp 0 and trim 4'b1000, so the core comes up 
 code 8. Before reset, trim and lp are unknown, so en must stay low until reset has been asserted
 (Trim register). One trim code does not serve both modes, because the trim step and the
 systematic imbalance differ between them: the radio stores one code for each mode and writes it
-with lp. Without mismatch the best code in power saving is 8 at tt, slow_cold and slow_hot and 9 at
-fast_hot, and in normal
-mode except at slow_cold, where it is 7.
+with lp. Without mismatch the best code in power saving is 8 at every corner, and in normal mode
+except at slow_cold, where it is 7.
 
 Power-saving characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -535,44 +551,44 @@ without mismatch.
      - own row
      - testbench, netlist
    * - differential gain at 433 MHz, code 8
-     - 5.97 (slow_hot)
-     - 5.98
-     - 6.35 (slow_cold)
+     - 5.86 (slow_hot)
+     - 5.91
+     - 6.26 (slow_cold)
      - dB
      - 4.5 to 8
      - tran433, extracted
    * - upper -3 dB frequency, from the 100 MHz gain
-     - 1005 (slow_hot)
-     - 1236
-     - 1236 (tt)
+     - 968 (slow_hot)
+     - 1196
+     - 1196 (tt)
      - MHz
      - at least 800
      - ac, extracted
    * - phase error from 180 deg at 433 MHz, code 8
-     - 1.13 (fast_hot)
-     - 1.73
-     - 2.46 (slow_hot)
+     - 0.30 (slow_cold)
+     - 0.81
+     - 1.24 (fast_hot)
      - deg
      - at most 4
      - tran433, extracted
    * - imbalance at the best trim code
-     - 0.059 (slow_cold)
-     - 0.070
-     - 0.083 (fast_hot)
+     - 0.031 (slow_hot)
+     - 0.037
+     - 0.095 (fast_hot)
      - dB
      - at most 0.2
      - trim, extracted
    * - phase error at the best trim code
-     - 0.67 (fast_hot, code 9)
-     - 1.73
-     - 2.46 (slow_hot)
+     - 0.30 (slow_cold)
+     - 0.81
+     - 1.24 (fast_hot)
      - deg
      - at most 4
      - trim, extracted
    * - input-referred noise at 433 MHz
-     - 4.26 (slow_cold)
-     - 5.30
-     - 6.34 (slow_hot)
+     - 4.30 (slow_cold)
+     - 5.34
+     - 6.39 (slow_hot)
      - nV/rtHz
      - at most 12
      - noise, extracted
@@ -591,19 +607,19 @@ without mismatch.
      - at least 50 at slow_cold
      - headroom, schematic swept, extracted dc point checked
    * - load OTA phase margin
-     - 78.3 (slow_cold)
-     - 79.3
-     - 82.6 (fast_hot)
+     - 78.1 (slow_cold)
+     - 79.1
+     - 82.4 (fast_hot)
      - deg
      - at least 60
      - stability, schematic half-circuits with extracted wiring
 
-Against normal mode, power saving raises the gain by 0.12 to 0.37 dB, because the splitting OTAs'
-systematic output current shifts with the bias, lowers the bandwidth to about 60 % and raises the
-phase error by about half, because the tail nodes' poles fall with the current. At the cold skewed
-crossings the phase error at the best code reached 3.63 deg on the core before the input coupling
-(make crossings, doc/corners.rst), and
-Design failures (Power-saving phase error at the best code near its limit) gives the cause.
+Against normal mode, power saving raises the gain by 0.07 to 0.35 dB, because the splitting OTAs'
+systematic output current shifts with the bias, lowers the bandwidth to about 62 % and leaves a
+larger phase error, 0.30 to 1.24 deg at code 8 against 0.02 to 0.55 deg, because the tail nodes'
+poles fall with the current (Design failures, Power-saving phase error at the best code near its
+limit). At the cold skewed crossings the phase error at the best code reached 3.69 deg at sf_cold_1v62
+with vcm at 0.98 V in the offsets run, made before the neutralising capacitors (doc/corners.rst).
 
 Off current, wake and mode change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -660,28 +676,28 @@ settling times to 0.1 dB of the new mode's gain. Both testbenches fail if in_g l
      - 0.51
      - at most 50 (slow_cold, fast_hot)
    * - wake time (us)
-     - 0.134
+     - 0.132
+     - 0.136
      - 0.139
-     - 0.141
      - 0.122
      - at most 1
    * - largest differential excursion at the mixer during the wake (mV)
-     - 11.5
+     - 13.0
      - 12.3
      - 12.2
-     - 10.9
+     - 11.1
      -
    * - settled differential amplitude at the mixer (mV)
-     - 9.33
-     - 9.81
-     - 9.39
-     - 9.26
+     - 9.25
+     - 9.71
+     - 9.29
+     - 9.19
      -
    * - largest common-mode departure at the mixer during the wake (mV)
-     - 312.8
-     - 319.7
-     - 309.8
-     - 283.3
+     - 301.6
+     - 307.4
+     - 298.0
+     - 274.0
      - at most 50 (tt, slow_cold), unmet
    * - common-mode departure at the mixer at the end of the wake (mV)
      - -6.8
@@ -690,14 +706,14 @@ settling times to 0.1 dB of the new mode's gain. Both testbenches fail if in_g l
      - +12.3
      -
    * - mode change time, normal to power saving (us)
-     - 0.009
-     - 0.016
+     - 0.012
+     - 0.018
      - 0.012
      - 0.012
      -
    * - mode change time, power saving to normal (us)
      - 0.018
-     - 0.016
+     - 0.018
      - 0.021
      - 0.018
      - at most 1 (the longer)
@@ -710,7 +726,7 @@ the wake the phase settles last at every corner.
 
 The common-mode departure at the mixer misses its own row, which stays on the pending list. When
 vbn crosses the tails' threshold, about 45 ns after en, the outputs and the mixer's side dip
-together by about 0.31 V for about 5 ns, because each OTA's pfet mirror gate floats near vdd while
+together by 0.27 to 0.31 V for about 5 ns, because each OTA's pfet mirror gate floats near vdd while
 off and the outputs share its charge as it falls to its operating level (Design failures,
 Common-mode dip at wake). What remains at the end of the 1.4 us record is the on-state offset of
 the outputs from vcm_load. The dip is over about 60 ns after en, within the wake time, so a radio
@@ -773,6 +789,362 @@ charging: at slow_cold the outputs start at 0.39 V, the wake time is 1.86 us aga
 mixer's common mode departs by 426 mV and still lies 281 mV from its start at the end of the record
 (``signoff sim signoff/balun.toml wake --corner slow_cold --at late=1``, the late-vcm run, extracted).
 vcm must therefore be up before en.
+
+Bands
+-----
+
+The core is wideband, so it serves the sub-GHz ISM bands beside 433 MHz. In normal mode every
+band from 315 to 915 MHz meets the 433 MHz limits of gain and imbalance, and the phase error at the
+band's best code stays under 1.4 deg. The best code is the one with the smallest imbalance at the
+band's frequency, so a radio that changes band finds its code again (Finding the trim code). The
+figures come from the band testbench (an .ac sweep from 300 MHz to 1 GHz at each of the 16 codes,
+both modes) in the band run, extracted, without mismatch. At 433 MHz the rows of Electrical
+characteristics judge the transients, and the .ac figures here agree with them within 0.01 dB and
+0.01 deg at tt.
+
+.. rubric:: Normal mode
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 16 8 16
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+     - own row
+   * - gain at 315 MHz, code 8
+     - 5.56 (fast_hot)
+     - 5.68
+     - 6.16 (slow_cold)
+     - dB
+     - 4.5 to 8
+   * - imbalance at 315 MHz, best code
+     - 0.002 (slow_cold)
+     - 0.023
+     - 0.078 (slow_hot)
+     - dB
+     - at most 0.2
+   * - phase error at 315 MHz, best code
+     - 0.19 (slow_cold)
+     - 0.28
+     - 0.40 (fast_hot)
+     - deg
+     - at most 4
+   * - phase error at 315 MHz, code 8
+     - 0.03 (slow_cold)
+     - 0.28
+     - 0.40 (fast_hot)
+     - deg
+     - 
+   * - gain at 433 MHz, code 8
+     - 5.70 (fast_hot)
+     - 5.75
+     - 6.17 (slow_cold)
+     - dB
+     - 
+   * - imbalance at 433 MHz, best code
+     - 0.006 (slow_cold)
+     - 0.015
+     - 0.065 (slow_hot)
+     - dB
+     - 
+   * - phase error at 433 MHz, best code
+     - 0.29 (slow_cold)
+     - 0.37
+     - 0.55 (fast_hot)
+     - deg
+     - 
+   * - phase error at 433 MHz, code 8
+     - 0.03 (slow_cold)
+     - 0.37
+     - 0.55 (fast_hot)
+     - deg
+     - 
+   * - gain at 868 MHz, code 8
+     - 5.55 (slow_hot)
+     - 5.86
+     - 6.04 (slow_cold)
+     - dB
+     - 4.5 to 8
+   * - imbalance at 868 MHz, best code
+     - 0.002 (slow_cold)
+     - 0.029
+     - 0.071 (fast_hot)
+     - dB
+     - at most 0.2
+   * - phase error at 868 MHz, best code
+     - 0.28 (slow_hot)
+     - 0.44
+     - 1.30 (fast_hot)
+     - deg
+     - at most 6
+   * - phase error at 868 MHz, code 8
+     - 0.18 (slow_cold)
+     - 0.44
+     - 0.78 (fast_hot)
+     - deg
+     - 
+   * - gain at 915 MHz, code 8
+     - 5.45 (slow_hot)
+     - 5.83
+     - 6.01 (fast_hot)
+     - dB
+     - 4.5 to 8
+   * - imbalance at 915 MHz, best code
+     - 0.001 (slow_cold)
+     - 0.034
+     - 0.060 (fast_hot)
+     - dB
+     - at most 0.2
+   * - phase error at 915 MHz, best code
+     - 0.22 (slow_hot)
+     - 0.41
+     - 1.32 (fast_hot)
+     - deg
+     - at most 6
+   * - phase error at 915 MHz, code 8
+     - 0.22 (slow_hot)
+     - 0.41
+     - 0.76 (fast_hot)
+     - deg
+     -
+
+The best code is 8 at tt and slow_hot in every band, 7 at slow_cold, and 9 at 868 and 915 MHz at
+fast_hot. The gain rises slightly toward 868 MHz at tt and fast_hot, where the load OTA's mirror
+pole lifts it, and falls to 5.45 dB at 915 MHz at slow_hot.
+
+.. rubric:: Power saving
+
+Power saving is a 315 and 433 MHz mode. Its bandwidth is 968 MHz at slow_hot (ac testbench, from
+the 100 MHz gain, CI run), so at 868 and 915 MHz its gain falls to 3.62 and 3.23 dB there, under the
+4.5 dB that the 433 MHz gain must meet. Those two bands are given for information only, and no row
+judges them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 16 8 16
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+     - own row
+   * - gain at 315 MHz, code 8
+     - 5.83 (tt)
+     - 5.83
+     - 6.32 (slow_cold)
+     - dB
+     - 4.5 to 8
+   * - imbalance at 315 MHz, best code
+     - 0.002 (slow_hot)
+     - 0.018
+     - 0.100 (slow_cold)
+     - dB
+     - at most 0.2
+   * - phase error at 315 MHz, best code
+     - 0.15 (slow_cold)
+     - 0.66
+     - 0.96 (fast_hot)
+     - deg
+     - at most 4
+   * - phase error at 315 MHz, code 8
+     - 0.28 (slow_cold)
+     - 0.66
+     - 0.96 (fast_hot)
+     - deg
+     - 
+   * - gain at 433 MHz, code 8
+     - 5.87 (slow_hot)
+     - 5.91
+     - 6.26 (slow_cold)
+     - dB
+     - 
+   * - imbalance at 433 MHz, best code
+     - 0.036 (slow_hot)
+     - 0.042
+     - 0.099 (fast_hot)
+     - dB
+     - 
+   * - phase error at 433 MHz, best code
+     - 0.32 (slow_cold)
+     - 0.82
+     - 1.70 (fast_hot)
+     - deg
+     - 
+   * - phase error at 433 MHz, code 8
+     - 0.32 (slow_cold)
+     - 0.82
+     - 1.22 (fast_hot)
+     - deg
+     - 
+   * - gain at 868 MHz, code 8
+     - 3.62 (slow_hot)
+     - 4.83
+     - 5.10 (slow_cold)
+     - dB
+     - 
+   * - imbalance at 868 MHz, best code
+     - 0.002 (slow_hot)
+     - 0.004
+     - 0.036 (fast_hot)
+     - dB
+     - 
+   * - phase error at 868 MHz, best code
+     - 0.60 (slow_hot)
+     - 1.09
+     - 2.38 (fast_hot)
+     - deg
+     - 
+   * - phase error at 868 MHz, code 8
+     - 0.08 (slow_hot)
+     - 0.37
+     - 0.85 (fast_hot)
+     - deg
+     - 
+   * - gain at 915 MHz, code 8
+     - 3.23 (slow_hot)
+     - 4.56
+     - 4.87 (slow_cold)
+     - dB
+     - 
+   * - imbalance at 915 MHz, best code
+     - 0.002 (slow_cold)
+     - 0.011
+     - 0.019 (fast_hot)
+     - dB
+     - 
+   * - phase error at 915 MHz, best code
+     - 0.34 (slow_hot)
+     - 0.94
+     - 2.21 (fast_hot)
+     - deg
+     - 
+   * - phase error at 915 MHz, code 8
+     - 0.23 (tt)
+     - 0.23
+     - 0.71 (fast_hot)
+     - deg
+     -
+
+Phase error with mismatch
+-------------------------
+
+With mismatch the phase error at each part's best code spreads about its systematic value. Over
+100 fixed-seed mismatch samples at slow_cold (1.62 V, -40 C), extracted, in the phase-yield run,
+every sample lies within 4 deg in both modes. The spread comes from the splitting pairs' offsets
+and is about twice as wide in power saving.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - 100 samples at slow_cold, 433 MHz
+     - within 4 deg
+     - mean (deg)
+     - sigma (deg)
+     - worst (deg)
+   * - power saving, best code 5 to 11
+     - 100
+     - +0.05
+     - 0.78
+     - -2.05
+   * - normal mode, best code 4 to 10
+     - 100
+     - -0.28
+     - 0.33
+     - -1.21
+
+The signed phase error at the best code is distributed as follows (samples a 0.25 deg bin).
+
+Power saving::
+
+     -2.25 ..   -2.00     1  ###
+     -2.00 ..   -1.75     0  
+     -1.75 ..   -1.50     1  ###
+     -1.50 ..   -1.25     2  ######
+     -1.25 ..   -1.00     4  ###########
+     -1.00 ..   -0.75     7  ###################
+     -0.75 ..   -0.50    11  ##############################
+     -0.50 ..   -0.25    12  ################################
+     -0.25 ..   +0.00    10  ###########################
+     +0.00 ..   +0.25    11  ##############################
+     +0.25 ..   +0.50    15  ########################################
+     +0.50 ..   +0.75     6  ################
+     +0.75 ..   +1.00     9  ########################
+     +1.00 ..   +1.25     4  ###########
+     +1.25 ..   +1.50     4  ###########
+     +1.50 ..   +1.75     2  ######
+     +1.75 ..   +2.00     1  ###
+
+Normal mode::
+
+     -1.25 ..   -1.00     2  ###
+     -1.00 ..   -0.75     4  ######
+     -0.75 ..   -0.50    21  ################################
+     -0.50 ..   -0.25    27  ########################################
+     -0.25 ..   +0.00    27  ########################################
+     +0.00 ..   +0.25    13  ####################
+     +0.25 ..   +0.50     6  #########
+
+Own rows lp_phase_yield and phase_yield (share within 4 deg, at least 0.99) judge the same 100
+samples in CI.
+
+Finding the trim code
+---------------------
+
+The trim corrects the part's own mismatch, which moves with temperature, so the radio finds the
+code with the balun on, at the band and mode in use and at the temperature of operation. One search
+sets each of the 16 codes in turn and keeps the one that gives the smallest imbalance, measured at
+the mixer's output. It must be repeated when the band or the mode changes, and after a large change
+of temperature.
+
+The trim-drift run gives the cost of keeping a code over temperature. Over 100 mismatch samples at
+tt, 1.8 V, extracted, each sample's code was found at 27 C and kept at -40 and 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - code found at 27 C
+     - power saving, -40 C
+     - power saving, 85 C
+     - normal mode, -40 C
+     - normal mode, 85 C
+   * - samples over 0.2 dB
+     - 10
+     - 0
+     - 3
+     - 0
+   * - imbalance, mean and sigma (dB)
+     - -0.066, 0.094
+     - +0.019, 0.063
+     - -0.028, 0.081
+     - +0.033, 0.060
+   * - worst imbalance (dB)
+     - -0.324
+     - +0.184
+     - -0.231
+     - +0.167
+   * - worst phase error (deg)
+     - +2.50
+     - +2.44
+     - +1.00
+     - +1.11
+   * - samples whose best code differs
+     - 42
+     - 15
+     - 28
+     - 19
+
+A code found at 27 C holds 0.2 dB up to 85 C in every sample, but cooling to -40 C leaves more in
+10 of 100 samples in power saving and 3 in normal mode. The best code never moves by more than two
+steps over the range. The radio therefore finds the code after power-up and finds it again when
+the die has cooled well below the temperature of the last search. The run covers the two ends of
+the range only, not the steps between. Found at its own temperature the
+code leaves at most 0.125 dB in every sample, mode and temperature.
 
 Mixer interface
 ---------------
@@ -980,39 +1352,40 @@ factor v(in_g)/v(in).
      - slow_hot
      - fast_hot
    * - differential gain at 433 MHz, model (dB)
-     - 5.859
-     - 6.356
-     - 5.930
-     - 5.734
+     - 5.824
+     - 6.319
+     - 5.893
+     - 5.701
    * - differential gain at 433 MHz, extracted (dB)
-     - 5.797
-     - 6.226
-     - 5.851
-     - 5.739
+     - 5.751
+     - 6.173
+     - 5.791
+     - 5.698
    * - model less extracted, magnitude (dB), at most 0.3
-     - 0.062
-     - 0.130
-     - 0.079
-     - 0.005
+     - 0.073
+     - 0.146
+     - 0.102
+     - 0.003
    * - imbalance at code 8, model (dB)
      - -0.030
      - -0.185
      - -0.068
      - +0.024
    * - coupling factor v(in_g)/v(in), extracted (dB, deg)
-     - -0.204, +0.25
-     - -0.188, +0.21
-     - -0.181, +0.19
-     - -0.228, +0.31
+     - -0.237, +0.25
+     - -0.223, +0.21
+     - -0.216, +0.20
+     - -0.259, +0.31
    * - output pole, outp and outn, model (MHz)
-     - 3310, 3313
-     - 2747, 2749
-     - 2382, 2384
-     - 4111, 4115
+     - 3278, 3281
+     - 2725, 2728
+     - 2362, 2364
+     - 4059, 4063
 
-The figures come from the model run (model testbench, extracted core with the input coupling). The
-model has no lp or en input yet. The trim and iip3 figures below were made on the core before the
-input coupling, whose imbalance at each code lies within 0.03 dB of the present one.
+The figures come from the model testbench in the CI run (extracted core with the input coupling
+and the neutralising capacitors). The model has no lp or en input yet. The trim and iip3 figures
+below were made on the model with the parameters of the core before the input coupling, and
+have not been rerun since.
 
 Two records too long for CI run on the model. ``make iip3`` drives two tones at 432 and 434 MHz at
 tt, code 8, and fits the third-order products from 1 to 16 mV per tone (slopes of 1.001 and
@@ -1117,7 +1490,7 @@ Changes from the published circuit
 
 The circuit follows the OTA power-splitting balun of *Active BALUN Based on OTA Device* (master's
 thesis, Mae Fah Luang University, 2012), section 3.1 'Power Split BALUN', in which two OTAs split
-the input in antiphase and two OTAs load the outputs. It differs in four ways.
+the input in antiphase and two OTAs load the outputs. It differs in five ways.
 
 The published circuit runs from split rails, +-3.3 V for its 0.35 um SiGe BiCMOS version and
 +-0.5 V for its 90 nm CMOS version (Table 4.3 in chapter 4). A radio on SKY130 has one supply, so
@@ -1141,6 +1514,13 @@ current-steering trim on one load tail, set from static pins, because mismatch s
 balance. Without the trim, the 1000-sample run at slow_cold gives a sigma of 0.212 dB and a range
 of -0.915 to +0.632 dB for the imbalance at code 8, against the specification's 0.2 dB after trim.
 With it, every sample lies within the reach of codes 0 and 15.
+
+The published circuit is balanced by its bias currents alone (item 5.1.4 of the thesis's conclusions). In
+adagio-balun each splitting pair is driven at one gate, and its tail node passes part of the drive
+to both outputs as a common-mode current in quadrature, which left a phase error of one sign that
+the current trim corrects only through the amplitude. Two neutralising MIM capacitors of about
+15 fF from the signal gates to outp and outn inject the opposite current (Block diagram; Design
+failures, Systematic phase error).
 
 Runs
 ----
@@ -1183,5 +1563,15 @@ extracts from build/layout/balun_core.gds (capacitance only) unless a row says o
      - ``signoff sim signoff/balun.toml flow`` (``make flow`` runs the same script)
    * - 1000-sample run
      - ``make mc``, recorded in the corners page (Mismatch at slow_cold)
+   * - band run
+     - ``signoff sim signoff/balun.toml band --corner tt,slow_cold,slow_hot,fast_hot -j 4``, the
+       band rows' bench, which the CI run also runs
+   * - phase-yield run
+     - ``make phase-yield``, which runs ``signoff sim signoff/balun.toml phase_yield --corner
+       slow_cold -j 8 --out build/phase-yield`` (the lp_phase_yield and phase_yield rows' 100
+       samples) and writes their distribution to build/phase-yield.txt
+   * - trim-drift run
+     - ``make trim-drift``, which runs ``signoff sim signoff/balun.toml trim_drift --corner tt
+       --samples 100 -j 8 --out build/trim-drift`` and writes its summary to build/trim-drift.txt
    * - area
      - ``signoff run signoff/balun_core.toml``

@@ -325,7 +325,7 @@ Fourth round
 After the modes landed, the review ran cases outside CI on the extracted core and read the plan for
 the input coupling, the off states and the phase work against the built netlists. U1 to U4 concern
 the plan, V1 to V5 the landed core (the V ids of this round are its own). V2 and V3 concern the
-phase across bands, modes and mismatch, which the next stage takes up.
+phase across bands, modes and mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -365,8 +365,8 @@ phase across bands, modes and mismatch, which the next stage takes up.
      - The wake bench starts from the operating point with en low. The wake and mode benches print
        v(in_g) - v(vcm_split) at the edge and at the end and fail above 0.4 mV. The settle measure
        refuses a record whose settled windows still drift.
-     - wake_time: 0.134 us at tt and 0.139 us at slow_cold, in_g close to vcm_split at
-       every corner (modes run, at most 0.151 mV). tests/test_measure_settle.py: a 500 ns settling cut 1.4 us after
+     - wake_time: 0.132 us at tt and 0.136 us at slow_cold, in_g close to vcm_split at
+       every corner (modes run, at most 0.152 mV). tests/test_measure_settle.py: a 500 ns settling cut 1.4 us after
        the edge fails as still drifting. The wake record is half as long as before.
    * - U4
      - CI: the stage's benches could take the whole run past 20 minutes.
@@ -381,22 +381,36 @@ phase across bands, modes and mismatch, which the next stage takes up.
      - serious
      - The input is coupled on chip: C_c (two stacked 45 x 45 um MIMs, about 8 pF) to in_g and R_b
        (res_high_po, 10.6 kohm) to vcm_split. The 2 mV requirement is gone.
-     - lna_dc_low_phase_error and lna_dc_high_phase_error: 1.57 deg at slow_cold with the source's
-       DC at 0.45 and 1.60 V, the same as at vcm; lna_dc_gain 6.23 dB (extracted corner run).
+     - lna_dc_low_phase_error and lna_dc_high_phase_error: 0.018 deg at slow_cold with the
+       source's DC at 0.45 and 1.60 V, the same as at vcm (1.57 deg before the neutralising
+       capacitors); lna_dc_gain 6.17 dB (extracted corner run and CI run).
        ``make offsets``: every row holds at both offsets at the cold crossings in both modes. The
-       planted fault with C_c bypassed reads 122.7 deg (lna_dc_high_phase_error at slow_cold,
-       extracted).
+       planted fault with C_c bypassed reads 129.5 deg (lna_dc_high_phase_error at slow_cold,
+       extracted, CI run).
    * - V2
-     - Power saving with mismatch: the best-code phase error exceeds 4 deg in 3.8 % of samples at
+     - Power saving with mismatch: the best-code phase error exceeded 4 deg in 3.8 % of samples at
        slow_cold.
      - serious
-     - Next stage: own row lp_phase_yield and the phase work.
-     - Not built yet.
+     - Own rows lp_phase_yield and phase_yield from the phase-yield testbench (100 fixed-seed
+       samples at slow_cold, .ac at 433 MHz at the 16 codes a sample). The systematic part was cut
+       at its cause rather than by a phase trim: two neutralising MIM capacitors (2.6 x 2.6 um,
+       about 15 fF) from in_g to outp and outn inject a common-mode current opposite to the one
+       that the splitting pairs' tail nodes pass (Design failures, Systematic phase error, which
+       also gives the runs of the phase trim's element that was weighed and not taken).
+     - lp_phase_yield 1.00 (100 of 100 samples within 4 deg, mean +0.05 deg, sigma 0.78 deg,
+       worst -2.05 deg) and phase_yield 1.00 (worst -1.21 deg), phase-yield run and CI run,
+       extracted. Before the capacitors the same samples gave 0.98, worst -4.26 deg.
    * - V3
-     - Power saving at 868 and 915 MHz falls below 4.5 dB at slow_hot.
+     - Power saving at 868 and 915 MHz fell below 4.5 dB at slow_hot.
      - serious
-     - Next stage: power saving is stated as a 315 and 433 MHz mode, with band rows.
-     - Not built yet.
+     - Power saving is stated as a 315 and 433 MHz mode. The band testbench sweeps 300 MHz to
+       1 GHz at the 16 codes in both modes; own rows judge 315, 868 and 915 MHz in normal mode
+       and 315 MHz in power saving.
+     - band_gain, band_imbalance_trimmed and band_phase_error_trimmed at 315, 868 and 915 MHz,
+       lp_band_gain_315 and lp_band_phase_error_trimmed_315, met at the four locked corners (band
+       run and CI run, extracted): normal-mode gain 5.45 to 6.16 dB, best-code phase error at most
+       1.32 deg at 915 MHz. Power saving's 868 and 915 MHz gain at slow_hot, 3.62 and 3.23 dB, is
+       given for information (datasheet, Bands).
    * - V4
      - Off, the outputs floated on leakage and stepped by about 0.5 V at wake, which the mixer's
        coupling carried to its side for microseconds.
@@ -405,9 +419,10 @@ phase across bands, modes and mismatch, which the next stage takes up.
        wake bench prints the mixer side's common-mode step, and own row off_output_level holds the
        off level.
      - off_output_level: at most 0.51 mV (0.36 to 0.51 mV at the four corners, extracted corner
-       run); without the switches 439 mV at slow_cold, the planted fault that the row catches. The
+       run); without the switches 442 mV at slow_cold and 483 mV at fast_hot, the planted fault that
+       the row catches (CI run). The
        step that lasts to the end of the wake is 6.8 mV at tt and 26.5 mV at slow_cold. wake_cm_step
-       is unmet at 312.8 and 319.7 mV, from a 5 ns dip as the pfet mirrors wake, and stays on
+       is unmet at 301.6 and 307.4 mV (CI run), from a 5 ns dip as the pfet mirrors wake, and stays on
        signoff/pending after three attempts (Design failures, Common-mode dip at wake).
    * - V5
      - A vcm reference that arrives with en gave a wake of 1.07 us and outputs at the rails.
@@ -416,14 +431,31 @@ phase across bands, modes and mismatch, which the next stage takes up.
      - Late-vcm run at slow_cold: wake 1.86 us, outputs from 0.39 V, mixer common mode 426 mV off
        its start (datasheet, Power-up sequence).
 
-The fourth round's minor findings (when the radio finds its trim code, the vcm top at sf 1.62 V
--40 C, the largest code step in power saving, the off current at fast_hot and the supply
-rejection) are for the next stage, with the phase work.
+The fourth round's minor findings are covered as follows.
+
+- When the radio finds its trim code: the datasheet (Finding the trim code) says that it is found
+  with the balun on, at the band, mode and temperature of use, and found again after power-up and
+  after a large fall in temperature. The trim-drift run (``make trim-drift``, 100 mismatch samples
+  at tt, extracted) kept the code found at 27 C: at -40 C 10 samples in power saving and 3 in
+  normal mode leave more than 0.2 dB (worst -0.324 and -0.231 dB), at 85 C none do, and a code
+  found at its own temperature leaves at most 0.125 dB.
+- The vcm top at sf, 1.62 V, -40 C: ``make crossings`` runs every bench with vcm at 0.98 V at that
+  crossing, where the narrowest headroom was 57.6 mV in the crossings run made before the neutralising
+  capacitors (doc/corners.rst).
+- The largest code step: over the 100 mismatch samples of the phase_yield rows at slow_cold (CI
+  run, extracted), the largest step between adjacent codes is 0.296 dB in power saving and
+  0.281 dB in normal mode, so the trim leaves at most 0.148 dB; the imbalance at the best code is
+  at most 0.107 and 0.118 dB in those samples.
+- The off current at fast_hot: own row off_current reads 0.129 uA at fast_hot against 1 uA (CI
+  run, extracted).
+- The supply rejection: the ac bench prints it at every corner with no row, 35.25 to 36.27 dB in
+  normal mode and 34.12 to 35.04 dB in power saving at 433 MHz (CI run, extracted); the
+  datasheet gives the figures.
 
 Changes made while designing
 ----------------------------
 
-Three changes went beyond the plan and have not had an independent review.
+Four changes went beyond the plan and have not had an independent review.
 
 D1. With the planned sizes the phase error was 4.3 deg at tt and 6.5 deg at slow_hot. The tail
 node admittance of each splitting OTA makes its driven device carry more signal current than the
@@ -452,6 +484,16 @@ D3. The schematic's lvt pairs and pfet mirrors now have the eight fingers that t
 (two-finger units with the drain in the middle), because the kit's models give another current
 for another finger width and the extracted core's dc point otherwise left the schematic's (Design
 failures, DC point of the extracted core away from the schematic's).
+
+D4. Two neutralising MIM capacitors, 2.6 x 2.6 um (about 15 fF), run from in_g to outp and outn.
+The splitting pairs' tail nodes pass part of the one-sided drive as a common-mode current in
+quadrature, of one sign at both outputs, and the current trim corrects the phase it leaves only as a
+side effect of the amplitude. The capacitors inject the opposite current and leave the differential
+gain alone, less 0.04 to 0.06 dB. They are drawn as a mirrored pair beside the splitting OTAs and
+follow the kit's capacitance corner (15.1 fF at tt, 18.1 fF at slow_cold, 12.6 fF at fast_hot), so
+they overshoot a little at fast_hot, where the error they cancel is smallest (Design failures,
+Systematic phase error, which gives the values tried and the phase trim's element that was weighed
+and not taken).
 
 Output common mode
 ------------------

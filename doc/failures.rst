@@ -406,8 +406,8 @@ slow_cold is 0.139 us on the schematic.
 Common-mode dip at wake
 -----------------------
 
-wake_cm_step reads 312.8 mV at tt and 319.7 mV at slow_cold on the extracted core (wake bench),
-against 50 mV. The outputs and the mixer's side of the coupling capacitors dip together by about
+wake_cm_step read 312.8 mV at tt and 319.7 mV at slow_cold on the extracted core (wake bench),
+against 50 mV, and with the neutralising capacitors 301.6 and 307.4 mV (modes run and CI run). The outputs and the mixer's side of the coupling capacitors dip together by about
 0.31 V for about 5 ns, some 45 ns after en rises, and the common mode that lasts to the end of
 the wake is -6.8 mV at tt and -26.5 mV at slow_cold.
 

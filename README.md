@@ -38,77 +38,94 @@ The core is drawn (layout/balun_core.tcl) and every bench of signoff/balun.toml 
 netlist that signoff extracts from its GDS with Magic, capacitance only, except the parts named
 below the table. The worst corner is taken over tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C),
 slow_hot (ss, 1.62 V, 85 C) and fast_hot (ff, 1.98 V, 85 C). Each figure is given for the extracted
-core with the input coupling and the hold switches, beside the figure that the extracted core had
-before them, and for the extracted core in power saving (en and lp high), where the own lp_ row
-judges the same figure. Rows that the specification judges at one corner were run at all four,
-and the range over the four corners follows in parentheses.
+core as it stands, with the input coupling, the hold switches and the two neutralising capacitors
+from in_g to the outputs, beside the figure that the extracted core had before those capacitors,
+and for the extracted core in power saving (en and lp high), where the own lp_ row judges the same
+figure. Rows that the specification judges at one corner were run at all four, and the range over
+the four corners follows in parentheses.
 
-| row | limit | extracted core | before the input coupling, extracted | power saving, extracted (lp_ row) |
+| row | limit | extracted core | before the neutralising capacitors, extracted | power saving, extracted (lp_ row) |
 |---|---|---|---|---|
-| gain_typical (tt) | 5.5 to 6.5 dB | 5.80 dB (5.74 to 6.23 dB) | 6.04 dB (6.01 to 6.45 dB) | 5.98 dB (5.97 to 6.35 dB) |
-| gain | 4.5 to 8 dB | 5.74 dB fast_hot, 6.23 dB slow_cold | 6.01 dB fast_hot, 6.45 dB slow_cold | 5.97 dB slow_hot, 6.35 dB slow_cold |
-| bandwidth (from the 10 MHz gain) | at least 800 MHz | 1696 MHz, slow_hot | 1618 MHz, slow_hot | |
-| bandwidth_midband (own, from the 100 MHz gain) | at least 800 MHz | 1614 MHz, slow_hot | | 1005 MHz, slow_hot |
-| imbalance_trimmed | at most 0.2 dB | 0.058 dB, fast_hot | 0.067 dB, slow_hot | 0.083 dB, fast_hot |
-| phase_error | at most 4 deg | 1.63 deg, slow_hot | 1.56 deg, slow_hot | 2.46 deg, slow_hot |
-| noise | at most 12 nV/rtHz | 5.27 nV/rtHz, slow_hot | 5.01 nV/rtHz, slow_hot | 6.34 nV/rtHz, slow_hot |
+| gain_typical (tt) | 5.5 to 6.5 dB | 5.75 dB (5.70 to 6.17 dB) | 5.80 dB (5.74 to 6.23 dB) | 5.91 dB (5.86 to 6.26 dB) |
+| gain | 4.5 to 8 dB | 5.70 dB fast_hot, 6.17 dB slow_cold | 5.74 dB fast_hot, 6.23 dB slow_cold | 5.86 dB slow_hot, 6.26 dB slow_cold |
+| bandwidth (from the 10 MHz gain) | at least 800 MHz | 1634 MHz, slow_hot | 1696 MHz, slow_hot | |
+| bandwidth_midband (own, from the 100 MHz gain) | at least 800 MHz | 1554 MHz, slow_hot | 1614 MHz, slow_hot | 968 MHz, slow_hot |
+| imbalance_trimmed | at most 0.2 dB | 0.067 dB, slow_hot | 0.058 dB, fast_hot | 0.095 dB, fast_hot |
+| phase_error | at most 4 deg | 0.55 deg, fast_hot | 1.63 deg, slow_hot | 1.24 deg, fast_hot |
+| noise | at most 12 nV/rtHz | 5.31 nV/rtHz, slow_hot | 5.27 nV/rtHz, slow_hot | 6.39 nV/rtHz, slow_hot |
 | trim_yield (slow_cold) | at least 0.95 | 1.00 of 100 samples (1.00 at every corner) | 1.00 of 100 samples | |
 | supply_current (tt) | at most 2.9 mA (1.3 mA in power saving) | 2.253 mA (2.213 to 2.264 mA) | 2.253 mA (2.213 to 2.264 mA) | 1.170 mA (1.152 to 1.175 mA) |
 | cm_headroom (slow_cold) | at least 50 mV | 136 mV (129 mV at slow_hot) | 136 mV (129 mV at slow_hot) | 202 mV (202 to 283 mV) |
-| load_stability | at least 60 deg | 75.7 deg, slow_cold | 75.7 deg, slow_cold | 78.3 deg, slow_cold |
-| gain_formula (tt) | at most 0.3 dB | 0.279 dB (0.008 to 0.439 dB, fast_hot) | 0.011 dB (0.48 dB at slow_cold) | |
-| input_p1db (stretch) | at least 60 mV | 330 mV, slow_cold | 323 mV, slow_cold | |
-| phase_error_trimmed (own) | at most 4 deg | 1.87 deg, slow_cold (best code 7) | 1.82 deg, slow_cold (best code 7) | 2.46 deg, slow_hot (best code 8) |
+| load_stability | at least 60 deg | 75.0 deg, slow_cold | 75.7 deg, slow_cold | 78.1 deg, slow_cold |
+| gain_formula (tt) | at most 0.3 dB | 0.279 dB (0.009 to 0.439 dB, fast_hot) | 0.279 dB (0.008 to 0.439 dB, fast_hot) | |
+| input_p1db (stretch) | at least 60 mV | 323 mV, slow_cold | 330 mV, slow_cold | |
+| phase_error_trimmed (own) | at most 4 deg | 0.55 deg, fast_hot (0.29 deg at slow_cold, best code 7) | 1.87 deg, slow_cold (best code 7) | 1.24 deg, fast_hot (best code 8) |
 | trim_bracket (own, slow_cold) | at least 0.95 | 1.00 of 100 samples | 1.00 of 100 samples | |
-| vcm_phase (own) | at most 0.5 deg | 0.053 deg, fast_hot | 0.0083 deg, fast_hot | |
-| vcm_gain (own) | at most 0.1 dB | 0.0021 dB, fast_hot | 0.00002 dB, fast_hot | |
-| lna_dc_low_phase_error (own, slow_cold) | at most 4 deg | 1.57 deg, source's DC at 0.45 V (the same at every corner as at 0.95 V) | | |
-| lna_dc_high_phase_error (own, slow_cold) | at most 4 deg | 1.57 deg, source's DC at 1.60 V (the same at every corner as at 0.95 V) | | |
-| lna_dc_gain (own, slow_cold) | 4.5 to 8 dB | 6.23 dB, source's DC at 1.60 V | | |
-| lna_settle_time (own, tt and slow_cold) | at most 3 us | 2.11 us, slow_cold (1.71 to 2.20 us at the four corners) | | |
-| off_current (own) | at most 1 uA | 0.129 uA, fast_hot (0.027 to 0.129 uA) | 0.101 uA, fast_hot | |
-| off_output_level (own, slow_cold and fast_hot) | at most 50 mV | 0.51 mV, fast_hot (0.36 to 0.51 mV at the four corners) | outputs floating, 0.43 V at slow_cold 1.4 us after power-up | |
-| wake_time (own, tt and slow_cold) | at most 1 us | 0.139 us, slow_cold (0.122 to 0.141 us at the four corners) | 0.192 us, slow_cold, from a 1.4 us off time | |
-| wake_cm_step (own, tt and slow_cold) | at most 50 mV | **320 mV, slow_cold, unmet** (283 to 320 mV at the four corners) | | |
-| mode_change_time (own, tt and slow_cold) | at most 1 us | 0.016 us, tt (0.014 to 0.018 us at the four corners) | 0.014 us | |
-| gain, drawn core alone (balun_core.toml) | 4.5 to 8 dB | 5.74 dB, fast_hot | 6.01 dB, fast_hot | |
-| model_agreement | at most 0.3 dB | 0.130 dB, slow_cold (0.062 dB at tt) | 0.090 dB, slow_cold | |
+| phase_yield (own, slow_cold) and lp_phase_yield | at least 0.99 | 1.00 of 100 samples, worst -1.21 deg | lp_phase_yield 0.98 of 100, worst -4.26 deg | 1.00 of 100 samples, worst -2.05 deg |
+| vcm_phase (own) | at most 0.5 deg | 0.054 deg, fast_hot | 0.053 deg, fast_hot | |
+| vcm_gain (own) | at most 0.1 dB | 0.0021 dB, fast_hot | 0.0021 dB, fast_hot | |
+| lna_dc_low_phase_error (own, slow_cold) | at most 4 deg | 0.018 deg, source's DC at 0.45 V (the same at every corner as at 0.95 V) | 1.57 deg | |
+| lna_dc_high_phase_error (own, slow_cold) | at most 4 deg | 0.018 deg, source's DC at 1.60 V (the same at every corner as at 0.95 V) | 1.57 deg | |
+| lna_dc_gain (own, slow_cold) | 4.5 to 8 dB | 6.17 dB, source's DC at 1.60 V | 6.23 dB | |
+| lna_settle_time (own, tt and slow_cold) | at most 3 us | 2.12 us, slow_cold (1.71 to 2.20 us at the four corners) | 2.11 us, slow_cold | |
+| off_current (own) | at most 1 uA | 0.129 uA, fast_hot (0.027 to 0.129 uA) | 0.129 uA, fast_hot | |
+| off_output_level (own, slow_cold and fast_hot) | at most 50 mV | 0.51 mV, fast_hot (0.36 to 0.51 mV at the four corners) | 0.51 mV, fast_hot | |
+| wake_time (own, tt and slow_cold) | at most 1 us | 0.136 us, slow_cold (0.122 to 0.139 us at the four corners) | 0.139 us, slow_cold | |
+| wake_cm_step (own, tt and slow_cold) | at most 50 mV | **307 mV, slow_cold, unmet** (274 to 307 mV at the four corners) | 320 mV, slow_cold, unmet | |
+| mode_change_time (own, tt and slow_cold) | at most 1 us | 0.016 us, tt (0.014 to 0.018 us at the four corners) | 0.016 us, tt | |
+| band_gain_315, _868, _915 (own) | 4.5 to 8 dB | 5.56, 5.55 and 5.45 dB, the lowest at fast_hot, slow_hot and slow_hot (highest 6.16 dB, 315 MHz, slow_cold) | | lp_band_gain_315: 5.83 dB, tt (5.83 to 6.32 dB) |
+| band_imbalance_trimmed_315, _868, _915 (own) | at most 0.2 dB | 0.078 dB slow_hot, 0.071 dB fast_hot, 0.060 dB fast_hot | | lp_band_imbalance_trimmed_315: 0.100 dB, slow_cold |
+| band_phase_error_trimmed_315 (own) | at most 4 deg | 0.40 deg, fast_hot | | lp_band_phase_error_trimmed_315: 0.96 deg, fast_hot |
+| band_phase_error_trimmed_868, _915 (own) | at most 6 deg | 1.30 and 1.32 deg, fast_hot | 915 MHz: 4.36 deg, slow_cold | |
+| gain, drawn core alone (balun_core.toml) | 4.5 to 8 dB | 5.70 dB, fast_hot | 5.74 dB, fast_hot | |
+| model_agreement | at most 0.3 dB | 0.146 dB, slow_cold (0.073 dB at tt) | 0.130 dB, slow_cold | |
 | logic_bench (tt) | 0 failures | 0 | 0 | |
 | logic_reset (tt) | 0 unknown bits | 0 | 0 | |
 | logic_routed (tt) | 0 violations | 0 | 0 | |
 | logic_setup (tt) | at least 0 ns | 11.309 ns, slow corner of the flow | 11.309 ns | |
 | logic_hold (tt) | at least 0 ns | 0.103 ns, fast corner of the flow | 0.103 ns | |
 
-The extracted figures in both modes come from the extracted corner run, `signoff sim
+The figures of the extracted core in both modes come from the extracted corner run, `signoff sim
 signoff/balun.toml tran433 ac trim noise idd formula vcm headroom stability p1db yield off
 lna_settle --corner tt,slow_cold,slow_hot,fast_hot -j 8`, made on 2026-12-24 from the sources of
 the CI run below, which runs the lp_ and lna_dc rows at the same corners. The lna_dc rows are judged
 at slow_cold alone, and the run's tran433 at each corner with the source's DC at 0.45 V and at 1.60 V
-gave the same gain and phase error as with the source at vcm to all printed digits. The wake and
-mode-change figures at the four corners come from `make modes` (the modes run), the model figures
-from the model bench at each corner run alone (the model run), and the logic figures from the CI
-run. The column before the input coupling repeats the figures of the previous landing's corner,
-modes and CI runs on the core with the mode devices (commit 7e161fd), whose wake bench raised en
-1.4 us after a supply ramp.
+gave the same gain and phase error as with the source at vcm to all printed digits. The band,
+phase-yield, model and logic figures come from the CI run, which judges the band rows and the
+model at the four corners and the phase-yield rows at slow_cold, and the wake and mode-change
+figures at the four corners from `make modes` (the modes run). The column before the neutralising
+capacitors repeats the figures of the previous landing's corner, modes and CI runs on the core
+with the input coupling and the hold switches (commit 6aada4a), and the 915 MHz figure of the
+band testbench on that core (doc/failures.rst, Systematic phase error).
 
-What the coupling costs, extracted, against the core before it: 0.22 to 0.27 dB of gain at 433 MHz
-(0.245 dB at tt, within the plan's 0.5 dB), of which the model bench's .ac puts 0.18 to 0.23 dB in
-the network from the pin to in_g (v(in_g)/v(in) at 433 MHz, with a phase lead of 0.19 to 0.31 deg);
-0.23 to 0.26 nV/rtHz of input noise (within the plan's 0.3), mostly R_b's; a high-pass corner of
-3.1 to 4.4 MHz, read as the -3 dB point below the 100 MHz gain (ac bench); 0.05 to 0.08 deg of phase
-error at code 8; and 541 um2 of area. The upper band edge, read from the 100 MHz gain, is 1614 MHz
-at slow_hot. The locked bandwidth row refers its edge to the 10 MHz gain, which now lies on the
-coupling's high-pass skirt (0.4 to 0.8 dB below the 100 MHz gain), so that row reads wider than the
-midband edge, and the own row bandwidth_midband judges the midband edge (doc/failures.rst,
-Bandwidth referred to the coupling's skirt). The formula bench reads its 10 MHz gain at in_g, the
-OTAs' gates, and prints the pin's figure beside it (5.01 dB at tt against 5.57 dB at in_g).
+The neutralising capacitors are two 2.6 x 2.6 um MIMs (about 15 fF) from in_g, the splitting
+OTAs' signal gates, to outp and outn. Each splitting pair is driven at one gate, and its tail
+node passes part of the drive to both outputs as a common-mode current in quadrature, which left
+a phase error of one sign that the current trim corrects only through the amplitude. The
+capacitors inject the opposite current: the phase error at the best code falls from 1.87 to
+0.55 deg at 433 MHz and from 4.36 to 1.32 deg at 915 MHz, and lp_phase_yield rises from 0.98 to
+1.00, for 0.04 to 0.06 dB of gain and 60 MHz of the upper band edge at slow_hot. A phase trim, a
+switched capacitance on one output, was weighed and not taken, because it moves the imbalance
+with frequency (doc/failures.rst, Systematic phase error).
+
+On the present core the network from the pin to in_g takes 0.22 to 0.26 dB of gain at 433 MHz
+(v(in_g)/v(in) in the model testbench of the CI run, with a phase lead of 0.20 to 0.31 deg). The
+input coupling cost, against the core before it in the previous landing's runs, 0.23 to 0.26
+nV/rtHz of input noise (within the plan's 0.3), mostly R_b's, and 541 um2 of area, and it sets a
+high-pass corner of 3.1 to 4.4 MHz, read as the -3 dB point below the 100 MHz gain (ac bench). The
+upper band edge, read from the 100 MHz gain, is 1554 MHz at slow_hot. The locked bandwidth row
+refers its edge to the 10 MHz gain, which lies on the coupling's high-pass skirt (0.4 to 0.8 dB
+below the 100 MHz gain), so that row reads wider than the midband edge, and the own row
+bandwidth_midband judges the midband edge (doc/failures.rst, Bandwidth referred to the coupling's
+skirt). The formula bench reads its 10 MHz gain at in_g, the OTAs' gates, and prints the pin's figure beside it
+(4.97 dB at tt against 5.57 dB at in_g).
 
 wake_cm_step is unmet and stands on signoff/pending. When the tails start, the outputs and the
-mixer's side of its coupling capacitors dip together by about 0.31 V for about 5 ns, because each
+mixer's side of its coupling capacitors dip together by about 0.3 V for about 5 ns, because each
 OTA's pfet mirror gate floats near vdd while off and the outputs share its charge as it falls. Three
 attempts are recorded in doc/failures.rst (Common-mode dip at wake). The common mode that lasts,
-at the end of the wake, is 6.8 mV at tt and 26.5 mV at slow_cold, and the hold switches keep the
-outputs within 0.51 mV of vcm_load while off, where they floated before.
+at the end of the wake, is 6.8 mV at tt and 26.5 mV at slow_cold, and the hold switches keep the outputs within 0.51 mV of
+vcm_load while off.
 
 A few figures are taken from the schematic on the extracted side too. The headroom bench sweeps the
 schematic, whose device probes extraction renames, with each device's fingers written as separate
@@ -128,8 +145,9 @@ pair's operating point in the core while the formula's OTA benches hold each out
 (doc/failures.rst, Formula gain read across the coupling).
 
 Power saving halves every tail unit by switching in a second, equal half of the bias reference.
-Its gain is 0.12 to 0.37 dB higher than in normal mode, its bandwidth about 60 % of it and its phase
-error about half as large again, because the tail nodes' poles fall with the current. Off holds
+Its gain is 0.07 to 0.35 dB higher than in normal mode, its bandwidth about 62 % of it and its
+phase error larger, 0.30 to 1.24 deg at code 8 against 0.02 to 0.55 deg, because the tail nodes'
+poles fall with the current. Off holds
 vbn at vss through one switch, and the radio turns iref off with en. doc/datasheet.rst (Modes) has
 the figures of each mode.
 
@@ -141,8 +159,8 @@ source 0.5 V below and 0.65 V above vcm, in both modes (doc/corners.rst). The LN
 settles through R_b into vcm_split in at most 2.2 us, which sets the power-up sequence of the
 datasheet (Power-up sequence).
 
-Extraction adds 67.2 fF of wiring to outp and 67.1 fF to outn, 76 to 86 fF to the tail nodes and
-36 to 40 fF to the mirror nodes (stability bench), which is more than the plan's budget and costs
+Extraction adds 69.1 fF of wiring to outp and 69.0 fF to outn, 76 to 86 fF to the tail nodes and
+37 to 40 fF to the mirror nodes (stability bench, extracted corner run), which is more than the plan's budget and costs
 bandwidth and phase error against the schematic (doc/failures.rst). The drawn core measures
 97.42 x 118.37 um, 11532 um2 (balun_core.area_um2 in signoff), against the plan's target of
 0.02 mm2. The input coupling, R_b and their straps take about 2420 um2 of drawn area, most of it
@@ -159,17 +177,18 @@ of wall time). They stand at tt alone, because no analog corner bears on them. d
 gives the model's own figures and the register's.
 
 The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME, CI=true and nothing beside
-the clone) took 876 s of wall time on 8 cores on 2026-12-24. signoff/balun_core.toml ended SIGNOFF
-PASS. signoff/balun.toml ended SIGNOFF OPEN, because wake_cm_step (319.7 mV against 50 mV) misses and
-stands on signoff/pending, with every other row met. The eight planted faults of signoff/balun.toml
-were caught: the phase error reads 180 deg with ota_split_n non-inverting, model_agreement 1.14 to
-1.52 dB with the load pair at half width, the logic bench 7 failures for the reset to 4'b0000 and
-32 for the register that captures on the falling edge, off_current 3.6 to 5.7 uA without the off
-switch, lp_supply_current 2.253 mA with the reference's power-saving half unconnected,
-lna_dc_high_phase_error 122.7 deg with the coupling capacitor bypassed, and off_output_level 439 to
-492 mV without the hold switches. The layout fault of signoff/balun_core.toml fails LVS. The lock
-was not compared in that run, since nothing lay beside the clone; `signoff lock` beside the shared
-documents passes.
+the clone) took 985 s of wall time on 8 cores on 2026-12-24, on the sources of commit 81af742, of
+which signoff/balun.toml's rows took 726 s and its planted faults 195 s. signoff/balun_core.toml
+ended SIGNOFF PASS. signoff/balun.toml ended SIGNOFF OPEN, because wake_cm_step (307.4 mV at
+slow_cold against 50 mV) misses and stands on signoff/pending, with the 53 other rows met. The
+eight planted faults of signoff/balun.toml were caught: the phase error reads 180 deg with
+ota_split_n non-inverting, model_agreement 1.15 to 1.53 dB with the load pair at half width, the
+logic bench 7 failures for the reset to 4'b0000 and 32 for the register that captures on the
+falling edge, off_current 3.6 to 5.7 uA without the off switch, lp_supply_current 2.253 mA with
+the reference's power-saving half unconnected, lna_dc_high_phase_error 129.5 deg with the coupling
+capacitor bypassed, and off_output_level 442 to 483 mV without the hold switches. The layout fault
+of signoff/balun_core.toml fails LVS. The lock was not compared in that run, since nothing lay
+beside the clone; `signoff lock` beside the shared documents passes.
 
 ## Layout
 
@@ -229,13 +248,16 @@ vcm, in both modes. `make blocks` runs only the block benches at the locked corn
 typical on a copy of the schematic without its vcm filters. Its rows miss there, so make ends with
 an error after the figures are printed.
 
-Five more targets make the datasheet's records. `make modes` runs the wake and mode-change benches
+Seven more targets make the datasheet's records. `make modes` runs the wake and mode-change benches
 at the four corners and writes build/modes.txt. `make interface` runs the interface bench
 (bench/interface.toml) at the four corners, the mixer's RF port AC-coupled with its switches on.
 `make plots` runs the ac and trim benches at the four corners and draws doc/plots/ with
 doc/plots.py and doc/layout_picture.py. `make iip3` (a two-tone sweep) and `make trim-search` (a
 search from code 8 at each corner, with fixed-seed offsets) run on the model with parameters from
-the model bench, and write build/iip3.txt and build/trim-search.txt.
+the model bench, and write build/iip3.txt and build/trim-search.txt. `make phase-yield` runs the
+phase-yield bench's 100 fixed-seed mismatch samples at slow_cold and writes the distribution of
+the best-code phase error in both modes to build/phase-yield.txt, and `make trim-drift` runs 100
+samples at tt with the code found at 27 C kept at -40 and 85 C and writes build/trim-drift.txt.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice 45,
 Magic with the kit's magicrc under $PDK_ROOT, Icarus Verilog 13 (iverilog and vvp), Verilator 5 (the
@@ -272,7 +294,7 @@ over them, take the upper part of the drawn core.
 |---|---|
 | spice/ | ota_split, ota_load, trim_dac, bias_tree (with the off switch, the power-saving half of the reference and their inverters) and balun_core, one hand-written subcircuit a file |
 | layout/ | balun_core.tcl, the Magic script that draws the core with the kit's device generators (`make layout`) |
-| bench/ | ngspice decks, one a row; fixture.sp holds the source, the vcm reference, the mixer load, the AC-coupled mixer port and the pin driver for the trim code, en and lp; off.sp, wake.py and mode.py are the mode benches and lna_settle.py the input coupling's settling bench; the command benches are Python scripts around bench/deck.py; block_*.sp are the block benches, crossings.toml and interface.toml the configurations of the crossings run and the interface bench, and logic.py and flow.py run the register's testbenches and its flow |
+| bench/ | ngspice decks, one a row; fixture.sp holds the source, the vcm reference, the mixer load, the AC-coupled mixer port and the pin driver for the trim code, en and lp; off.sp, wake.py and mode.py are the mode benches and lna_settle.py the input coupling's settling bench; band.py sweeps 300 MHz to 1 GHz at the 16 codes, phase_yield.py and trim_drift.py run the mismatch samples of the phase with mismatch and of the trim over temperature; the command benches are Python scripts around bench/deck.py; block_*.sp are the block benches, crossings.toml and interface.toml the configurations of the crossings run and the interface bench, and logic.py and flow.py run the register's testbenches and its flow |
 | measure/ | sine fit, gain, imbalance, phase, trim search, compression, loop gain, headroom window, wiring capacitance and settling in sliding windows, with tests in tests/ |
 | signoff/ | balun.limits.toml and balun_core.limits.toml (locked copies), balun.toml (every row, benches on the extracted core), balun_core.toml (DRC, LVS and the gain row on the drawn core alone), pending |
 | model/ | balun_model.sv, the real-number model; its Icarus testbenches (sine_tb.sv, two_tone_tb.sv), icarus.py, and the make iip3 and make trim-search scripts |
