@@ -618,8 +618,9 @@ Against normal mode, power saving raises the gain by 0.07 to 0.35 dB, because th
 systematic output current shifts with the bias, lowers the bandwidth to about 62 % and leaves a
 larger phase error, 0.30 to 1.24 deg at code 8 against 0.02 to 0.55 deg, because the tail nodes'
 poles fall with the current (Design failures, Power-saving phase error at the best code near its
-limit). At the cold skewed crossings the phase error at the best code reached 3.69 deg at sf_cold_1v62
-with vcm at 0.98 V in the offsets run, made before the neutralising capacitors (doc/corners.rst).
+limit). Over the crossings run (extracted) the phase error at the best code in power saving is largest
+at slow_hot_1v98, 2.38 deg at code 9, and reaches 1.39 deg at the cold skewed crossing sf_cold_1v62
+with vcm at 0.98 V (doc/corners.rst).
 
 Off current, wake and mode change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -785,7 +786,7 @@ LNA's bias to en. Its vcm source sees a dip of up to 161 mV, which recovers with
 and any other circuit on the same vcm node sees it too.
 
 If vcm instead arrives together with en, the core wakes from a vcm_split and a vcm_load still
-charging: at slow_cold the outputs start at 0.39 V, the wake time is 1.86 us against 1 us, and the
+charging: at slow_cold the outputs start at 0.39 V, the wake time is 1.87 us against 1 us, and the
 mixer's common mode departs by 426 mV and still lies 281 mV from its start at the end of the record
 (``signoff sim signoff/balun.toml wake --corner slow_cold --at late=1``, the late-vcm run, extracted).
 vcm must therefore be up before en.
@@ -1157,9 +1158,10 @@ switches.
 The input is AC-coupled, so the LNA's DC level does not reach the splitting OTAs. ``make offsets``
 runs the tran433, trim and headroom testbenches with the source's DC 0.5 V below and 0.65 V above
 vcm at both ends of the vcm range, at slow_cold and at the cold skewed crossings, in both modes, and
-every row holds with the same figures at both offsets. The closest is the phase error at the best
-code in power saving, 3.69 deg at sf_cold_1v62 with vcm at 0.98 V, against 4 deg (doc/corners.rst,
-Input offset at the ends of the vcm range).
+every row holds with the same figures at both offsets (offsets run, extracted). The closest to its
+limit is the vcm margin, 57.6 mV at sf_cold_1v62 with vcm at 0.98 V, against 50 mV; the phase
+error at the best code is at most 1.39 deg there, in power saving (doc/corners.rst, Input offset at
+the ends of the vcm range).
 
 The interface testbench (bench/interface.sp, run by ``make interface``) drives two copies of the
 extracted core from the same source. One drives the port of the row testbenches directly, with its
@@ -1206,44 +1208,43 @@ from a 10 um square upwards and then bisects ten times.
      - 173
      - 103
    * - gain, DC-coupled port, switches off (dB)
-     - 6.040
-     - 6.452
-     - 6.071
-     - 6.006
+     - 5.749
+     - 6.171
+     - 5.789
+     - 5.696
    * - gain, AC-coupled through 110 x 110 um, switches on (dB)
-     - 5.968
-     - 6.375
-     - 5.982
-     - 5.939
+     - 5.675
+     - 6.091
+     - 5.697
+     - 5.628
    * - coupling capacitance of 110 x 110 um (pF)
      - 24.3
      - 27.1
      - 27.1
      - 21.6
    * - gain loss through 110 x 110 um (dB)
-     - 0.072
-     - 0.077
-     - 0.090
-     - 0.067
+     - 0.074
+     - 0.080
+     - 0.093
+     - 0.069
    * - smallest coupling capacitance for 0.1 dB (pF)
-     - 14.3
-     - 17.6
-     - 21.5
-     - 11.6
+     - 14.7
+     - 18.2
+     - 22.9
+     - 11.9
    * - its side (um)
-     - 84.4
-     - 88.5
-     - 98.0
-     - 80.5
+     - 85.6
+     - 90.0
+     - 101.2
+     - 81.6
    * - gain loss with 1000 x 1000 um coupling capacitors (dB)
-     - 0.033
-     - 0.037
-     - 0.050
-     - 0.030
+     - 0.034
+     - 0.039
+     - 0.053
+     - 0.031
 
-All figures are from the interface run on the extracted core with the mode devices, made before the
-input coupling and the hold switches were added. The coupling lowers the gain of both ports alike,
-and the interface run was not repeated on the core with it. The slow_hot corner needs the most
+All figures are from the interface run on the extracted core with the input coupling, the hold
+switches and the neutralising capacitors. The slow_hot corner needs the most
 capacitance, because its switches have the highest on-resistance and take 0.05 dB of the 0.1 dB
 even with very large coupling capacitors. A coupling capacitor of 110 x 110 um (cap_mim_m3_1)
 keeps the gain within 0.1 dB at every corner, and its own row (coupling_loss in

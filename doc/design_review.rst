@@ -140,9 +140,9 @@ Findings
        common-mode levels at each corner and the coupling capacitance that keeps the gain within
        0.1 dB, shown by an interface bench with the switches on at slow_cold.
      - ``make interface`` (bench/interface.sp on the extracted core, switches on): at slow_cold
-       the gain at 433 MHz is 6.451 dB into the row testbenches' port and 6.374 dB through two
+       the gain at 433 MHz is 6.171 dB into the row testbenches' port and 6.091 dB through two
        110 x 110 um MIM coupling capacitors. The smallest coupling capacitance that keeps the gain
-       within 0.1 dB is 17.6 pF at slow_cold and 21.5 pF at slow_hot. The datasheet gives these
+       within 0.1 dB is 18.2 pF at slow_cold and 22.9 pF at slow_hot. The datasheet gives these
        and both common-mode levels at each corner. The fixture's switches take their sources from
        an IF node of the bench, not from the vcm pin.
    * - S2
@@ -428,7 +428,7 @@ phase across bands, modes and mismatch.
      - A vcm reference that arrives with en gave a wake of 1.07 us and outputs at the rails.
      - moderate
      - The power-up sequence puts vcm before en, and the datasheet gives the figure.
-     - Late-vcm run at slow_cold: wake 1.86 us, outputs from 0.39 V, mixer common mode 426 mV off
+     - Late-vcm run at slow_cold: wake 1.87 us, outputs from 0.39 V, mixer common mode 426 mV off
        its start (datasheet, Power-up sequence).
 
 The fourth round's minor findings are covered as follows.
@@ -440,8 +440,7 @@ The fourth round's minor findings are covered as follows.
   normal mode leave more than 0.2 dB (worst -0.324 and -0.231 dB), at 85 C none do, and a code
   found at its own temperature leaves at most 0.125 dB.
 - The vcm top at sf, 1.62 V, -40 C: ``make crossings`` runs every bench with vcm at 0.98 V at that
-  crossing, where the narrowest headroom was 57.6 mV in the crossings run made before the neutralising
-  capacitors (doc/corners.rst).
+  crossing, where the narrowest headroom is 57.6 mV (crossings run, extracted, doc/corners.rst).
 - The largest code step: over the 100 mismatch samples of the phase_yield rows at slow_cold (CI
   run, extracted), the largest step between adjacent codes is 0.296 dB in power saving and
   0.281 dB in normal mode, so the trim leaves at most 0.148 dB; the imbalance at the best code is
