@@ -366,9 +366,9 @@ checked) lies between 0.783 and 1.422 V at tt and narrows to 0.814 to 1.137 V at
 row holds for vcm from 0.92 to 0.98 V, which ``make crossings`` shows with vcm at both ends at
 slow_cold and at the cold skewed crossings (sf and fs at 1.62 V and -40 C). The narrowest case is
 sf_cold_1v62 with vcm at 0.98 V, whose window ends at 1.038 V, 57.6 mV above vcm (doc/corners.rst).
-The 1000-sample run at slow_cold, on the extracted core before the input coupling, found a sigma of
-0.212 dB for the untrimmed imbalance and every sample within the trim's reach. The 100-sample yield
-testbench on the present core gives 0.189 dB there (above).
+The 1000-sample run at slow_cold (extracted) found a sigma of 0.209 dB for the untrimmed imbalance
+and every sample within the trim's reach. The 100-sample yield testbench gives 0.189 dB there
+(above).
 
 The input's high-pass corner is set by C_c and R_b, and at 10 MHz vcm_split still follows in_g
 through R_b into its decap, so the gain at 10 MHz lies 0.4 to 0.8 dB below the gain at 100 MHz.
@@ -1259,11 +1259,9 @@ tt,slow_cold,slow_hot,fast_hot -j 2 --out build/plots`` on the extracted core (t
 draws the pictures below from its run folders. The ac testbench writes its response with wrdata,
 and the trim testbench prints the imbalance at every code. The layout picture is drawn from
 build/layout/balun_core.gds with KLayout's Python module and the PDK's layer colours. The pictures
-were drawn before the input coupling and the hold switches were added, and were not drawn again,
-because the design machines have no matplotlib. Against them, the core with the coupling has a
-high-pass corner at 3.1 to 4.4 MHz, 0.22 to 0.27 dB less gain at 433 MHz, and a trim table within
-0.03 dB of the one drawn (the Trim table above holds the new figures). The layout picture does not
-show the coupling capacitor.
+were drawn on the present core, with the input coupling, the hold switches and the neutralising
+capacitors; the stacked coupling capacitor is the large square at the top left of the layout
+picture, and the vbn MIM over the vcm_load decap the one at the top right.
 
 .. figure:: plots/response.png
    :alt: differential gain and phase error against frequency at the four corners
@@ -1384,19 +1382,18 @@ factor v(in_g)/v(in).
      - 4059, 4063
 
 The figures come from the model testbench in the CI run (extracted core with the input coupling
-and the neutralising capacitors). The model has no lp or en input yet. The trim and iip3 figures
-below were made on the model with the parameters of the core before the input coupling, and
-have not been rerun since.
+and the neutralising capacitors). The model has no lp or en input yet. The iip3 and trim-search
+runs below take their parameters from the model bench on the same core.
 
 Two records too long for CI run on the model. ``make iip3`` drives two tones at 432 and 434 MHz at
 tt, code 8, and fits the third-order products from 1 to 16 mV per tone (slopes of 1.001 and
-2.985). The input IP3 is 447 mV per tone (-7.0 dBV), a model figure whose large-signal curve is
-approximate: the model's gain expands by 0.57 dB at 150 mV against 1.06 dB for the extracted core
-at 200 mV (p1db testbench at tt). ``make trim-search`` runs a search sequence that starts at
+2.984). The input IP3 is 460 mV per tone (-6.8 dBV), a model figure whose large-signal curve is
+approximate: the model compresses through a tanh with a limit of 148 mV, and it does not follow
+the extracted core's gain expansion before compression (p1db testbench). ``make trim-search`` runs a search sequence that starts at
 code 8 and steps toward the sign change of the imbalance, at each corner's parameters, with no
 offset and five offsets drawn with seed 1 and a sigma of 0.5 dB on outp's Gm1. All 24 searches
 end at the code that a full sweep of the 16 codes finds best, in two to six readings, and the
-worst imbalance left is 0.081 dB (slow_hot).
+worst imbalance left is 0.080 dB (slow_hot).
 
 Trim register
 -------------
@@ -1512,8 +1509,8 @@ side holds 6 dB of differential gain against the mixer's resistive port.
 
 The published balance is tuned by the load OTAs' analog bias currents. adagio-balun adds a 4-bit
 current-steering trim on one load tail, set from static pins, because mismatch sets the untrimmed
-balance. Without the trim, the 1000-sample run at slow_cold gives a sigma of 0.212 dB and a range
-of -0.915 to +0.632 dB for the imbalance at code 8, against the specification's 0.2 dB after trim.
+balance. Without the trim, the 1000-sample run at slow_cold gives a sigma of 0.209 dB and a range
+of -0.874 to +0.556 dB for the imbalance at code 8, against the specification's 0.2 dB after trim.
 With it, every sample lies within the reach of codes 0 and 15.
 
 The published circuit is balanced by its bias currents alone (item 5.1.4 of the thesis's conclusions). In
@@ -1528,6 +1525,9 @@ Runs
 
 Every figure on this page names one of these runs. All of them simulate the netlist that signoff
 extracts from build/layout/balun_core.gds (capacitance only) unless a row says otherwise.
+Every run in the table was made on 2026-12-24 on the same circuit and layout sources as the CI run,
+the core with the input coupling, the hold switches and the neutralising capacitors. Where a
+figure of an earlier core is quoted for comparison, the text says so.
 
 .. list-table::
    :header-rows: 1

@@ -61,9 +61,9 @@ Findings
      - Mirrors sized for match and the trim made wide enough. The mirrors are 70/0.2 (14 um2), less
        area than planned, to keep the mirror pole near 2.5 GHz for the phase error (D1 below).
      - trim_yield and trim_bracket at slow_cold: 1.00 of 100 samples each. The untrimmed
-       imbalance has a sigma of 0.24 dB at slow_cold (extracted corner run) against a trim reach of +1.44 and -1.33 dB
-       on the extracted core. In the 1000-sample run on the extracted core (make mc,
-       doc/corners.rst) every sample is trimmable and the sigma is 0.212 dB.
+       imbalance has a sigma of 0.189 dB at slow_cold (extracted corner run) against a trim
+       reach of +1.43 and -1.31 dB on the extracted core. In the 1000-sample run on the extracted
+       core (make mc, doc/corners.rst) every sample is trimmable and the sigma is 0.209 dB.
    * - R5
      - One length could not serve both the output conductance and the bandwidth, so gain_typical
        or bandwidth failed.

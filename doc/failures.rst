@@ -320,6 +320,11 @@ The trim adds to it below code 8.
 Not mended in this stage. Cutting the tail nodes' admittance is the next stage's design goal, and
 lp_phase_error_trimmed holds the figure at the four locked corners in CI.
 
+Mended later by the neutralising capacitors (Systematic phase error, below), which cancel that
+quadrature current instead of the tail admittance. On the core with them the crossings run
+(extracted) gives at most 2.38 deg in power saving at the best code (slow_hot_1v98, code 9) and
+1.39 deg at sf_cold_1v62 with vcm at 0.98 V, and 1.29 deg in normal mode there.
+
 Headroom bench refuses the schematic
 ------------------------------------
 

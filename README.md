@@ -257,7 +257,10 @@ search from code 8 at each corner, with fixed-seed offsets) run on the model wit
 the model bench, and write build/iip3.txt and build/trim-search.txt. `make phase-yield` runs the
 phase-yield bench's 100 fixed-seed mismatch samples at slow_cold and writes the distribution of
 the best-code phase error in both modes to build/phase-yield.txt, and `make trim-drift` runs 100
-samples at tt with the code found at 27 C kept at -40 and 85 C and writes build/trim-drift.txt.
+samples at tt with the code found at 27 C kept at -40 and 85 C and writes build/trim-drift.txt. These
+seven targets and `make mc`, `make crossings` and `make offsets` were run on 2026-12-24 on the same
+circuit and layout sources as the CI run, and doc/datasheet.rst (Runs) and doc/corners.rst give
+their figures; `make blocks` and `make vcm-filters` were not run on that core.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice 45,
 Magic with the kit's magicrc under $PDK_ROOT, Icarus Verilog 13 (iverilog and vvp), Verilator 5 (the
