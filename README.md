@@ -177,8 +177,9 @@ of wall time). They stand at tt alone, because no analog corner bears on them. d
 gives the model's own figures and the register's.
 
 The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME, CI=true and nothing beside
-the clone) took 985 s of wall time on 8 cores on 2026-12-24, on the sources of commit 81af742, of
-which signoff/balun.toml's rows took 726 s and its planted faults 195 s. signoff/balun_core.toml
+the clone) took 972 s of wall time on 8 cores on 2026-12-24, on the sources of commit 85a11af, of
+which signoff/balun.toml's rows took 733 s and its planted faults 180 s. An earlier CI run on the
+same circuit sources (commit 81af742, 985 s) printed the same figures and verdicts. signoff/balun_core.toml
 ended SIGNOFF PASS. signoff/balun.toml ended SIGNOFF OPEN, because wake_cm_step (307.4 mV at
 slow_cold against 50 mV) misses and stands on signoff/pending, with the 53 other rows met. The
 eight planted faults of signoff/balun.toml were caught: the phase error reads 180 deg with
