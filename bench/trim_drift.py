@@ -8,17 +8,26 @@ from measure.phase_yield import (TEMPERATURES, drift_figures, drift_names, drift
                                  read_points, sample_figures, sample_folders)
 
 
+# the phase-yield deck's control block: its save line, its sweep of both modes and its end
+SAVE = "save v(outp) v(outn)\n"
+LABEL = "_lp{$saving}_code"
+
+
 def body():
-    """The phase-yield circuit with the sweep of both modes at each temperature in turn.
+    """The phase-yield deck with its sweep repeated at each temperature, the figures labelled by it.
 
     ngspice takes option temp set from a loop variable for a string and prints an error, although the
     temperature still changes, so each temperature has its own copy of the sweep with its value written out.
     """
-    circuit = deck.body("phase_yield.sp")
-    circuit = circuit[:circuit.lower().index(".control")]
-    sweep = deck.body("trim_drift.sp")
-    sweeps = "".join(sweep.replace("{temp}", str(temp)) for temp in TEMPERATURES.values())
-    return circuit + ".control\nsave v(outp) v(outn)\n" + sweeps + ".endc\n"
+    text = deck.body("phase_yield.sp")
+    start = text.lower().index(".control\n") + len(".control\n")
+    end = text.lower().index(".endc")
+    if not text[start:].startswith(SAVE) or text[start:end].count(LABEL) != 2:
+        deck.fail("bench/phase_yield.sp no longer holds the save line and two labelled echoes that this bench reuses")
+    sweep = text[start + len(SAVE):end]
+    sweeps = "".join(f"option temp = {temp}\n" + sweep.replace(LABEL, f"_lp{{$saving}}_t{temp}_code")
+                     for temp in TEMPERATURES.values())
+    return text[:start] + SAVE + sweeps + text[end:]
 
 
 def run():

@@ -1,5 +1,6 @@
 import math
 import re
+import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -98,10 +99,7 @@ def spread(values) -> Spread:
         raise MeasureError(f"{len(values)} samples, at least 2 needed for a spread")
     if not all(math.isfinite(value) for value in values):
         raise MeasureError("a sample's figure is not a finite number")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    worst = max(values, key=abs)
-    return Spread(len(values), mean, sigma, worst)
+    return Spread(len(values), statistics.fmean(values), statistics.stdev(values), max(values, key=abs))
 
 
 def over(values, limit: float) -> int:
