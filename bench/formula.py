@@ -23,10 +23,13 @@ try:
 except deck.SimulationError as error:
     deck.fail(error)
 
-wave = Path(os.environ["SIGNOFF_DIR"]) / "formula.txt"
+directory = Path(os.environ["SIGNOFF_DIR"])
+# vcm through 10 kohm and from an ideal source, the ends of what the vcm pin allows
+SOURCES = ("10k", "stiff")
 
 
-def gain_from(column):
+def gain_from(source, column):
+    wave = directory / f"formula_{source}.txt"
     result = subprocess.run([sys.executable, "-m", "measure", "gain", str(wave), "--freq", "10e6", "--start", "200e-9",
                              "--stop", "700e-9", "--in", column], cwd=deck.ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -34,17 +37,19 @@ def gain_from(column):
     return deck.figures(result.stdout, ["gain_db"])["gain_db"]
 
 
-# the formula is the otas', so the core's gain is read from the signal gates behind the input coupling
-measured = gain_from("v(xdut.in_g)")
-pin = gain_from("v(in)")
-
 conductance = ota["gm3"] + 1 / MIXER_HALF_OHM + ota["go_split"] + ota["go_load"]
 formula = 20 * math.log10(2 * ota["gm1"] / conductance)
 
-print(f"gain_error_db = {abs(measured - formula):.6f}")
-print(f"gain_measured_db = {measured:.6f}")
+# the block's gain is the pin's; the signal gates and the otas' own differential input are printed beside it
+readings = {}
+for source in SOURCES:
+    for place, column in (("pin", "v(in)"), ("gates", "v(xdut.in_g)"), ("across", "drive")):
+        readings[f"gain_{place}_{source}_db"] = gain_from(source, column)
+
+print(f"gain_error_db = {max(abs(readings[f'gain_pin_{source}_db'] - formula) for source in SOURCES):.6f}")
 print(f"gain_formula_db = {formula:.6f}")
-print(f"gain_pin_db = {pin:.6f}")
+for name, value in readings.items():
+    print(f"{name} = {value:.6f}")
 for name in ("gm1", "gm3", "go_split", "go_load"):
     print(f"{name}_ms = {ota[name] * 1e3:.6f}")
 for name in BIAS:
