@@ -28,10 +28,11 @@ directory = Path(os.environ["SIGNOFF_DIR"])
 SOURCES = ("10k", "stiff")
 
 
+# the fit starts 700 ns in, because the coupling's high-pass takes some hundreds of ns to forget the tone's start
 def gain_from(source, column):
     wave = directory / f"formula_{source}.txt"
-    result = subprocess.run([sys.executable, "-m", "measure", "gain", str(wave), "--freq", "10e6", "--start", "200e-9",
-                             "--stop", "700e-9", "--in", column], cwd=deck.ROOT, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "measure", "gain", str(wave), "--freq", "10e6", "--start", "700e-9",
+                             "--stop", "1200e-9", "--in", column], cwd=deck.ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         deck.fail(result.stderr.strip())
     return deck.figures(result.stdout, ["gain_db"])["gain_db"]

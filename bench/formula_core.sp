@@ -15,7 +15,7 @@ set wr_vecnames
 
 * vcm through the largest source impedance allowed
 save v(in) v(xdut.in_g) v(xdut.vcm_split) v(outp) v(outn)
-tran 0.5n 700n
+tran 0.5n 1200n
 let drive = v(xdut.in_g) - v(xdut.vcm_split)
 wrdata formula_10k.txt v(in) v(xdut.in_g) drive v(outp) v(outn)
 
@@ -23,7 +23,7 @@ wrdata formula_10k.txt v(in) v(xdut.in_g) drive v(outp) v(outn)
 alterparam rvcm = 1m
 reset
 save v(in) v(xdut.in_g) v(xdut.vcm_split) v(outp) v(outn)
-tran 0.5n 700n
+tran 0.5n 1200n
 let drive = v(xdut.in_g) - v(xdut.vcm_split)
 wrdata formula_stiff.txt v(in) v(xdut.in_g) drive v(outp) v(outn)
 .endc

@@ -835,7 +835,13 @@ set tails [tail_group -40.0 0.0]
 set group_top [dict get $tails height]
 set pair_y [expr {$group_top + 8.9}]
 set mirror_y [expr {$pair_y + 15.5}]
-set decap_y [expr {$mirror_y + 10.0}]
+set decap_y [expr {$mirror_y + 11.6}]
+
+# tracks and the two bias resistors in the gap between the mirror ring and the decaps
+set split_y [expr {$mirror_y + 7.0}]
+set split_res_y [expr {$mirror_y + 8.1}]
+set load_y [expr {$mirror_y + 8.2}]
+set bias_res_y [expr {$mirror_y + 9.7}]
 
 # columns: name, centre, pair finger width, device A drain and gate, device B drain and gate, pair source
 set columns {
@@ -997,9 +1003,9 @@ foreach sign {-1 1} {
 
     # vcm_split from the splitting pairs' strap up to the decaps
     set x [expr {$sign * 3}]
-    riser $x [expr {$pair_y - 3.95}] [expr {$decap_y - 3.0}]
+    riser $x [expr {$pair_y - 3.95}] $split_y
     drop $x [expr {$pair_y - 3.95}]
-    via2 $x [expr {$decap_y - 3.0}]
+    via2 $x $split_y
 }
 
 # in rises on met3 to just above the tail group and goes on up to the coupling capacitor on
@@ -1012,18 +1018,18 @@ via1h 0 [expr {$pair_y + 3.95}]
 via23 0 [expr {$pair_y + 3.95}]
 
 # vcm_load just off the axis, so that in_g's riser does not lie over it
-riser 1 [expr {$pair_y + 5.825}] [expr {$decap_y - 1.8}]
+riser 1 [expr {$pair_y + 5.825}] $load_y
 drop 1 [expr {$pair_y + 5.825}]
-via2 1 [expr {$decap_y - 1.8}]
+via2 1 $load_y
 
 # decaps of the vcm filters, under the bias decap and the coupling capacitor
-set decap_x {-25 0 25}
-set row_y [list [expr {$decap_y + 6.4}] [expr {$decap_y + 18.9}] [expr {$decap_y + 31.4}]]
-set decap_top [expr {$decap_y + 37.8}]
+set row_y [list [expr {$decap_y + 6.4}] [expr {$decap_y + 18.9}] [expr {$decap_y + 31.4}] [expr {$decap_y + 43.9}]]
+set decap_top [expr {$decap_y + 50.3}]
 set decaps {
-    0 -25 vcm_split  0 0 vcm_split 0 25 vcm_load
-    1 -25 vcm_split  1 0 vcm_split 1 25 vcm_split
-    2 0 vcm_split
+    0 -25 vcm_in     0 0 vcm_in     0 25 vcm_load
+    1 -25 vcm_split  1 0 vcm_split  1 25 vcm_split
+    2 -25 vcm_split  2 0 vcm_split  2 25 vcm_split
+    3 -25 vcm_split  3 0 vcm_split  3 25 vcm_split
 }
 set index 0
 foreach {row x net} $decaps {
@@ -1034,7 +1040,7 @@ foreach {row x net} $decaps {
         rect metal1 [expr {$x - 11.285}] [expr {$y + $s * 5.16}] [expr {$x + 11.285}] [expr {$y + $s * 5.39}]
     }
 
-    # vcm_split takes the upper contacts, vcm_load the lower
+    # vcm_split takes the upper contacts, vcm_in and vcm_load the lower
     set side [expr {$net eq "vcm_split" ? 1 : -1}]
     for {set dx -10} {$dx <= 10} {incr dx 4} {
         via1h [expr {$x + $dx}] [expr {$y + $side * 5.275}]
@@ -1044,32 +1050,45 @@ foreach y $row_y {
     rect metal1 -37.7 [expr {$y - 0.25}] 37.7 [expr {$y + 0.25}]
 }
 
+# met2 shields on vss between the contact tracks of the decaps under the coupling capacitor,
+# whose lower plate is the in pin
+foreach y $row_y {
+    foreach x {-25 0} {
+        rect metal2 [expr {$x - 11.0}] [expr {$y - 4.7}] [expr {$x + 11.0}] [expr {$y + 4.7}]
+        for {set dx -8} {$dx <= 8} {incr dx 4} {
+            via1h [expr {$x + $dx}] $y
+        }
+    }
+}
+
 # taps between the rows, so that no decap diffusion lies far from one
-foreach y [lrange $row_y 0 1] {
+foreach y [lrange $row_y 0 2] {
     tap_row -37.7 37.7 [expr {$y + 6.25}]
 }
-track -38.5 36.8 [expr {[lindex $row_y 0] + 5.275}]
-track -38.5 36.8 [expr {[lindex $row_y 1] + 5.275}]
-track -38.5 11.3 [expr {[lindex $row_y 2] + 5.275}]
-track 13.7 38.5 [expr {[lindex $row_y 0] - 5.275}]
+foreach y [lrange $row_y 1 3] {
+    track -38.5 36.8 [expr {$y + 5.275}]
+}
+set in_track_y [expr {[lindex $row_y 0] - 5.275}]
+track -35.5 10.5 $in_track_y
+track 13.7 38.5 $in_track_y
 vss_ring -37.7 $decap_y 37.7 $decap_top
 
 # vcm_split on the left of the decaps, vcm_load on the right
-rect metal2 -38.7 [expr {$decap_y - 3.2}] -38.3 [expr {[lindex $row_y 2] + 5.475}]
-track -38.7 3.2 [expr {$decap_y - 3.0}]
-rect metal2 38.3 [expr {$decap_y - 2.0}] 38.7 [expr {$decap_y + 3.2}]
-track -0.2 38.7 [expr {$decap_y - 1.8}]
+rect metal2 -38.7 [expr {$split_y - 0.2}] -38.3 [expr {[lindex $row_y 3] + 5.475}]
+track -38.7 3.2 $split_y
+rect metal2 38.3 [expr {$load_y - 0.2}] 38.7 [expr {$decap_y + 3.2}]
+track -0.2 38.7 $load_y
 
-# vcm filter resistors, one each side of the decaps
+# vcm filter resistors, one each side of the decaps, vcm_in's with its foot level with the bias resistors
 set vcm_y [expr {$decap_top + 1.0}]
-foreach {x net} {-40.5 split 40.5 load} {
-    set y [expr {$decap_y + 14.0}]
-    device r_$net sky130_fd_pr__res_high_po_0p69 $x $y l 20 guard 0
-    via1 $x [expr {$decap_y + 3.0}]
-    track $x [expr {$x < 0 ? -38.3 : 38.3}] [expr {$decap_y + 3.0}]
-    via1 $x [expr {$decap_y + 25.0}]
-    rect metal2 [expr {$x - 0.2}] [expr {$decap_y + 25.0}] [expr {$x + 0.2}] $vcm_y
+set in_foot [expr {$decap_y - 0.8}]
+foreach {x net foot} [list -40.5 in $in_foot 40.5 load [expr {$decap_y + 3.0}]] {
+    device r_$net sky130_fd_pr__res_high_po_0p69 $x [expr {$foot + 11.0}] l 20 guard 0
+    via1 $x [expr {$foot + 22.0}]
+    rect metal2 [expr {$x - 0.2}] [expr {$foot + 22.0}] [expr {$x + 0.2}] $vcm_y
 }
+via1 40.5 [expr {$decap_y + 3.0}]
+track 40.5 38.3 [expr {$decap_y + 3.0}]
 track -40.7 40.7 $vcm_y
 
 # bias decap over the right of the vcm decaps, where its bottom plate on vss shields the
@@ -1083,10 +1102,11 @@ turned c_vbn sky130_fd_pr__cap_mim_m3_1 180 $mim_x $mim_y w 38 l 38 wmax 40 lmax
 # cc2's plate sits 0.2 um west of cc1's, so that it covers cc1's top contact and stays 1.34 um
 # from cc1's met4 column, which is on in
 set cc_x 0.4
-set cc_y [expr {$decap_y + 22.35}]
-device cc1 sky130_fd_pr__cap_mim_m3_1 [expr {$cc_x - 21.77}] $cc_y w 45 l 45 wmax 50 lmax 50
-turned cc2 sky130_fd_pr__cap_mim_m3_2 180 [expr {$cc_x - 24.045}] $cc_y w 45 l 45 wmax 50 lmax 50
-set cc_bottom [expr {$cc_y - 22.5}]
+set cc_length 57.5
+set cc_y [expr {$decap_y - 0.15 + $cc_length / 2.0}]
+device cc1 sky130_fd_pr__cap_mim_m3_1 [expr {$cc_x - 21.77}] $cc_y w 45 l $cc_length wmax 60 lmax 60
+turned cc2 sky130_fd_pr__cap_mim_m3_2 180 [expr {$cc_x - 24.045}] $cc_y w 45 l $cc_length wmax 60 lmax 60
+set cc_bottom [expr {$cc_y - $cc_length / 2.0}]
 rect metal5 -0.8 [expr {$in_turn - 0.8}] 0.8 [expr {$cc_bottom + 4.8}]
 rect metal4 -0.2 [expr {$pair_y + 3.95}] 0.2 [expr {$cc_bottom - 0.2}]
 
@@ -1096,14 +1116,21 @@ foreach dy {2.0 4.0} {
 }
 rect metal5 -0.8 [expr {$cc_bottom + 1.2}] [expr {$cc_x + 2.55}] [expr {$cc_bottom + 4.8}]
 
-# bias resistor between the mirror ring and the decaps, vcm_split at its west end
-set rb_y [expr {($mirror_y + 6.2 + $decap_y) / 2.0}]
-turned r_bias sky130_fd_pr__res_high_po_0p69 90 -12.6 $rb_y l 20 guard 0
-via1 -23.6 $rb_y
-rect metal2 -23.75 [expr {$decap_y - 3.0}] -23.45 $rb_y
-via1 -1.6 $rb_y
-via23 -1.6 $rb_y
-rect metal4 -1.6 [expr {$rb_y - 0.165}] 0.2 [expr {$rb_y + 0.165}]
+# bias resistors in two rows between the mirror ring and the decaps, their vcm_in heads above
+# one another on a met2 riser that goes on to the vcm_in decaps' track and meets vcm_in's filter
+# resistor on met1; r_split's west head reaches vcm_split's track and riser
+turned r_bias sky130_fd_pr__res_high_po_0p35 90 -11.6 $bias_res_y l 18 guard 0
+turned r_split sky130_fd_pr__res_high_po_0p35 90 -29.85 $split_res_y l 14.5 guard 0
+via1 -1.6 $bias_res_y
+via23 -1.6 $bias_res_y
+rect metal4 -1.6 [expr {$bias_res_y - 0.165}] 0.2 [expr {$bias_res_y + 0.165}]
+via1 -38.1 $split_res_y
+rect metal2 -38.7 [expr {$split_res_y - 0.13}] -38.1 [expr {$split_res_y + 0.13}]
+foreach y [list $split_res_y $bias_res_y $in_foot] {
+    via1 -21.6 $y
+}
+rect metal2 -21.8 $split_res_y -21.4 $in_track_y
+rect metal1 -40.65 [expr {$in_foot - 0.15}] -21.45 [expr {$in_foot + 0.15}]
 
 # neutralising capacitors in the gap between the pair and mirror rings, mirrored about the axis
 # each bottom plate overlaps its output's riser, and one met4 bar takes both top plates to in_g
@@ -1186,7 +1213,7 @@ foreach {sign name angle} {-1 hold_p 90 1 hold_n 270} {
 }
 
 # substrate ring round the core, tied to both vss rails
-set ring_top [expr {max($vcm_y + 1.5, $cc_y + 23.5)}]
+set ring_top [expr {max($vcm_y + 1.5, $cc_y + $cc_length / 2.0 + 1.0)}]
 vss_ring -48.5 -1.5 48.5 $ring_top
 foreach x {-46.5 46.5} {
     riser $x -1.5 0 1.0
@@ -1211,6 +1238,7 @@ foreach {name center width drain_a gate_a drain_b gate_b source} $columns {
     tag $source metal2 [expr {$center - 7.5}] $pair_y
 }
 tag vcm_split metal2 -38.5 [expr {$decap_y + 10}]
+tag vcm_in metal2 -30 $in_track_y
 tag in_g metal2 0 [expr {$pair_y + 3.95}]
 tag vcm_load metal2 38.5 [expr {$decap_y + 1}]
 

@@ -10,12 +10,12 @@ xsplit_p in_g vcm_split outp vbn vdd vss ota_split
 xsplit_n vcm_split in_g outn vbn vdd vss ota_split
 
 * input coupling, so the signal gates share the spare gates' dc whatever the lna's
-* two plates stacked on one footprint, about 8 pF: in_g's 0.2 pF of gates then costs 0.2 dB
-xcc1 in_g in sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcc2 in in_g sky130_fd_pr__cap_mim_m3_2 w=45 l=45
-* the lna's turn-on step leaves through this and vcm_split's filter; 10.6 kohm settles it in about 2 us
-* and adds 0.25 nV/rtHz across the 200 ohm source
-xr_bias in_g vcm_split vss sky130_fd_pr__res_high_po w=0.69 l=20
+* two plates stacked on one footprint, about 10.4 pF: in_g's 0.2 pF of gates then costs 0.17 dB
+xcc1 in_g in sky130_fd_pr__cap_mim_m3_1 w=45 l=57.5
+xcc2 in in_g sky130_fd_pr__cap_mim_m3_2 w=45 l=57.5
+* about 19 kohm to vcm_in, whose other branch feeds the spare gates with the same time constant,
+* so in_g and vcm_split move together when the lna steps or the gates take their charge at wake
+xr_bias in_g vcm_in vss sky130_fd_pr__res_high_po w=0.35 l=18
 
 * diode-connected loads
 xload_p vcm_load outp outp vbn tail_p vdd vss ota_load
@@ -43,13 +43,21 @@ xbias iref vbn en lp vdd vss bias_tree
 * vcm filters
 * the spare gates return part of the input through their gate capacitance, so
 * each group of gates gets its own rc and the spare gates a large mos decap
-xr_split vcm vcm_split vss sky130_fd_pr__res_high_po w=0.69 l=20
+* vcm_in, between the pin and both splitting inputs, keeps in_g's current off the vcm pin
+xr_in vcm vcm_in vss sky130_fd_pr__res_high_po w=0.69 l=20
+xci1 vss vcm_in vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xci2 vss vcm_in vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+* about 15 kohm into 15 pF, the time constant of r_bias into the coupling capacitor
+xr_split vcm_in vcm_split vss sky130_fd_pr__res_high_po w=0.35 l=14.5
 xcs1 vss vcm_split vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xcs2 vss vcm_split vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xcs3 vss vcm_split vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xcs4 vss vcm_split vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xcs5 vss vcm_split vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xcs6 vss vcm_split vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcs7 vss vcm_split vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcs8 vss vcm_split vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcs9 vss vcm_split vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xr_load vcm vcm_load vss sky130_fd_pr__res_high_po w=0.69 l=20
 xcl1 vss vcm_load vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
