@@ -1079,7 +1079,7 @@ track -38.7 3.2 $split_y
 rect metal2 38.3 [expr {$load_y - 0.2}] 38.7 [expr {$decap_y + 3.2}]
 track -0.2 38.7 $load_y
 
-# vcm filter resistors, one each side of the decaps, vcm_in's with its foot level with the bias resistors
+# vcm filter resistors, one each side of the decaps, vcm_in's with its foot just below the decap ring
 set vcm_y [expr {$decap_top + 1.0}]
 set in_foot [expr {$decap_y - 0.8}]
 foreach {x net foot} [list -40.5 in $in_foot 40.5 load [expr {$decap_y + 3.0}]] {

@@ -8,17 +8,17 @@ module balun_model #(
     parameter real freq_hz = 433e6,
 
     // input network from the pin to the signal gates at freq_hz, v(in_g) / v(in)
-    parameter real coupling_re = 0.976767,
-    parameter real coupling_im = 0.00422367,
+    parameter real coupling_re = 0.978494,
+    parameter real coupling_im = 0.00190038,
 
     // soft limit of the splitting pairs
     parameter real vlim = 0.147586,
 
     // splitting OTAs at freq_hz, outn's seen from its inverting pin
     parameter real gm1_p_re = 0.00404887,
-    parameter real gm1_p_im = -0.000478119,
+    parameter real gm1_p_im = -0.000478086,
     parameter real gm1_n_re = 0.00406503,
-    parameter real gm1_n_im = -0.000433156,
+    parameter real gm1_n_im = -0.000433189,
 
     // diode-connected load OTAs at code 8
     parameter real y3_p_re = 0.00339761,
@@ -37,11 +37,11 @@ module balun_model #(
     parameter real c_mix = 1.18226e-13,
 
     // extracted wiring of the outputs
-    parameter real c_wire_p = 6.64774e-14,
-    parameter real c_wire_n = 6.62414e-14,
+    parameter real c_wire_p = 6.90884e-14,
+    parameter real c_wire_n = 6.90419e-14,
 
     // common-mode conductance taken from each side by the load OTAs' shared reference
-    parameter real y_share = 0.000242352,
+    parameter real y_share = 0.000242354,
 
     // trimmed load tail current at each code, and the power of it that Y3 follows
     parameter real y3_exponent = 0.862547,

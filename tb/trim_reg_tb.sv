@@ -22,10 +22,10 @@ module trim_reg_tb;
   // imbalance of each code in dB, from the trim bench at tt on the extracted core (extracted corner run)
   function automatic real code_imbalance_db(input int code);
     case (code)
-      0: return 1.537;    1: return 1.322;    2: return 1.116;    3: return 0.912;
-      4: return 0.711;    5: return 0.521;    6: return 0.336;    7: return 0.155;
-      8: return -0.028;   9: return -0.198;  10: return -0.361;  11: return -0.524;
-      12: return -0.684; 13: return -0.837;  14: return -0.986;  15: return -1.133;
+      0: return 1.542;    1: return 1.329;    2: return 1.124;    3: return 0.921;
+      4: return 0.722;    5: return 0.533;    6: return 0.350;    7: return 0.170;
+      8: return -0.011;   9: return -0.180;  10: return -0.342;  11: return -0.504;
+      12: return -0.663; 13: return -0.816;  14: return -0.963;  15: return -1.109;
       default: return 0.0 / 0.0;
     endcase
   endfunction
@@ -54,12 +54,12 @@ module trim_reg_tb;
   balun_model #(
     .freq_hz(433e6),
     .vlim(0.147586),
-    .gm1_p_re(0.00404887), .gm1_p_im(-0.000478119), .gm1_n_re(0.00406503), .gm1_n_im(-0.000433156),
+    .gm1_p_re(0.00404887), .gm1_p_im(-0.000478086), .gm1_n_re(0.00406503), .gm1_n_im(-0.000433189),
     .y3_p_re(0.00339761), .y3_p_im(-0.000107911), .y3_n_re(0.00339715), .y3_n_im(-0.00010831),
     .yo_p_re(0.000156028), .yo_p_im(0.000130688), .yo_n_re(0.000156031), .yo_n_im(0.00013069),
     .g_mix(0.000476983), .c_mix(1.18226e-13),
-    .c_wire_p(6.64774e-14), .c_wire_n(6.62414e-14),
-    .y_share(0.000242352),
+    .c_wire_p(6.90884e-14), .c_wire_n(6.90419e-14),
+    .y_share(0.000242354),
     .y3_exponent(0.862547),
     .i_tail_0(0.000313811), .i_tail_1(0.000323074), .i_tail_2(0.000332337), .i_tail_3(0.000341599),
     .i_tail_4(0.000350862), .i_tail_5(0.000360125), .i_tail_6(0.000369388), .i_tail_7(0.00037865),
