@@ -49,7 +49,9 @@ def main():
 
     # the deck starts from its dc point in its own mode, as every normal-mode bench does
     try:
-        deck.simulate("mode", f".param first={FIRST!r} second={SECOND!r}\n" + deck.body("mode.sp") + CONTROL)
+        # about 10 minutes at tt when CI runs eight benches at once
+        deck.simulate("mode", f".param first={FIRST!r} second={SECOND!r}\n" + deck.body("mode.sp") + CONTROL,
+                      minutes=20)
         first = settle(directory / "mode.txt", FIRST, SECOND)
         second = settle(directory / "mode.txt", SECOND, STOP)
 

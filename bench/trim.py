@@ -5,7 +5,8 @@ import sys
 import deck
 
 try:
-    deck.simulate("trim", deck.body("trim.sp"))
+    # sixteen transients in one run, about 8 minutes when CI runs eight benches at once
+    deck.simulate("trim", deck.body("trim.sp"), minutes=20)
 except deck.SimulationError as error:
     deck.fail(error)
 

@@ -43,10 +43,10 @@ def main():
     stop = EDGE + (LATE_WAKE if late else WAKE)
     try:
         control = CONTROL.format(vectors=" ".join(VECTORS), stop=stop)
-        # the late record is nearly three times as long and took 24 minutes on a loaded machine, within
-        # signoff's 30 minutes a run
+        # 7 minutes at slow_cold when CI runs eight benches at once, and the late record, nearly three
+        # times as long, took 24 minutes on a loaded machine, both within signoff's 30 minutes a run
         deck.simulate("wake", f".param ramp={RAMP!r} edge={EDGE!r}\n" + deck.body("wake.sp") + control,
-                      minutes=28 if late else 10)
+                      minutes=28 if late else 20)
         result = subprocess.run(
             [sys.executable, "-m", "measure", "settle", str(directory / "wake.txt"), "--freq", str(FREQ),
              "--edge", str(EDGE), "--stop", str(stop), "--settled", str(SETTLED), "--gain-db", str(GAIN_DB),
