@@ -6,7 +6,7 @@ ISM-band radio on SKY130. It converts the low-noise amplifier's single-ended out
 differential drive for a voltage-mode double-balanced passive mixer, with 6 dB of differential
 gain from one supply of 1.62 to 1.98 V over -40 to 85 C. The core (balun_core) is built from
 transistors, resistors and capacitors of the sky130A PDK and drawn in Magic. It measures
-11532 um2. Besides its normal mode it has a power-saving mode at about half the supply current and
+12905 um2. Besides its normal mode it has a power-saving mode at about half the supply current and
 an off mode that draws leakage only (Modes).
 
 The balun is an OTA power-splitting balun. Two identical five-transistor OTAs (ota_split) are
@@ -28,7 +28,7 @@ Block diagram
            C_c   |      |         |                      |   tail  |
                 R_b     |         +---------- outp ------+---------+---- outp
                  |      |                                    |
-            vcm_split   |                             trim_dac (trim3..trim0)
+              vcm_in    |                             trim_dac (trim3..trim0)
                         |
                         +--[- ota_split_n +]--vcm_split
                                   |
@@ -38,25 +38,33 @@ Block diagram
                                                   |          |
                                                vcm_load   trim_dac (code 8)
 
-      vcm --RC--> vcm_split (10 pF MOS decap)     vcm --RC--> vcm_load (1.7 pF MOS decap)
+      vcm --RC--> vcm_in (3.3 pF MOS decap) --RC--> vcm_split (15 pF MOS decap)
+      vcm --RC--> vcm_load (1.7 pF MOS decap)
       iref --> bias_tree --> vbn (3 pF MIM decap) --> every tail unit and DAC segment
       en --> bias_tree (off switch on vbn)        lp --> bias_tree (second half of the reference)
       en low --> hold switches (pfet_01v8_lvt 1/0.35) tie outp and outn to vcm_load
       in_g --C_n (15 fF MIM)--> outp,   in_g --C_n (15 fF MIM)--> outn
 
-C_c is two 45 x 45 um MIM capacitors stacked on one footprint (cap_mim_m3_1 and cap_mim_m3_2, about
-8 pF), and R_b is 10.6 kohm of res_high_po (w 0.69, l 20 um) to vcm_split. The signal gates and the
-spare gates of the splitting OTAs then share one DC level whatever the LNA's, and the coupling
-costs 0.22 to 0.26 dB of gain at 433 MHz between the pin and in_g (model testbench, CI run,
-extracted).
+C_c is two 45 x 57.5 um MIM capacitors stacked on one footprint (cap_mim_m3_1 and cap_mim_m3_2,
+about 10.4 pF). R_b is about 19 kohm of res_high_po (w 0.35, l 18 um) from in_g to vcm_in, a node
+that about 10 kohm of res_high_po (w 0.69, l 20 um) filters from the vcm pin and two MOS decaps
+(nfet_01v8, 100/2 um each, about 3.3 pF together) hold. vcm_in feeds vcm_split, the spare gates of
+the splitting OTAs, through about 15 kohm of res_high_po (w 0.35, l 14.5 um) into nine MOS decaps
+(about 15 pF).
+That time constant matches R_b's into C_c, so in_g and vcm_split move together when the LNA steps
+its DC or the gates take their charge at wake. vcm_split carries none of R_b's signal current and
+stays still at 10 MHz. The signal gates and the spare gates share one DC level whatever the
+LNA's, and the coupling costs 0.17 to 0.21 dB of gain at 433 MHz between the pin and in_g
+(model testbench, model run, extracted). vcm_load has its own filter, 10 kohm into one 1.7 pF
+MOS decap.
 
 Two neutralising capacitors C_n (cap_mim_m3_1, 2.6 x 2.6 um, about 15 fF each) run from in_g to
 outp and outn. Each splitting pair is driven at one gate, and its tail node passes part of that
 drive to both outputs as a common-mode current in quadrature, which leaves a phase error of one
 sign that the current trim corrects only as a side effect of the amplitude. C_n injects the
-opposite current and leaves the differential gain alone, less 0.04 to 0.06 dB. It brings the
-phase error at the best code at 433 MHz to at most 0.55 deg at the four corners (trim testbench,
-extracted corner run), from 1.87 deg without it (Design failures, Systematic phase error).
+opposite current and leaves the differential gain alone, less 0.04 to 0.06 dB. The phase error at
+the best code at 433 MHz is at most 0.56 deg at the four corners (trim testbench, extracted corner
+run; Design failures, Systematic phase error).
 
 Pins
 ----
@@ -186,114 +194,114 @@ extracted corner run (see Runs), except the input common mode (interface run) an
      - specification
      - testbench, netlist
    * - differential gain at 433 MHz
-     - 5.70 (fast_hot)
-     - 5.75
-     - 6.17 (slow_cold)
+     - 5.80 (fast_hot)
+     - 5.85
+     - 6.27 (slow_cold)
      - dB
      - 4.5 to 8, and 5.5 to 6.5 at tt
      - tran433, extracted
    * - differential gain at 100 MHz
-     - 5.38 (fast_hot)
-     - 5.58
-     - 6.13 (slow_cold)
+     - 5.49 (fast_hot)
+     - 5.69
+     - 6.24 (slow_cold)
      - dB
      - 
      - ac, extracted
    * - differential gain at 10 MHz
-     - 4.56 (fast_hot)
-     - 4.98
-     - 5.66 (slow_cold)
+     - 5.42 (fast_hot)
+     - 5.65
+     - 6.22 (slow_cold)
      - dB
      - 
      - ac, extracted
    * - -3 dB bandwidth, from the 10 MHz gain
-     - 1634 (slow_hot)
-     - 2046
-     - 2074 (fast_hot)
+     - 1556 (slow_hot)
+     - 1922
+     - 1922 (tt)
      - MHz
      - at least 800
      - ac, extracted
    * - upper -3 dB frequency, from the 100 MHz gain
-     - 1554 (slow_hot)
-     - 1916
-     - 1916 (tt)
+     - 1552 (slow_hot)
+     - 1913
+     - 1913 (tt)
      - MHz
      - at least 800 (own row)
      - ac, extracted
    * - input high-pass corner, -3 dB below the 100 MHz gain
-     - 3.11 (slow_hot)
-     - 3.72
-     - 4.39 (fast_hot)
+     - 0.61 (slow_hot)
+     - 0.75
+     - 0.89 (fast_hot)
      - MHz
      - 
      - ac, extracted
    * - gain peaking above the 100 MHz gain
      - 0.04 (slow_cold)
-     - 0.30
-     - 0.65 (fast_hot)
+     - 0.29
+     - 0.64 (fast_hot)
      - dB
      - 
      - ac, extracted
    * - phase error from 180 deg at 433 MHz
      - 0.02 (slow_cold)
      - 0.37
-     - 0.55 (fast_hot)
+     - 0.56 (fast_hot)
      - deg
      - at most 4
      - tran433, extracted
    * - amplitude imbalance at 433 MHz, outp over outn
      - -0.18 (slow_cold)
-     - -0.02
-     - +0.04 (fast_hot)
+     - -0.01
+     - +0.05 (fast_hot)
      - dB
      - 
      - tran433, extracted
    * - imbalance at the best trim code
-     - 0.007 (slow_cold)
-     - 0.016
-     - 0.067 (slow_hot)
+     - 0.011 (tt)
+     - 0.011
+     - 0.062 (slow_hot)
      - dB
      - at most 0.2
      - trim, extracted
    * - phase error at the best trim code
      - 0.29 (slow_cold, code 7)
      - 0.37
-     - 0.55 (fast_hot)
+     - 0.56 (fast_hot)
      - deg
      - at most 4
      - trim, extracted
    * - input-referred noise density at 433 MHz, 200 ohm source excluded, 10 kohm on vcm included
-     - 3.55 (slow_cold)
-     - 4.44
-     - 5.31 (slow_hot)
+     - 3.53 (slow_cold)
+     - 4.40
+     - 5.29 (slow_hot)
      - nV/rtHz
      - at most 12
      - noise, extracted
    * - input 1 dB compression point, peak
-     - 323 (slow_cold)
-     - 348
-     - 348 (tt)
+     - 320 (slow_cold)
+     - 344
+     - 344 (tt)
      - mV
      - at least 60
      - p1db, extracted
    * - supply current into vdd, iref excluded
-     - 2.213 (slow_hot)
-     - 2.253
-     - 2.264 (fast_hot)
+     - 2.206 (slow_hot)
+     - 2.249
+     - 2.262 (fast_hot)
      - mA
      - at most 2.9 at tt
      - idd, extracted
    * - supply current at codes 0 and 15
      - 
-     - 2.261 and 2.246
+     - 2.258 and 2.242
      - 
      - mA
      - 
      - idd, extracted
    * - supply rejection at 433 MHz, differential gain from in over that from vdd
-     - 35.2 (slow_cold)
-     - 36.2
-     - 36.3 (fast_hot)
+     - 35.5 (slow_cold)
+     - 36.5
+     - 36.6 (fast_hot)
      - dB
      - 
      - ac, extracted
@@ -333,47 +341,57 @@ extracted corner run (see Runs), except the input common mode (interface run) an
      - at least 0.95 at slow_cold
      - yield, extracted
    * - sigma of the untrimmed imbalance, 100 mismatch samples
-     - 0.118 (slow_hot)
-     - 0.137
-     - 0.189 (slow_cold)
+     - 0.145 (slow_hot)
+     - 0.171
+     - 0.207 (slow_cold)
      - dB
      - 
      - yield, extracted
    * - gain change from an ideal vcm source to 10 kohm
-     - 0.0018 (slow_hot)
-     - 0.0019
-     - 0.0021 (fast_hot)
+     - 0.000001 (slow_cold)
+     - 0.000003
+     - 0.000059 (fast_hot)
      - dB
      - at most 0.1
      - vcm, extracted
    * - phase change from an ideal vcm source to 10 kohm
-     - 0.038 (slow_cold)
-     - 0.046
-     - 0.054 (fast_hot)
+     - 0.041 (slow_cold)
+     - 0.050
+     - 0.057 (fast_hot)
      - deg
      - at most 0.5
      - vcm, extracted
    * - area
      - 
-     - 11532
+     - 12905
      - 
      - um2
      - 
      - balun_core.area_um2 from signoff run signoff/balun_core.toml, drawn layout
 
 The vcm window (headroom testbench, swept on the schematic with the extracted core's dc point
-checked) lies between 0.783 and 1.422 V at tt and narrows to 0.814 to 1.137 V at slow_cold. Every
+checked) lies between 0.783 and 1.422 V at tt and narrows to 0.814 to 1.136 V at slow_cold. Every
 row holds for vcm from 0.92 to 0.98 V, which ``make crossings`` shows with vcm at both ends at
 slow_cold and at the cold skewed crossings (sf and fs at 1.62 V and -40 C). The narrowest case is
-sf_cold_1v62 with vcm at 0.98 V, whose window ends at 1.038 V, 57.6 mV above vcm (doc/corners.rst).
-The 1000-sample run at slow_cold (extracted) found a sigma of 0.209 dB for the untrimmed imbalance
-and every sample within the trim's reach. The 100-sample yield testbench gives 0.189 dB there
+sf_cold_1v62 with vcm at 0.98 V, whose window ends at 1.038 V, 57.6 mV above vcm (Corners and
+crossings, Figures).
+The 1000-sample run at slow_cold (extracted) found a sigma of 0.208 dB for the untrimmed imbalance
+and every sample within the trim's reach. The 100-sample yield testbench gives 0.207 dB there
 (above).
 
-The input's high-pass corner is set by C_c and R_b, and at 10 MHz vcm_split still follows in_g
-through R_b into its decap, so the gain at 10 MHz lies 0.4 to 0.8 dB below the gain at 100 MHz.
-The specification's bandwidth is referred to the 10 MHz gain and therefore reads wider than the
-upper -3 dB frequency from the 100 MHz gain, which an own row holds to 800 MHz.
+The input's high-pass corner, set by C_c and R_b, lies at 0.61 to 0.89 MHz, so the gain at 10 MHz
+lies 0.02 to 0.07 dB below the gain at 100 MHz. The specification's bandwidth, referred to the
+10 MHz gain, and the upper -3 dB frequency from the 100 MHz gain, which an own row holds to
+800 MHz, lie within 15 MHz of each other.
+
+The formula testbench reads the 10 MHz gain from the in pin by transient, fitted from 700 ns, with
+vcm driven through 10 kohm and from an ideal source. The larger of the two errors against the
+specification's formula from the OTA testbenches is judged (gain_formula, at most 0.3 dB at tt).
+At tt the pin reads 5.653 dB through 10 kohm and 5.654 dB from the ideal source against the
+formula's 5.849 dB, an error of 0.197 dB (extracted corner run). in_g reads 5.958 dB, and across
+v(in_g) - v(vcm_split), the OTAs' own differential input, the gain is 5.949 dB, 0.100 dB above the
+formula. At the other corners, where no row judges it, the error is 0.057 dB (slow_hot) to
+0.343 dB (fast_hot).
 
 Trim
 ----
@@ -399,85 +417,85 @@ the extracted corner run, without mismatch. The best code is 8 at tt, slow_hot a
      - slow_hot (dB)
      - fast_hot (dB)
    * - 0
-     - +1.537
-     - +1.436
-     - +1.459
-     - +1.739
+     - +1.542
+     - +1.442
+     - +1.464
+     - +1.744
    * - 1
-     - +1.324
-     - +1.214
-     - +1.251
-     - +1.502
+     - +1.329
+     - +1.219
+     - +1.256
+     - +1.507
    * - 2
-     - +1.119
-     - +0.999
-     - +1.051
-     - +1.275
+     - +1.124
+     - +1.005
+     - +1.056
+     - +1.280
    * - 3
-     - +0.917
-     - +0.788
-     - +0.853
-     - +1.053
+     - +0.921
+     - +0.794
+     - +0.858
+     - +1.058
    * - 4
-     - +0.718
-     - +0.580
-     - +0.657
-     - +0.837
+     - +0.722
+     - +0.586
+     - +0.662
+     - +0.842
    * - 5
-     - +0.529
-     - +0.384
-     - +0.471
-     - +0.630
+     - +0.533
+     - +0.390
+     - +0.476
+     - +0.635
    * - 6
-     - +0.345
-     - +0.193
-     - +0.291
-     - +0.431
+     - +0.350
+     - +0.199
+     - +0.296
+     - +0.436
    * - 7
-     - +0.165
-     - +0.007
-     - +0.114
-     - +0.237
+     - +0.170
+     - +0.013
+     - +0.119
+     - +0.241
    * - 8
-     - -0.016
-     - -0.182
-     - -0.067
-     - +0.042
+     - -0.011
+     - -0.176
+     - -0.062
+     - +0.047
    * - 9
-     - -0.185
-     - -0.357
-     - -0.234
-     - -0.140
+     - -0.180
+     - -0.350
+     - -0.228
+     - -0.135
    * - 10
-     - -0.347
-     - -0.524
-     - -0.393
-     - -0.314
+     - -0.342
+     - -0.518
+     - -0.388
+     - -0.310
    * - 11
-     - -0.509
-     - -0.691
-     - -0.553
-     - -0.487
+     - -0.504
+     - -0.685
+     - -0.548
+     - -0.483
    * - 12
-     - -0.668
-     - -0.856
-     - -0.711
-     - -0.656
+     - -0.663
+     - -0.849
+     - -0.706
+     - -0.651
    * - 13
-     - -0.821
-     - -1.012
-     - -0.862
-     - -0.819
+     - -0.816
+     - -1.006
+     - -0.856
+     - -0.814
    * - 14
-     - -0.968
-     - -1.164
-     - -1.008
-     - -0.976
+     - -0.963
+     - -1.158
+     - -1.002
+     - -0.971
    * - 15
-     - -1.114
-     - -1.315
-     - -1.152
-     - -1.131
+     - -1.109
+     - -1.308
+     - -1.147
+     - -1.126
 
 Modes
 -----
@@ -496,11 +514,11 @@ register, and both are static CMOS levels on vdd.
    * - normal
      - 1
      - 0
-     - every tail unit carries 75 uA, 2.253 mA at tt
+     - every tail unit carries 75 uA, 2.249 mA at tt
    * - power saving
      - 1
      - 1
-     - every tail unit and DAC segment carries about half its current, 1.170 mA at tt
+     - every tail unit and DAC segment carries about half its current, 1.169 mA at tt
    * - off
      - 0
      - x
@@ -518,12 +536,12 @@ Off is entered by taking en low. An inverter on en drives one nfet_01v8 switch (
 holds vbn, and iref with it, at vss, so every tail unit, DAC segment and the bias copy stop at a
 defined gate voltage. The radio must turn its iref source off with en. If iref stays on, its
 50 uA flows into the switch, the pin sits at 19 to 29 mV, and the supply that feeds iref carries
-50.0 uA (off testbench, CI run). The vcm filters' decaps stay charged from the vcm pin, which the
-radio keeps driven. Two pfet_01v8_lvt switches (1/0.35 um, gates on en, wells on vdd) hold outp
-and outn at vcm_load, within 0.51 mV of it at every corner (off testbench, extracted corner run),
-where they floated on leakage before and stepped by about 0.5 V at wake. An lvt pfet with its gate
-low still conducts about 2 uA at 0.95 V at slow_cold, where an nfet with its gate at vdd does not.
-While en is high the switches are off and add about 1 fF to each output.
+50.0 to 50.1 uA (off testbench, extracted corner run). The vcm filters' decaps stay charged from the
+vcm pin, which the radio keeps driven. Two pfet_01v8_lvt switches (1/0.35 um, gates on en, wells on
+vdd) hold outp and outn at vcm_load, within 0.50 mV of it at every corner (off testbench, extracted
+corner run), so that they do not drift on leakage while off. An lvt pfet with its gate low still
+conducts about 2 uA at 0.95 V at slow_cold, where an nfet with its gate at vdd does not. While en is
+high the switches are off and add about 1 fF to each output.
 
 After reset the trim register gives lp 0 and trim 4'b1000, so the core comes up in normal mode at
 code 8. Before reset, trim and lp are unknown, so en must stay low until reset has been asserted
@@ -551,51 +569,51 @@ without mismatch.
      - own row
      - testbench, netlist
    * - differential gain at 433 MHz, code 8
-     - 5.86 (slow_hot)
-     - 5.91
-     - 6.26 (slow_cold)
+     - 5.96 (slow_hot)
+     - 6.01
+     - 6.36 (slow_cold)
      - dB
      - 4.5 to 8
      - tran433, extracted
    * - upper -3 dB frequency, from the 100 MHz gain
-     - 968 (slow_hot)
-     - 1196
-     - 1196 (tt)
+     - 967 (slow_hot)
+     - 1194
+     - 1194 (tt)
      - MHz
      - at least 800
      - ac, extracted
    * - phase error from 180 deg at 433 MHz, code 8
-     - 0.30 (slow_cold)
-     - 0.81
-     - 1.24 (fast_hot)
+     - 0.31 (slow_cold)
+     - 0.82
+     - 1.25 (fast_hot)
      - deg
      - at most 4
      - tran433, extracted
    * - imbalance at the best trim code
-     - 0.031 (slow_hot)
-     - 0.037
-     - 0.095 (fast_hot)
+     - 0.036 (slow_hot)
+     - 0.042
+     - 0.100 (fast_hot)
      - dB
      - at most 0.2
      - trim, extracted
    * - phase error at the best trim code
-     - 0.30 (slow_cold)
-     - 0.81
-     - 1.24 (fast_hot)
+     - 0.31 (slow_cold)
+     - 0.82
+     - 1.25 (fast_hot)
      - deg
      - at most 4
      - trim, extracted
    * - input-referred noise at 433 MHz
-     - 4.30 (slow_cold)
-     - 5.34
-     - 6.39 (slow_hot)
+     - 4.28 (slow_cold)
+     - 5.31
+     - 6.36 (slow_hot)
      - nV/rtHz
      - at most 12
      - noise, extracted
    * - supply current, code 8, no signal
-     - 1.152 (slow_hot)
-     - 1.170
-     - 1.175 (fast_hot)
+     - 1.150 (slow_hot)
+     - 1.169
+     - 1.174 (fast_hot)
      - mA
      - at most 1.3 at tt
      - idd, extracted
@@ -616,11 +634,11 @@ without mismatch.
 
 Against normal mode, power saving raises the gain by 0.07 to 0.35 dB, because the splitting OTAs'
 systematic output current shifts with the bias, lowers the bandwidth to about 62 % and leaves a
-larger phase error, 0.30 to 1.24 deg at code 8 against 0.02 to 0.55 deg, because the tail nodes'
+larger phase error, 0.31 to 1.25 deg at code 8 against 0.02 to 0.56 deg, because the tail nodes'
 poles fall with the current (Design failures, Power-saving phase error at the best code near its
-limit). Over the crossings run (extracted) the phase error at the best code in power saving is largest
-at slow_hot_1v98, 2.38 deg at code 9, and reaches 1.39 deg at the cold skewed crossing sf_cold_1v62
-with vcm at 0.98 V (doc/corners.rst).
+limit). Over the crossings run (extracted) the phase error at the best code in power saving is
+largest at slow_hot_1v98, 2.39 deg at code 9, and reaches 1.38 deg at the cold skewed crossing
+sf_cold_1v62 with vcm at 0.98 V (Corners and crossings, Figures).
 
 Off current, wake and mode change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -653,10 +671,10 @@ settling times to 0.1 dB of the new mode's gain. Both testbenches fail if in_g l
      - fast_hot
      - limit (own row)
    * - off current, after the core has been on (uA)
-     - 0.037
-     - 0.027
-     - 0.042
-     - 0.129
+     - 0.038
+     - 0.028
+     - 0.043
+     - 0.130
      - at most 1
    * - off current, from power-up (uA)
      - 0.0015
@@ -671,59 +689,60 @@ settling times to 0.1 dB of the new mode's gain. Both testbenches fail if in_g l
      - 50.1
      -
    * - outputs' largest distance from vcm_load while off (mV)
-     - 0.37
      - 0.36
-     - 0.44
-     - 0.51
+     - 0.43
+     - 0.43
+     - 0.50
      - at most 50 (slow_cold, fast_hot)
    * - wake time (us)
      - 0.132
+     - 0.141
      - 0.136
-     - 0.139
-     - 0.122
+     - 0.118
      - at most 1
    * - largest differential excursion at the mixer during the wake (mV)
-     - 13.0
-     - 12.3
-     - 12.2
-     - 11.1
+     - 15.8
+     - 11.9
+     - 10.7
+     - 12.4
      -
    * - settled differential amplitude at the mixer (mV)
-     - 9.25
-     - 9.71
-     - 9.29
-     - 9.19
+     - 9.31
+     - 9.76
+     - 9.33
+     - 9.27
      -
    * - largest common-mode departure at the mixer during the wake (mV)
-     - 301.6
-     - 307.4
-     - 298.0
-     - 274.0
+     - 301.3
+     - 307.3
+     - 297.8
+     - 273.7
      - at most 50 (tt, slow_cold), unmet
    * - common-mode departure at the mixer at the end of the wake (mV)
-     - -6.8
-     - -26.5
-     - -14.5
-     - +12.3
+     - -7.1
+     - -26.7
+     - -14.8
+     - +12.1
      -
    * - mode change time, normal to power saving (us)
-     - 0.012
-     - 0.018
-     - 0.012
+     - 0.009
+     - 0.016
+     - 0.009
      - 0.012
      -
    * - mode change time, power saving to normal (us)
      - 0.018
      - 0.018
      - 0.021
-     - 0.018
+     - 0.039
      - at most 1 (the longer)
 
 The off figures come from the extracted corner run. The wake and mode change figures come from
 ``make modes`` (the modes run), which runs both testbenches at the four corners; CI runs them at tt
 and slow_cold, where they give the same figures. The mode change times are the longer of the gain's
-and the phase's settling in each direction, and the row judges the gain's, 0.014 to 0.018 us. During
-the wake the phase settles last at every corner.
+and the phase's settling in each direction, and the row judges the gain's, 0.016 to 0.018 us. During
+the wake the phase settles last at every corner. In both testbenches in_g lies within 0.06 mV of
+vcm_split at the edge and at the end of the record, at every corner.
 
 The common-mode departure at the mixer misses its own row, which stays on the pending list. When
 vbn crosses the tails' threshold, about 45 ns after en, the outputs and the mixer's side dip
@@ -737,8 +756,10 @@ Power-up sequence
 ~~~~~~~~~~~~~~~~~
 
 The input coupling blocks the LNA's DC, but it must settle before the balun is woken. When the LNA
-turns on, its DC step reaches in_g through C_c and leaves through R_b into vcm_split, which sits
-behind its filter and the vcm source, so the radio brings the core up in this order:
+turns on, its DC step reaches in_g through C_c, and the charge leaves through R_b into vcm_in, which
+sits behind its filter and the vcm source. vcm_in passes the disturbance on to vcm_split through the
+matched filter, so in_g and vcm_split fall and recover together. The radio brings the core up in
+this order:
 
 1. vdd.
 2. vcm, driven from at most 10 kohm.
@@ -750,7 +771,7 @@ The input settling testbench (bench/lna_settle.sp) holds en low with no tone and
 10 kohm, starts from the operating point with the source's DC at vdd, and lets it fall to vcm with a
 20 ns edge, the largest step an LC-loaded LNA can make at its turn-on. The settling time runs from
 the edge until in_g lies, and stays, within 1 mV of vcm_split. While the charge of C_c leaves, it
-pulls vcm_split and the vcm pin down.
+pulls vcm_in, vcm_split and the vcm pin down.
 
 .. list-table::
    :header-rows: 1
@@ -763,31 +784,31 @@ pulls vcm_split and the vcm pin down.
      - fast_hot
      - limit (own row)
    * - input settling time after the LNA's turn-on (us)
-     - 1.93
+     - 1.30
+     - 1.88
+     - 2.09
      - 2.11
-     - 2.20
-     - 1.71
      - at most 3 (tt, slow_cold)
    * - dip of the vcm pin, 10 kohm source (mV)
+     - 105
+     - 80
+     - 78
      - 131
-     - 102
-     - 99
-     - 161
      -
    * - lowest level of vcm_split (V)
-     - 0.679
-     - 0.729
-     - 0.729
-     - 0.634
+     - 0.803
+     - 0.829
+     - 0.829
+     - 0.779
      -
 
 The figures come from the extracted corner run. The radio therefore waits at least 3 us from the
-LNA's bias to en. Its vcm source sees a dip of up to 161 mV, which recovers within the same time,
+LNA's bias to en. Its vcm source sees a dip of up to 131 mV, which recovers within the same time,
 and any other circuit on the same vcm node sees it too.
 
-If vcm instead arrives together with en, the core wakes from a vcm_split and a vcm_load still
-charging: at slow_cold the outputs start at 0.39 V, the wake time is 1.87 us against 1 us, and the
-mixer's common mode departs by 426 mV and still lies 281 mV from its start at the end of the record
+If vcm instead arrives together with en, the core wakes from vcm filters still charging: at
+slow_cold the outputs start at 0.39 V, the wake time is 2.22 us against 1 us, and the mixer's
+common mode departs by 399 mV and still lies 286 mV from its start at the end of the record
 (``signoff sim signoff/balun.toml wake --corner slow_cold --at late=1``, the late-vcm run, extracted).
 vcm must therefore be up before en.
 
@@ -816,112 +837,112 @@ characteristics judge the transients, and the .ac figures here agree with them w
      - unit
      - own row
    * - gain at 315 MHz, code 8
-     - 5.56 (fast_hot)
-     - 5.68
-     - 6.16 (slow_cold)
+     - 5.66 (fast_hot)
+     - 5.78
+     - 6.26 (slow_cold)
      - dB
      - 4.5 to 8
    * - imbalance at 315 MHz, best code
-     - 0.002 (slow_cold)
-     - 0.023
-     - 0.078 (slow_hot)
+     - 0.009 (slow_cold)
+     - 0.018
+     - 0.072 (slow_hot)
      - dB
      - at most 0.2
    * - phase error at 315 MHz, best code
      - 0.19 (slow_cold)
-     - 0.28
-     - 0.40 (fast_hot)
+     - 0.29
+     - 0.42 (fast_hot)
      - deg
      - at most 4
    * - phase error at 315 MHz, code 8
      - 0.03 (slow_cold)
-     - 0.28
-     - 0.40 (fast_hot)
+     - 0.29
+     - 0.42 (fast_hot)
      - deg
-     - 
+     -
    * - gain at 433 MHz, code 8
-     - 5.70 (fast_hot)
-     - 5.75
-     - 6.17 (slow_cold)
+     - 5.80 (fast_hot)
+     - 5.85
+     - 6.27 (slow_cold)
      - dB
-     - 
+     -
    * - imbalance at 433 MHz, best code
-     - 0.006 (slow_cold)
-     - 0.015
-     - 0.065 (slow_hot)
+     - 0.010 (tt)
+     - 0.010
+     - 0.060 (slow_hot)
      - dB
-     - 
+     -
    * - phase error at 433 MHz, best code
-     - 0.29 (slow_cold)
-     - 0.37
-     - 0.55 (fast_hot)
+     - 0.28 (slow_cold)
+     - 0.38
+     - 0.56 (fast_hot)
      - deg
-     - 
+     -
    * - phase error at 433 MHz, code 8
      - 0.03 (slow_cold)
-     - 0.37
-     - 0.55 (fast_hot)
+     - 0.38
+     - 0.56 (fast_hot)
      - deg
-     - 
+     -
    * - gain at 868 MHz, code 8
-     - 5.55 (slow_hot)
-     - 5.86
-     - 6.04 (slow_cold)
+     - 5.64 (slow_hot)
+     - 5.96
+     - 6.14 (slow_cold)
      - dB
      - 4.5 to 8
    * - imbalance at 868 MHz, best code
-     - 0.002 (slow_cold)
-     - 0.029
-     - 0.071 (fast_hot)
+     - 0.008 (slow_hot)
+     - 0.033
+     - 0.068 (fast_hot)
      - dB
      - at most 0.2
    * - phase error at 868 MHz, best code
-     - 0.28 (slow_hot)
-     - 0.44
-     - 1.30 (fast_hot)
+     - 0.30 (slow_hot)
+     - 0.45
+     - 1.31 (fast_hot)
      - deg
      - at most 6
    * - phase error at 868 MHz, code 8
-     - 0.18 (slow_cold)
-     - 0.44
-     - 0.78 (fast_hot)
+     - 0.17 (slow_cold)
+     - 0.45
+     - 0.79 (fast_hot)
      - deg
-     - 
+     -
    * - gain at 915 MHz, code 8
-     - 5.45 (slow_hot)
-     - 5.83
-     - 6.01 (fast_hot)
+     - 5.54 (slow_hot)
+     - 5.93
+     - 6.11 (fast_hot)
      - dB
      - 4.5 to 8
    * - imbalance at 915 MHz, best code
-     - 0.001 (slow_cold)
-     - 0.034
-     - 0.060 (fast_hot)
+     - 0.004 (slow_hot)
+     - 0.038
+     - 0.057 (fast_hot)
      - dB
      - at most 0.2
    * - phase error at 915 MHz, best code
-     - 0.22 (slow_hot)
-     - 0.41
-     - 1.32 (fast_hot)
+     - 0.24 (slow_hot)
+     - 0.42
+     - 1.33 (fast_hot)
      - deg
      - at most 6
    * - phase error at 915 MHz, code 8
-     - 0.22 (slow_hot)
-     - 0.41
-     - 0.76 (fast_hot)
+     - 0.22 (slow_cold)
+     - 0.42
+     - 0.77 (fast_hot)
      - deg
      -
 
 The best code is 8 at tt and slow_hot in every band, 7 at slow_cold, and 9 at 868 and 915 MHz at
 fast_hot. The gain rises slightly toward 868 MHz at tt and fast_hot, where the load OTA's mirror
-pole lifts it, and falls to 5.45 dB at 915 MHz at slow_hot.
+pole lifts it, and falls to 5.54 dB at 915 MHz at slow_hot.
 
 .. rubric:: Power saving
 
-Power saving is a 315 and 433 MHz mode. Its bandwidth is 968 MHz at slow_hot (ac testbench, from
-the 100 MHz gain, CI run), so at 868 and 915 MHz its gain falls to 3.62 and 3.23 dB there, under the
-4.5 dB that the 433 MHz gain must meet. Those two bands are given for information only, and no row
-judges them.
+Power saving is a 315 and 433 MHz mode. Its bandwidth is 967 MHz at slow_hot (ac testbench, from
+the 100 MHz gain, extracted corner run), so at 868 and 915 MHz its gain falls to 3.71 and 3.32 dB
+there, under the 4.5 dB that the 433 MHz gain must meet. Those two bands are given for information
+only, and no row judges them.
 
 .. list-table::
    :header-rows: 1
@@ -934,99 +955,99 @@ judges them.
      - unit
      - own row
    * - gain at 315 MHz, code 8
-     - 5.83 (tt)
-     - 5.83
-     - 6.32 (slow_cold)
+     - 5.93 (tt)
+     - 5.93
+     - 6.42 (slow_cold)
      - dB
      - 4.5 to 8
    * - imbalance at 315 MHz, best code
-     - 0.002 (slow_hot)
-     - 0.018
-     - 0.100 (slow_cold)
+     - 0.007 (slow_hot)
+     - 0.023
+     - 0.095 (slow_cold)
      - dB
      - at most 0.2
    * - phase error at 315 MHz, best code
-     - 0.15 (slow_cold)
-     - 0.66
-     - 0.96 (fast_hot)
+     - 0.29 (slow_cold)
+     - 0.67
+     - 0.97 (fast_hot)
      - deg
      - at most 4
    * - phase error at 315 MHz, code 8
-     - 0.28 (slow_cold)
-     - 0.66
-     - 0.96 (fast_hot)
+     - 0.29 (slow_cold)
+     - 0.67
+     - 0.97 (fast_hot)
      - deg
-     - 
+     -
    * - gain at 433 MHz, code 8
-     - 5.87 (slow_hot)
-     - 5.91
-     - 6.26 (slow_cold)
+     - 5.96 (slow_hot)
+     - 6.01
+     - 6.36 (slow_cold)
      - dB
-     - 
+     -
    * - imbalance at 433 MHz, best code
-     - 0.036 (slow_hot)
-     - 0.042
-     - 0.099 (fast_hot)
+     - 0.041 (slow_hot)
+     - 0.046
+     - 0.095 (fast_hot)
      - dB
-     - 
+     -
    * - phase error at 433 MHz, best code
-     - 0.32 (slow_cold)
-     - 0.82
-     - 1.70 (fast_hot)
+     - 0.33 (slow_cold)
+     - 0.83
+     - 1.71 (fast_hot)
      - deg
-     - 
+     -
    * - phase error at 433 MHz, code 8
-     - 0.32 (slow_cold)
-     - 0.82
-     - 1.22 (fast_hot)
+     - 0.33 (slow_cold)
+     - 0.83
+     - 1.23 (fast_hot)
      - deg
-     - 
+     -
    * - gain at 868 MHz, code 8
-     - 3.62 (slow_hot)
-     - 4.83
-     - 5.10 (slow_cold)
+     - 3.71 (slow_hot)
+     - 4.93
+     - 5.20 (slow_cold)
      - dB
-     - 
+     -
    * - imbalance at 868 MHz, best code
-     - 0.002 (slow_hot)
-     - 0.004
-     - 0.036 (fast_hot)
+     - 0.007 (slow_hot)
+     - 0.008
+     - 0.033 (fast_hot)
      - dB
-     - 
+     -
    * - phase error at 868 MHz, best code
-     - 0.60 (slow_hot)
-     - 1.09
-     - 2.38 (fast_hot)
+     - 0.64 (slow_hot)
+     - 1.12
+     - 2.41 (fast_hot)
      - deg
-     - 
+     -
    * - phase error at 868 MHz, code 8
-     - 0.08 (slow_hot)
-     - 0.37
-     - 0.85 (fast_hot)
+     - 0.04 (slow_hot)
+     - 0.40
+     - 0.88 (fast_hot)
      - deg
-     - 
+     -
    * - gain at 915 MHz, code 8
-     - 3.23 (slow_hot)
-     - 4.56
-     - 4.87 (slow_cold)
+     - 3.32 (slow_hot)
+     - 4.66
+     - 4.96 (slow_cold)
      - dB
-     - 
+     -
    * - imbalance at 915 MHz, best code
-     - 0.002 (slow_cold)
-     - 0.011
-     - 0.019 (fast_hot)
+     - 0.002 (slow_hot)
+     - 0.015
+     - 0.016 (fast_hot)
      - dB
-     - 
+     -
    * - phase error at 915 MHz, best code
-     - 0.34 (slow_hot)
-     - 0.94
-     - 2.21 (fast_hot)
+     - 0.38 (slow_hot)
+     - 0.97
+     - 2.25 (fast_hot)
      - deg
-     - 
+     -
    * - phase error at 915 MHz, code 8
-     - 0.23 (tt)
-     - 0.23
-     - 0.71 (fast_hot)
+     - 0.26 (tt)
+     - 0.26
+     - 0.74 (fast_hot)
      - deg
      -
 
@@ -1047,48 +1068,46 @@ and is about twice as wide in power saving.
      - mean (deg)
      - sigma (deg)
      - worst (deg)
-   * - power saving, best code 5 to 11
+   * - power saving, best code 4 to 11
      - 100
-     - +0.05
-     - 0.78
-     - -2.05
-   * - normal mode, best code 4 to 10
+     - +0.17
+     - 0.79
+     - +1.86
+   * - normal mode, best code 5 to 10
      - 100
-     - -0.28
-     - 0.33
-     - -1.21
+     - -0.21
+     - 0.35
+     - -0.95
 
 The signed phase error at the best code is distributed as follows (samples a 0.25 deg bin).
 
 Power saving::
 
-     -2.25 ..   -2.00     1  ###
-     -2.00 ..   -1.75     0  
      -1.75 ..   -1.50     1  ###
-     -1.50 ..   -1.25     2  ######
-     -1.25 ..   -1.00     4  ###########
-     -1.00 ..   -0.75     7  ###################
-     -0.75 ..   -0.50    11  ##############################
-     -0.50 ..   -0.25    12  ################################
-     -0.25 ..   +0.00    10  ###########################
-     +0.00 ..   +0.25    11  ##############################
-     +0.25 ..   +0.50    15  ########################################
-     +0.50 ..   +0.75     6  ################
-     +0.75 ..   +1.00     9  ########################
-     +1.00 ..   +1.25     4  ###########
-     +1.25 ..   +1.50     4  ###########
-     +1.50 ..   +1.75     2  ######
-     +1.75 ..   +2.00     1  ###
+     -1.50 ..   -1.25     2  #####
+     -1.25 ..   -1.00     5  #############
+     -1.00 ..   -0.75     4  ##########
+     -0.75 ..   -0.50     8  ####################
+     -0.50 ..   -0.25    14  ###################################
+     -0.25 ..   +0.00     7  ##################
+     +0.00 ..   +0.25    16  ########################################
+     +0.25 ..   +0.50    11  ############################
+     +0.50 ..   +0.75     6  ###############
+     +0.75 ..   +1.00    11  ############################
+     +1.00 ..   +1.25     6  ###############
+     +1.25 ..   +1.50     2  #####
+     +1.50 ..   +1.75     5  #############
+     +1.75 ..   +2.00     2  #####
 
 Normal mode::
 
-     -1.25 ..   -1.00     2  ###
-     -1.00 ..   -0.75     4  ######
-     -0.75 ..   -0.50    21  ################################
-     -0.50 ..   -0.25    27  ########################################
-     -0.25 ..   +0.00    27  ########################################
-     +0.00 ..   +0.25    13  ####################
-     +0.25 ..   +0.50     6  #########
+     -1.00 ..   -0.75     6  ##########
+     -0.75 ..   -0.50    14  ######################
+     -0.50 ..   -0.25    25  #######################################
+     -0.25 ..   +0.00    26  ########################################
+     +0.00 ..   +0.25    18  ############################
+     +0.25 ..   +0.50    10  ################
+     +0.50 ..   +0.75     1  ##
 
 Own rows lp_phase_yield and phase_yield (share within 4 deg, at least 0.99) judge the same 100
 samples in CI.
@@ -1115,37 +1134,37 @@ tt, 1.8 V, extracted, each sample's code was found at 27 C and kept at -40 and 8
      - normal mode, -40 C
      - normal mode, 85 C
    * - samples over 0.2 dB
-     - 10
+     - 4
+     - 1
      - 0
-     - 3
      - 0
    * - imbalance, mean and sigma (dB)
-     - -0.066, 0.094
-     - +0.019, 0.063
-     - -0.028, 0.081
-     - +0.033, 0.060
+     - -0.047, 0.088
+     - +0.042, 0.068
+     - -0.032, 0.067
+     - +0.032, 0.063
    * - worst imbalance (dB)
-     - -0.324
-     - +0.184
-     - -0.231
+     - -0.282
+     - +0.214
+     - -0.184
      - +0.167
    * - worst phase error (deg)
-     - +2.50
-     - +2.44
-     - +1.00
+     - +2.25
+     - +2.68
+     - +0.89
      - +1.11
    * - samples whose best code differs
-     - 42
-     - 15
-     - 28
-     - 19
+     - 38
+     - 29
+     - 20
+     - 25
 
-A code found at 27 C holds 0.2 dB up to 85 C in every sample, but cooling to -40 C leaves more in
-10 of 100 samples in power saving and 3 in normal mode. The best code never moves by more than two
-steps over the range. The radio therefore finds the code after power-up and finds it again when
-the die has cooled well below the temperature of the last search. The run covers the two ends of
-the range only, not the steps between. Found at its own temperature the
-code leaves at most 0.125 dB in every sample, mode and temperature.
+In normal mode a code found at 27 C holds 0.2 dB at -40 and at 85 C in every sample. In power
+saving it leaves more in 4 of 100 samples at -40 C and in 1 at 85 C. The best code never moves by
+more than one step over the range. The radio therefore finds the code after power-up and finds it
+again when the die temperature has moved far from that of the last search, above all in power
+saving. The run covers the two ends of the range only, not the steps between. Found at its own
+temperature the code leaves at most 0.132 dB in every sample, mode and temperature.
 
 Mixer interface
 ---------------
@@ -1159,9 +1178,9 @@ The input is AC-coupled, so the LNA's DC level does not reach the splitting OTAs
 runs the tran433, trim and headroom testbenches with the source's DC 0.5 V below and 0.65 V above
 vcm at both ends of the vcm range, at slow_cold and at the cold skewed crossings, in both modes, and
 every row holds with the same figures at both offsets (offsets run, extracted). The closest to its
-limit is the vcm margin, 57.6 mV at sf_cold_1v62 with vcm at 0.98 V, against 50 mV; the phase
-error at the best code is at most 1.39 deg there, in power saving (doc/corners.rst, Input offset at
-the ends of the vcm range).
+limit is the vcm margin, 57.6 mV at sf_cold_1v62 with vcm at 0.98 V, against 50 mV. The phase
+error at the best code is at most 1.38 deg there, in power saving (Corners and crossings, Input
+offset at the ends of the vcm range).
 
 The interface testbench (bench/interface.sp, run by ``make interface``) drives two copies of the
 extracted core from the same source. One drives the port of the row testbenches directly, with its
@@ -1205,18 +1224,18 @@ from a 10 um square upwards and then bisects ten times.
    * - on-resistance of one mixer switch (ohm)
      - 102
      - 121
-     - 173
+     - 172
      - 103
    * - gain, DC-coupled port, switches off (dB)
-     - 5.749
-     - 6.171
-     - 5.789
-     - 5.696
+     - 5.850
+     - 6.270
+     - 5.886
+     - 5.802
    * - gain, AC-coupled through 110 x 110 um, switches on (dB)
-     - 5.675
-     - 6.091
-     - 5.697
-     - 5.628
+     - 5.777
+     - 6.190
+     - 5.793
+     - 5.734
    * - coupling capacitance of 110 x 110 um (pF)
      - 24.3
      - 27.1
@@ -1230,11 +1249,11 @@ from a 10 um square upwards and then bisects ten times.
    * - smallest coupling capacitance for 0.1 dB (pF)
      - 14.7
      - 18.2
-     - 22.9
+     - 23.0
      - 11.9
    * - its side (um)
-     - 85.6
-     - 90.0
+     - 85.7
+     - 90.1
      - 101.2
      - 81.6
    * - gain loss with 1000 x 1000 um coupling capacitors (dB)
@@ -1243,12 +1262,11 @@ from a 10 um square upwards and then bisects ten times.
      - 0.053
      - 0.031
 
-All figures are from the interface run on the extracted core with the input coupling, the hold
-switches and the neutralising capacitors. The slow_hot corner needs the most
+All figures are from the interface run on the extracted core. The slow_hot corner needs the most
 capacitance, because its switches have the highest on-resistance and take 0.05 dB of the 0.1 dB
 even with very large coupling capacitors. A coupling capacitor of 110 x 110 um (cap_mim_m3_1)
 keeps the gain within 0.1 dB at every corner, and its own row (coupling_loss in
-bench/interface.toml) holds it there. The two capacitors take 24200 um2, more than twice the area of
+bench/interface.toml) holds it there. The two capacitors take 24200 um2, nearly twice the area of
 the core, and belong to the mixer.
 
 Plots
@@ -1259,9 +1277,8 @@ tt,slow_cold,slow_hot,fast_hot -j 2 --out build/plots`` on the extracted core (t
 draws the pictures below from its run folders. The ac testbench writes its response with wrdata,
 and the trim testbench prints the imbalance at every code. The layout picture is drawn from
 build/layout/balun_core.gds with KLayout's Python module and the PDK's layer colours. The pictures
-were drawn on the present core, with the input coupling, the hold switches and the neutralising
-capacitors; the stacked coupling capacitor is the large square at the top left of the layout
-picture, and the vbn MIM over the vcm_load decap the one at the top right.
+were drawn on the present core. The stacked coupling capacitor is the large rectangle at the top
+left of the layout picture, and the vbn MIM the square beside it.
 
 .. figure:: plots/response.png
    :alt: differential gain and phase error against frequency at the four corners
@@ -1286,18 +1303,22 @@ layout/balun_core.tcl draws the core in Magic from the PDK's device generators. 
 up, the core holds the tail group (the splitting tails' units interleaved, the load tails, both
 trim DACs and the bias tree's copy device in one common-centroid group, then the steering switches,
 the bias reference and the mode switches in one row, with the inverters and the bias mirror below),
-the four lvt pairs in ABBA units with the two hold switches beside them, the four pfet mirrors in one
-n-well, R_b, and the vcm filters' MOS decaps with the input coupling capacitor over the vcm_split
-decaps and the vbn MIM over the vcm_load decap. The coupling capacitor is two 45 x 45 um MIMs
-stacked on one footprint (metal 3 and metal 5 plates on in, a shared metal 4 plate on in_g), over
-the vcm_split filter, which feeds both splitting OTAs alike. The bias reference and its power-saving half are one ten-finger
-device with the fingers in the order ABBAABBAAB, and their cascodes share a second one in the same
-order. outp runs on the left half and outn on the right as mirror images. vdd and vss rise on
-metal 3 at both sides, and a p-tap ring surrounds the core. The ports are labelled on metal in the
-top cell: in, trim3..trim0, en, lp, iref, vdd and vss at the bottom edge, outp and outn at the left
-and right edges, and vcm at the top. The inner nets in_g, vcm_split and vcm_load are labelled, so
-testbenches can probe them in the extracted netlist. The core measures 97.42 x 118.37 um. The core passes DRC (the PDK's KLayout deck and Magic's
-rules) and LVS in signoff/balun_core.toml.
+the four lvt pairs in ABBA units with the two hold switches beside them, the four pfet mirrors in
+one n-well, R_b and vcm_split's filter resistor in two rows, and the vcm filters' MOS decaps in four
+rows of three (nine on vcm_split, two on vcm_in and one on vcm_load). The input coupling capacitor
+lies over the left two columns of decaps and the vbn MIM over the right column. The coupling
+capacitor is two 45 x 57.5 um MIMs stacked on one footprint (metal 3 and metal 5 plates on in, a
+shared metal 4 plate on in_g). Met2 shields on vss cover the decaps under it between their contact
+tracks, to keep the in pin's plate from coupling into vcm_split. vcm_in's filter resistor
+stands at the left edge of the decaps and vcm_load's at the right. The bias reference and its
+power-saving half are one ten-finger device with the fingers in the order ABBAABBAAB, and their
+cascodes share a second one in the same order. outp runs on the left half and outn on the right as
+mirror images. vdd and vss rise on metal 3 at both sides, and a p-tap ring surrounds the core. The
+ports are labelled on metal in the top cell: in, trim3..trim0, en, lp, iref, vdd and vss at the
+bottom edge, outp and outn at the left and right edges, and vcm at the top. The inner nets in_g,
+vcm_in, vcm_split and vcm_load are labelled, so testbenches can probe them in the extracted netlist.
+The core measures 97.42 x 132.47 um. It passes DRC (the PDK's KLayout deck and Magic's rules) and
+LVS in signoff/balun_core.toml.
 
 Real-number model
 -----------------
@@ -1351,43 +1372,43 @@ factor v(in_g)/v(in).
      - slow_hot
      - fast_hot
    * - differential gain at 433 MHz, model (dB)
-     - 5.824
-     - 6.319
-     - 5.893
-     - 5.701
+     - 5.873
+     - 6.365
+     - 5.937
+     - 5.754
    * - differential gain at 433 MHz, extracted (dB)
-     - 5.751
-     - 6.173
-     - 5.791
-     - 5.698
+     - 5.852
+     - 6.272
+     - 5.887
+     - 5.804
    * - model less extracted, magnitude (dB), at most 0.3
-     - 0.073
-     - 0.146
-     - 0.102
-     - 0.003
+     - 0.021
+     - 0.093
+     - 0.049
+     - 0.050
    * - imbalance at code 8, model (dB)
      - -0.030
      - -0.185
      - -0.068
      - +0.024
    * - coupling factor v(in_g)/v(in), extracted (dB, deg)
-     - -0.237, +0.25
-     - -0.223, +0.21
-     - -0.216, +0.20
-     - -0.259, +0.31
+     - -0.189, +0.11
+     - -0.178, +0.10
+     - -0.172, +0.09
+     - -0.206, +0.14
    * - output pole, outp and outn, model (MHz)
      - 3278, 3281
-     - 2725, 2728
+     - 2726, 2728
      - 2362, 2364
      - 4059, 4063
 
-The figures come from the model testbench in the CI run (extracted core with the input coupling
-and the neutralising capacitors). The model has no lp or en input yet. The iip3 and trim-search
-runs below take their parameters from the model bench on the same core.
+The figures come from the model testbench in the model run, on the extracted core. The model has no
+lp or en input yet. The iip3 and trim-search runs below take their parameters from the model bench
+on the same core.
 
 Two records too long for CI run on the model. ``make iip3`` drives two tones at 432 and 434 MHz at
 tt, code 8, and fits the third-order products from 1 to 16 mV per tone (slopes of 1.001 and
-2.984). The input IP3 is 460 mV per tone (-6.8 dBV), a model figure whose large-signal curve is
+2.984). The input IP3 is 457 mV per tone (-6.8 dBV), a model figure whose large-signal curve is
 approximate: the model compresses through a tanh with a limit of 148 mV, and it does not follow
 the extracted core's gain expansion before compression (p1db testbench). ``make trim-search`` runs a search sequence that starts at
 code 8 and steps toward the sign change of the imbalance, at each corner's parameters, with no
@@ -1493,12 +1514,12 @@ the input in antiphase and two OTAs load the outputs. It differs in five ways.
 The published circuit runs from split rails, +-3.3 V for its 0.35 um SiGe BiCMOS version and
 +-0.5 V for its 90 nm CMOS version (Table 4.3 in chapter 4). A radio on SKY130 has one supply, so
 adagio-balun runs from vdd alone and takes a common-mode node, vcm, for the spare inputs and the
-load references. vcm reaches them through two RC filters,
-because the spare gates would otherwise return part of the input swing to the vcm pin.
+load references. vcm reaches them through RC filters (Block diagram), because the spare gates and
+the input's bias resistor would otherwise return part of the input swing to the vcm pin.
 
 The input pairs are nfet_01v8_lvt. At 1.62 V, slow and -40 C the window for vcm is bounded below
 by the pair's gate-source voltage plus the tail's saturation voltage and above by the mirror's
-diode, and with standard-threshold pairs it closes. With lvt pairs it is 0.814 to 1.137 V.
+diode, and with standard-threshold pairs it closes. With lvt pairs it is 0.814 to 1.136 V.
 
 The published design makes the load OTAs' transconductance twice the splitting OTAs' for unity
 gain into an open output (section 3.1), and biases the load OTAs at 2.2 to 4 times the splitting
@@ -1509,8 +1530,8 @@ side holds 6 dB of differential gain against the mixer's resistive port.
 
 The published balance is tuned by the load OTAs' analog bias currents. adagio-balun adds a 4-bit
 current-steering trim on one load tail, set from static pins, because mismatch sets the untrimmed
-balance. Without the trim, the 1000-sample run at slow_cold gives a sigma of 0.209 dB and a range
-of -0.874 to +0.556 dB for the imbalance at code 8, against the specification's 0.2 dB after trim.
+balance. Without the trim, the 1000-sample run at slow_cold gives a sigma of 0.208 dB and a range
+of -0.802 to +0.516 dB for the imbalance at code 8, against the specification's 0.2 dB after trim.
 With it, every sample lies within the reach of codes 0 and 15.
 
 The published circuit is balanced by its bias currents alone (item 5.1.4 of the thesis's conclusions). In
@@ -1524,10 +1545,9 @@ Runs
 ----
 
 Every figure on this page names one of these runs. All of them simulate the netlist that signoff
-extracts from build/layout/balun_core.gds (capacitance only) unless a row says otherwise.
-Every run in the table was made on 2026-12-24 on the same circuit and layout sources as the CI run,
-the core with the input coupling, the hold switches and the neutralising capacitors. Where a
-figure of an earlier core is quoted for comparison, the text says so.
+extracts from build/layout/balun_core.gds (capacitance only) unless a row says otherwise. Every run
+in the table was made on 2026-12-25 on the present circuit, layout and testbench sources: the core
+with the input coupling biased from vcm_in, the hold switches and the neutralising capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -1557,7 +1577,8 @@ figure of an earlier core is quoted for comparison, the text says so.
    * - plots run
      - ``make plots``, which runs doc/plots.py
    * - model run
-     - ``signoff sim signoff/balun.toml model --corner CORNER -j 1`` at each of the four corners, and ``make iip3`` and ``make trim-search`` on the model
+     - ``signoff sim signoff/balun.toml model --corner tt,slow_cold,slow_hot,fast_hot -j 3 --out
+       build/model``, and ``make iip3`` and ``make trim-search`` on the model
    * - logic run
      - ``signoff sim signoff/balun.toml logic``
    * - flow run
@@ -1565,7 +1586,7 @@ figure of an earlier core is quoted for comparison, the text says so.
    * - 1000-sample run
      - ``make mc``, recorded in the corners page (Mismatch at slow_cold)
    * - band run
-     - ``signoff sim signoff/balun.toml band --corner tt,slow_cold,slow_hot,fast_hot -j 4``, the
+     - ``signoff sim signoff/balun.toml band --corner tt,slow_cold,slow_hot,fast_hot -j 3``, the
        band rows' bench, which the CI run also runs
    * - phase-yield run
      - ``make phase-yield``, which runs ``signoff sim signoff/balun.toml phase_yield --corner

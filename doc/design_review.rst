@@ -6,11 +6,9 @@ R10 came from that review and were fixed in the plan before the first circuit wa
 from a second reading of the plan and the specification, and S1 to S10 from a review of the built
 schematic and of the plan for the drawn core, the model, the logic and the flow. T1 to T5 and the
 findings listed after the table came from a review of the drawn core and of the plan for the modes,
-bands and views. Each finding is
-kept here with the test or run that covers it. Figures are from ngspice on the extracted core, in
-the extracted corner run that the README names, except where an entry says schematic or names its
-own command. Single-bench runs are written as ``signoff sim signoff/balun.toml BENCH --corner
-CORNER``.
+bands and views. Each finding is kept here with the test or run that covers it. Figures are from
+ngspice on the extracted core, in the extracted corner run that the README names, except where an
+entry says schematic or names its own run.
 
 Findings
 --------
@@ -31,12 +29,13 @@ Findings
      - Every overdrive is budgeted at slow_cold, and vcm is 0.95 V at every corner. The design now
        uses pfet mirrors of 70/0.2, whose lower threshold leaves the mirror diode at 0.48 V at
        slow_cold.
-     - cm_headroom at slow_cold: 136 mV, window 0.81 to 1.14 V, swept on the schematic with its
-       fingers written singly, whose dc point the extracted core's matches within 0.02 mV. At
-       fast_hot the margin is 196 mV. In the crossings run (make crossings, doc/corners.rst)
-       every device stays saturated at all twelve crossings, the narrowest vcm margin being 88 mV
-       at sf_cold_1v62. With vcm at the ends of its range (0.92 and 0.98 V) the narrowest is
-       57.6 mV, at sf_cold_1v62 with vcm at 0.98 V.
+     - cm_headroom at slow_cold, where the row is judged: 136 mV, window 0.81 to 1.14 V, swept on
+       the schematic with its fingers written singly, whose dc point the extracted core's matches
+       within 0.02 mV. At the other corners the margin is 129 mV (slow_hot) to 196 mV (fast_hot).
+       In the crossings run (make crossings, doc/corners.rst) every device stays saturated at all
+       twelve crossings, the narrowest vcm margin being 88 mV at sf_cold_1v62. With vcm at the
+       ends of its range (0.92 and 0.98 V) the narrowest is 57.6 mV, at sf_cold_1v62 with vcm at
+       0.98 V.
    * - R2
      - A window judged by a 1 dB gain drop hid a tail in triode, because gm1 and gm3 fall
        together.
@@ -51,9 +50,9 @@ Findings
      - serious
      - Current steering. Every segment gate stays at vbn and an nfet pair steers its drain to the
        tail or to vdd.
-     - idd bench from a supply ramp: 2.253 mA at tt on the extracted core (2.262 and 2.246 mA at
+     - idd bench from a supply ramp: 2.249 mA at tt on the extracted core (2.258 and 2.242 mA at
        codes 0 and 15), and on the schematic a trimmed tail of 388 uA at code 8, 311 uA at code 0
-       and 455 uA at code 15. The trim bench reaches +1.54 and -1.13 dB at codes 0 and 15 at tt.
+       and 455 uA at code 15. The trim bench reaches +1.54 and -1.11 dB at codes 0 and 15 at tt.
    * - R4
      - The mismatch budget left out the pfet mirror ratio. At the first mirror size the sigma of
        the untrimmed imbalance was 0.36 dB and a 100-sample yield could read below 95 %.
@@ -61,16 +60,16 @@ Findings
      - Mirrors sized for match and the trim made wide enough. The mirrors are 70/0.2 (14 um2), less
        area than planned, to keep the mirror pole near 2.5 GHz for the phase error (D1 below).
      - trim_yield and trim_bracket at slow_cold: 1.00 of 100 samples each. The untrimmed
-       imbalance has a sigma of 0.189 dB at slow_cold (extracted corner run) against a trim
-       reach of +1.43 and -1.31 dB on the extracted core. In the 1000-sample run on the extracted
-       core (make mc, doc/corners.rst) every sample is trimmable and the sigma is 0.209 dB.
+       imbalance has a sigma of 0.207 dB at slow_cold (extracted corner run) against a trim
+       reach of +1.44 and -1.31 dB on the extracted core. In the 1000-sample run on the extracted
+       core (make mc, doc/corners.rst) every sample is trimmable and the sigma is 0.208 dB.
    * - R5
      - One length could not serve both the output conductance and the bandwidth, so gain_typical
        or bandwidth failed.
      - serious
      - Lengths of 0.35 um (pairs), 0.2 um (mirrors) and 0.5 um (tails), and the gain centred by the
        load pair's width (80/0.35 against 50/0.35 for the splitting pair).
-     - gain_typical 6.04 dB at tt, gain 6.01 to 6.45 dB, bandwidth at least 1618 MHz at
+     - gain_typical 5.85 dB at tt, gain 5.80 to 6.27 dB, bandwidth at least 1556 MHz at
        slow_hot (extracted corner run).
    * - R6
      - The load OTA's inverting input and output are one net in the flat extracted core, so a
@@ -78,7 +77,7 @@ Findings
      - serious
      - Stability is a command bench on the schematic with Tian's probe, three loops in six .ac runs
        a corner, its nodes carrying the extracted core's wiring (S9).
-     - load_stability: at least 75.7 deg at slow_cold, with the trimmed side at code 15 the worst
+     - load_stability: at least 75.0 deg at slow_cold, with the trimmed side at code 15 the worst
        loop.
    * - R7
      - The systematic imbalance at code 8 could put the best code on the trim's narrow side.
@@ -86,7 +85,7 @@ Findings
      - The first trim run found outn above outp at code 8 (0.04 dB at tt, 0.20 dB at slow_cold),
        the opposite of the plan's sign, so the trimmed DAC moved to ota_load_p, where a lower code
        corrects it on the trim's wide side.
-     - imbalance_trimmed at most 0.067 dB, best code 7 or 8 at every corner (extracted corner
+     - imbalance_trimmed at most 0.062 dB, best code 7 or 8 at every corner (extracted corner
        run).
    * - R8
      - Codes 0 and 15 run inside a sample keep that sample's mismatch, so the yield read 1.00
@@ -94,18 +93,18 @@ Findings
      - moderate
      - The yield bench runs code 8 with the sample's mismatch and codes 0 and 15 in a second deck
        whose header turns mismatch off, all in .ac at 433 MHz.
-     - yield bench. The nominal code 0 and 15 figures are constant over the samples. Without
-       mismatch (``signoff sim signoff/balun.toml yield --corner slow_cold --samples 0``) the .ac
-       imbalance at codes 8, 0 and 15 is -0.191, +1.440 and -1.330 dB against -0.191, +1.443 and
-       -1.332 dB from the transients.
+     - yield bench. The nominal code 0 and 15 figures are constant over the samples. At
+       slow_cold the second deck's .ac imbalance at codes 0 and 15 is +1.440 and -1.307 dB, against
+       +1.442 and -1.308 dB from the trim bench's transients.
    * - R9
      - Benched alone, ota_load carried 300 uA instead of its 375 uA in the core, and the formula
        was 0.86 dB off.
      - moderate
      - The formula's OTA benches put ota_load on a trim_dac at code 8 and feed both OTAs from a
        bias_tree with the core's vbn decap.
-     - gain_formula 0.011 dB at tt. It is 0.48, 0.23 and 0.09 dB at slow_cold, slow_hot and
-       fast_hot, corners that the row does not judge, because of D2 below.
+     - gain_formula 0.197 dB at tt, read from the in pin (U1 below). It is 0.294, 0.057 and
+       0.343 dB at slow_cold, slow_hot and fast_hot, corners that the row does not judge (D2
+       below).
    * - R10
      - No CPU budget for CI.
      - moderate
@@ -121,14 +120,16 @@ Findings
      - serious
      - The fixture drives vcm from 10 kohm, the largest source impedance allowed, with a
        ground-referred signal, and its noise is in the noise bench. In the core, vcm reaches the
-       spare gates and the load references through separate RC filters, and the spare-gate node
-       carries 10 pF of MOS decap. With the filters removed and 10 kohm behind vcm, the gain at tt
-       falls from 6.02 to 2.97 dB, the phase error rises from 0.84 to 11.2 deg and the imbalance
-       reaches 7.3 dB (tran433 on the schematic). The same copy moves by 3.13 dB and 10.5 deg
-       between an ideal vcm and 10 kohm (vcm bench). Both come from ``make vcm-filters``, which
-       runs the two benches on a patched copy of the schematic.
-     - vcm_phase and vcm_gain (own rows): the output phase moves by at most 0.0082 deg and the gain
-       by 0.00002 dB between an ideal vcm and 10 kohm, both at fast_hot. noise includes the 10 kohm
+       load references through their own RC filter and the spare gates through two in series,
+       the second into about 15 pF of MOS decap (V1 of the fourth round). With the filters
+       removed and 10 kohm behind vcm, the gain at tt falls from 5.87 to 2.83 dB, the phase error
+       rises from 0.58 to 19.4 deg and the imbalance reaches 6.9 dB (tran433 on the schematic).
+       The same copy moves by 3.09 dB and 19.9 deg between an ideal vcm and 10 kohm (vcm bench).
+       The figures without the filters come from ``make vcm-filters``, which runs the two benches
+       on a patched copy of the schematic, and those with them from the same benches on the
+       schematic.
+     - vcm_phase and vcm_gain (own rows): the output phase moves by at most 0.057 deg and the gain
+       by 0.00006 dB between an ideal vcm and 10 kohm, both at fast_hot. noise includes the 10 kohm
        source.
    * - S1
      - At slow_cold the outputs sit at 0.915 V, so an 8/0.15 nfet_01v8 mixer switch with its gate
@@ -140,9 +141,9 @@ Findings
        common-mode levels at each corner and the coupling capacitance that keeps the gain within
        0.1 dB, shown by an interface bench with the switches on at slow_cold.
      - ``make interface`` (bench/interface.sp on the extracted core, switches on): at slow_cold
-       the gain at 433 MHz is 6.171 dB into the row testbenches' port and 6.091 dB through two
+       the gain at 433 MHz is 6.270 dB into the row testbenches' port and 6.190 dB through two
        110 x 110 um MIM coupling capacitors. The smallest coupling capacitance that keeps the gain
-       within 0.1 dB is 18.2 pF at slow_cold and 22.9 pF at slow_hot. The datasheet gives these
+       within 0.1 dB is 18.2 pF at slow_cold and 23.0 pF at slow_hot. The datasheet gives these
        and both common-mode levels at each corner. The fixture's switches take their sources from
        an IF node of the bench, not from the vcm pin.
    * - S2
@@ -155,16 +156,16 @@ Findings
      - serious
      - D2 below is corrected. The current follows the distance from the mirror diode (vdd less the
        pfet's VSG) to the output, which the load OTA holds near vcm, and that distance runs from
-       -0.44 V to +0.15 V over the corners. Three resizings of ota_split were tried, and none cut
+       -0.44 V to +0.16 V over the corners. Three resizings of ota_split were tried, and none cut
        the current by more than 6 % at slow_cold (Design failures, Systematic output current of
        the splitting OTA), so the sizes stay. The model's block benches must take each OTA's
        operating point from the core.
      - The formula bench prints the sink current of both splitting OTAs, the pair and mirror
-       ratios and the diode voltage at every corner. gain_formula is 0.011 dB at tt, where it is
-       judged, and 0.48, 0.23 and 0.09 dB at slow_cold, slow_hot and fast_hot. The model's
+       ratios and the diode voltage at every corner. gain_formula is 0.197 dB at tt, where it is
+       judged, and 0.294, 0.057 and 0.343 dB at slow_cold, slow_hot and fast_hot. The model's
        half-circuit bench holds both OTAs on one output node and prints the same current (74.5 uA
-       sunk at slow_cold, 27.2 uA sourced at fast_hot), and model_agreement is 0.090 dB at
-       slow_cold (model bench on the extracted core, CI run).
+       sunk at slow_cold, 27.2 uA sourced at fast_hot), and model_agreement is 0.093 dB at
+       slow_cold (model run).
    * - S3
      - A tran433 waveform cut on a row boundary at 19.9 ns instead of 30 ns was read with exit 0
        and the same figures, because four whole periods remained after the fit start.
@@ -187,9 +188,9 @@ Findings
        half circuits now share the load OTAs' filtered reference as in the core (it takes 0.24 mS
        of common-mode admittance from each side at tt), and the whole load admittance follows the
        tail current.
-     - model_agreement is 0.022, 0.090, 0.039 and 0.046 dB at tt, slow_cold, slow_hot and
-       fast_hot (model bench on the extracted core, CI run). The model's imbalance follows the extracted
-       trim run within 0.061 dB at every code at tt.
+     - model_agreement is 0.021, 0.093, 0.049 and 0.050 dB at tt, slow_cold, slow_hot and
+       fast_hot (model run). The model's imbalance follows the extracted trim run within 0.084 dB
+       at every code at tt.
    * - S5
      - Once the core is drawn, every bench simulates the netlist extracted from the GDS, so a fault
        that patches spice/balun_core.spice alone moves no figure and the faults check fails.
@@ -235,7 +236,7 @@ Findings
        inverting input, built from the blocks of spice/. The script adds the extracted wiring
        capacitance of the outputs, the mirror nodes and the tails, read from $SIGNOFF_NETLIST by
        measure/wiring.py, as capacitors to ground on the same nodes.
-     - load_stability on the drawn core: at least 75.7 deg, at slow_cold (extracted corner run).
+     - load_stability on the drawn core: at least 75.0 deg, at slow_cold (extracted corner run).
    * - S10
      - The phase_error row judges code 8 alone, while the trim leaves each part at its best code.
        At slow_hot code 0 gives 3.66 deg against 1.27 deg at code 8 (trim bench).
@@ -243,19 +244,20 @@ Findings
      - An own row, phase_error_trimmed, holds the phase error at the best code of each corner's
        trim search to 4 deg at every corner. The trim bench also prints the phase error at codes 0
        and 15.
-     - phase_error_trimmed: at most 1.82 deg, at slow_cold with best code 7. Code 0 gives up to
-       4.46 deg (slow_hot), over the 4 deg that binds the best code only, and code 15 at most
-       0.24 deg.
+     - phase_error_trimmed: at most 0.56 deg, at fast_hot with best code 8. Code 0 gives up to
+       3.01 deg (slow_cold) and code 15 up to 2.19 deg (slow_hot). In power saving code 0 gives
+       up to 5.12 deg (slow_cold), over the 4 deg that binds the best code only.
    * - T1
      - Normal mode at 868 and 915 MHz: the phase error grows faster than the frequency (about
        3.7 to 3.9 deg at code 8 at 915 MHz at the slow corners) and the trim adds to it, so the
        best-code phase at 915 MHz would read about 4.3 deg at slow_cold against 4 deg.
      - serious
      - The band rows carry their own phase limit of 6 deg at 868 and 915 MHz and 4 deg at 315 MHz.
-       Cutting the phase error at the tail node is the next stage's design goal.
-     - Next stage: the band rows and their bench are not built yet. The tail-node cause also sets
-       the power-saving phase error (Design failures, Power-saving phase error at the best code
-       near its limit).
+       The neutralising capacitors (D4) cut the phase error at the tail node, which also sets the
+       power-saving phase error (Design failures, Power-saving phase error at the best code near
+       its limit).
+     - band_phase_error_trimmed: at most 1.31 deg at 868 MHz and 1.33 deg at 915 MHz, both at
+       fast_hot (band run).
    * - T2
      - CI: band transients, the model at four bands and two modes, trim in power saving and wake
        benches of several microseconds at a 10 ps step would bring a whole run to 20 to 36
@@ -263,8 +265,7 @@ Findings
      - serious
      - The wake and mode-change benches run at a 36 ps maximum step, with 1.4 us off before the
        wake, in CI at tt and slow_cold only, and at the four corners as make modes. Band figures
-       will come from one .ac sweep a code, and the model from four bands in normal mode and one in
-       power saving (next stage).
+       come from one .ac sweep a code (V3 of the fourth round).
      - The CI run (bash .ci/run on a fresh clone) took 901 s of wall time on 8 cores with every
        power-saving row, the off, wake and mode-change rows and six faults. The wake bench costs
        about 270 s and the mode bench about 230 s of CPU a corner on the extracted core. The model
@@ -275,9 +276,9 @@ Findings
      - serious
      - The radio must turn iref off with en. The off and wake benches draw iref from vdd, gated by
        en, so off_current counts it. The datasheet states the current that flows if iref stays on.
-     - off_current: at most 0.13 uA (fast_hot, extracted corner run). With iref left on the off bench reads
-       50.0 uA and the pin sits at 19 to 29 mV. The missing off switch is a planted fault that
-       off_current catches (3.7 to 5.0 uA).
+     - off_current: at most 0.13 uA (fast_hot, extracted corner run). With iref left on the off
+       bench reads 50.0 to 50.1 uA and the pin sits at 19 to 29 mV. The missing off switch is a
+       planted fault that off_current catches (3.7 to 5.0 uA).
    * - T4
      - trim_reg with rst_n low from time zero in a two-state simulator sees no negedge, so trim
        reads 4'b0000 and lp 0 until the first clock edge; a datasheet entry read that way would
@@ -340,24 +341,29 @@ phase across bands, modes and mismatch.
      - With C_c and R_b between the pin and the gates, the formula's and the model's benches still
        drove the gates directly, so gain_formula and model_agreement would compare unlike things.
      - serious
-     - The formula bench reads its 10 MHz gain at in_g and prints the pin's figure beside it. The
-       model takes the coupling factor v(in_g)/v(in) at 433 MHz from an .ac of the core at its
-       corner and applies it to its input.
-     - gain_formula: 0.279 dB at tt (CI run and extracted corner run; 0.246 dB on the schematic),
-       with the pin's figure 5.01 dB against 5.57 dB at in_g. model_agreement: 0.005 to 0.130 dB at
-       the four corners (model run), with coupling factors of -0.18 to -0.23 dB and +0.19 to +0.31
-       deg. tests/test_model.py checks that the factor moves the model's gain and phase by its own
-       magnitude and angle.
+     - The formula bench reads the 10 MHz gain from the in pin, with vcm through 10 kohm and from
+       an ideal source, and judges the larger error. It fits from 700 ns and prints the readings
+       at in_g and across v(in_g) - v(vcm_split) beside the pin's. The model takes the coupling
+       factor v(in_g)/v(in) at 433 MHz from an .ac of the core at its corner and applies it to its
+       input.
+     - gain_formula: 0.197 dB at tt, the pin reading 5.653 and 5.654 dB (10 kohm and ideal vcm)
+       against the formula's 5.849 dB, in_g 5.958 and 5.943 dB and the reading across 5.949 dB
+       (extracted corner run). It is 0.158 dB on the schematic, and the same within 0.002 dB for
+       vcm sources of 0.3, 1 and 3 kohm (Design failures, Formula gain read across the coupling).
+       model_agreement: 0.021 to 0.093 dB at the four corners (model run), with coupling factors
+       of -0.17 to -0.21 dB and +0.09 to +0.14 deg. tests/test_model.py checks that the factor
+       moves the model's gain and phase by its own magnitude and angle.
    * - U2
      - The LNA's turn-on step settles through R_b into vcm_split with a slow pole of about 0.5 us,
        so a balun woken with the LNA reads its own settling, and the vcm pin dips.
      - serious
-     - The datasheet gives the power-up sequence (vdd, vcm, register reset, LNA bias, then en with
-       iref) and the vcm pin's dip. Own row lna_settle_time, from its own testbench with en low and
-       no tone.
-     - lna_settle_time: 1.93 us at tt and 2.11 us at slow_cold (1.71 to 2.20 us at the four
-       corners) against 3 us; the vcm pin dips 99 to 161 mV from 10 kohm (extracted corner run).
-       Datasheet, Power-up sequence.
+     - R_b returns to vcm_in, which feeds vcm_split through a filter of the same time constant,
+       so in_g and vcm_split settle together (V1 below). The datasheet gives the power-up sequence
+       (vdd, vcm, register reset, LNA bias, then en with iref) and the vcm pin's dip. Own row
+       lna_settle_time, from its own testbench with en low and no tone.
+     - lna_settle_time: 1.30 us at tt and 1.88 us at slow_cold (1.30 to 2.11 us at the four
+       corners) against 3 us, with in_g ending within 0.047 mV of vcm_split. The vcm pin dips 78
+       to 131 mV from 10 kohm (extracted corner run). Datasheet, Power-up sequence.
    * - U3
      - With the coupling, the wake bench raised en before in_g and the mixer's coupling capacitors
        had settled, and the settle measure accepted a record that still drifted.
@@ -365,9 +371,9 @@ phase across bands, modes and mismatch.
      - The wake bench starts from the operating point with en low. The wake and mode benches print
        v(in_g) - v(vcm_split) at the edge and at the end and fail above 0.4 mV. The settle measure
        refuses a record whose settled windows still drift.
-     - wake_time: 0.132 us at tt and 0.136 us at slow_cold, in_g close to vcm_split at
-       every corner (modes run, at most 0.152 mV). tests/test_measure_settle.py: a 500 ns settling cut 1.4 us after
-       the edge fails as still drifting. The wake record is half as long as before.
+     - wake_time: 0.132 us at tt and 0.141 us at slow_cold, in_g within 0.056 mV of vcm_split at
+       every corner (modes run). tests/test_measure_settle.py: a 500 ns settling cut 1.4 us after
+       the edge fails as still drifting.
    * - U4
      - CI: the stage's benches could take the whole run past 20 minutes.
      - serious
@@ -379,11 +385,17 @@ phase across bands, modes and mismatch.
      - The phase error moved 0.25 deg a millivolt of the LNA's DC offset (0.5 in power saving), and
        the datasheet asked for 2 mV, which no LNA holds.
      - serious
-     - The input is coupled on chip: C_c (two stacked 45 x 45 um MIMs, about 8 pF) to in_g and R_b
-       (res_high_po, 10.6 kohm) to vcm_split. The 2 mV requirement is gone.
-     - lna_dc_low_phase_error and lna_dc_high_phase_error: 0.018 deg at slow_cold with the
-       source's DC at 0.45 and 1.60 V, the same as at vcm (1.57 deg before the neutralising
-       capacitors); lna_dc_gain 6.17 dB (extracted corner run and CI run).
+     - The input is coupled on chip. C_c (two stacked 45 x 57.5 um MIMs, about 10.4 pF) runs from
+       in to in_g, and R_b (res_high_po 0.35/18, about 19 kohm) from in_g to vcm_in. vcm_in is
+       filtered from the vcm pin by res_high_po 0.69/20 (about 10 kohm) into two MOS decaps (about
+       3.3 pF), and feeds vcm_split, the spare gates, through res_high_po 0.35/14.5 (about
+       15 kohm) into nine MOS decaps (about 15 pF), which matches the time constant of R_b into
+       C_c, so in_g and vcm_split move together when the LNA steps its DC or the gates take their
+       charge at wake, and vcm_split carries none of R_b's signal current. The 2 mV requirement is
+       gone.
+     - lna_dc_low_phase_error and lna_dc_high_phase_error: 0.023 deg at slow_cold with the
+       source's DC at 0.45 and 1.60 V, the same as at vcm, and lna_dc_gain 6.27 dB (extracted
+       corner run).
        ``make offsets``: every row holds at both offsets at the cold crossings in both modes. The
        planted fault with C_c bypassed reads 129.5 deg (lna_dc_high_phase_error at slow_cold,
        extracted, CI run).
@@ -397,9 +409,8 @@ phase across bands, modes and mismatch.
        about 15 fF) from in_g to outp and outn inject a common-mode current opposite to the one
        that the splitting pairs' tail nodes pass (Design failures, Systematic phase error, which
        also gives the runs of the phase trim's element that was weighed and not taken).
-     - lp_phase_yield 1.00 (100 of 100 samples within 4 deg, mean +0.05 deg, sigma 0.78 deg,
-       worst -2.05 deg) and phase_yield 1.00 (worst -1.21 deg), phase-yield run and CI run,
-       extracted. Before the capacitors the same samples gave 0.98, worst -4.26 deg.
+     - lp_phase_yield 1.00 (100 of 100 samples within 4 deg, mean +0.17 deg, sigma 0.79 deg,
+       worst +1.86 deg) and phase_yield 1.00 (worst -0.95 deg), phase-yield run, extracted.
    * - V3
      - Power saving at 868 and 915 MHz fell below 4.5 dB at slow_hot.
      - serious
@@ -408,8 +419,8 @@ phase across bands, modes and mismatch.
        and 315 MHz in power saving.
      - band_gain, band_imbalance_trimmed and band_phase_error_trimmed at 315, 868 and 915 MHz,
        lp_band_gain_315 and lp_band_phase_error_trimmed_315, met at the four locked corners (band
-       run and CI run, extracted): normal-mode gain 5.45 to 6.16 dB, best-code phase error at most
-       1.32 deg at 915 MHz. Power saving's 868 and 915 MHz gain at slow_hot, 3.62 and 3.23 dB, is
+       run, extracted): normal-mode gain 5.54 to 6.26 dB, best-code phase error at most 1.33 deg
+       at 915 MHz. Power saving's 868 and 915 MHz gain at slow_hot, 3.71 and 3.32 dB at code 8, is
        given for information (datasheet, Bands).
    * - V4
      - Off, the outputs floated on leakage and stepped by about 0.5 V at wake, which the mixer's
@@ -418,17 +429,17 @@ phase across bands, modes and mismatch.
      - Two pfet_01v8_lvt hold switches (1/0.35) tie outp and outn to vcm_load while en is low. The
        wake bench prints the mixer side's common-mode step, and own row off_output_level holds the
        off level.
-     - off_output_level: at most 0.51 mV (0.36 to 0.51 mV at the four corners, extracted corner
-       run); without the switches 442 mV at slow_cold and 483 mV at fast_hot, the planted fault that
-       the row catches (CI run). The
-       step that lasts to the end of the wake is 6.8 mV at tt and 26.5 mV at slow_cold. wake_cm_step
-       is unmet at 301.6 and 307.4 mV (CI run), from a 5 ns dip as the pfet mirrors wake, and stays on
-       signoff/pending after three attempts (Design failures, Common-mode dip at wake).
+     - off_output_level: 0.36 to 0.50 mV at the four corners (extracted corner run). Without the
+       switches it reads 442 mV at slow_cold and 483 mV at fast_hot, the planted fault that the row
+       catches (CI run). The step that lasts to the end of the wake is 7.1 mV at tt and 26.7 mV at
+       slow_cold. wake_cm_step is unmet at 301.3 and 307.3 mV at tt and slow_cold (modes run), from
+       a 5 ns dip as the pfet mirrors wake, and stays on signoff/pending after three attempts
+       (Design failures, Common-mode dip at wake).
    * - V5
      - A vcm reference that arrives with en gave a wake of 1.07 us and outputs at the rails.
      - moderate
      - The power-up sequence puts vcm before en, and the datasheet gives the figure.
-     - Late-vcm run at slow_cold: wake 1.87 us, outputs from 0.39 V, mixer common mode 426 mV off
+     - Late-vcm run at slow_cold: wake 2.22 us, outputs from 0.39 V, mixer common mode 399 mV off
        its start (datasheet, Power-up sequence).
 
 The fourth round's minor findings are covered as follows.
@@ -436,20 +447,41 @@ The fourth round's minor findings are covered as follows.
 - When the radio finds its trim code: the datasheet (Finding the trim code) says that it is found
   with the balun on, at the band, mode and temperature of use, and found again after power-up and
   after a large fall in temperature. The trim-drift run (``make trim-drift``, 100 mismatch samples
-  at tt, extracted) kept the code found at 27 C: at -40 C 10 samples in power saving and 3 in
-  normal mode leave more than 0.2 dB (worst -0.324 and -0.231 dB), at 85 C none do, and a code
-  found at its own temperature leaves at most 0.125 dB.
+  at tt, extracted) kept the code found at 27 C. At -40 C 4 samples in power saving and none in
+  normal mode leave more than 0.2 dB (worst -0.282 and -0.184 dB), at 85 C one in power saving
+  does (+0.214 dB), and a code found at its own temperature leaves at most 0.132 dB.
 - The vcm top at sf, 1.62 V, -40 C: ``make crossings`` runs every bench with vcm at 0.98 V at that
   crossing, where the narrowest headroom is 57.6 mV (crossings run, extracted, doc/corners.rst).
-- The largest code step: over the 100 mismatch samples of the phase_yield rows at slow_cold (CI
-  run, extracted), the largest step between adjacent codes is 0.296 dB in power saving and
-  0.281 dB in normal mode, so the trim leaves at most 0.148 dB; the imbalance at the best code is
-  at most 0.107 and 0.118 dB in those samples.
-- The off current at fast_hot: own row off_current reads 0.129 uA at fast_hot against 1 uA (CI
-  run, extracted).
-- The supply rejection: the ac bench prints it at every corner with no row, 35.25 to 36.27 dB in
-  normal mode and 34.12 to 35.04 dB in power saving at 433 MHz (CI run, extracted); the
+- The largest code step: over the 100 mismatch samples of the phase_yield rows at slow_cold
+  (phase-yield run, extracted), the largest step between adjacent codes is 0.310 dB in power
+  saving and 0.278 dB in normal mode, so the trim leaves at most 0.155 dB. The imbalance at the
+  best code is at most 0.141 and 0.103 dB in those samples.
+- The off current at fast_hot: own row off_current reads 0.130 uA at fast_hot against 1 uA
+  (extracted corner run).
+- The supply rejection: the ac bench prints it at every corner with no row, 35.52 to 36.55 dB in
+  normal mode and 34.38 to 35.32 dB in power saving at 433 MHz (extracted corner run). The
   datasheet gives the figures.
+
+Findings after the fourth round
+-------------------------------
+
+One finding came after the fourth round. The fault, the networks tried and the fix are described in
+Design failures, Formula gain read across the coupling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - W1
+     - Reading in_g, the formula bench hid that the in pin's gain missed by 0.95 dB at tt.
+     - serious
+     - R_b returns to vcm_in, matched to vcm_split's filter. The bench reads the pin.
+     - gain_formula 0.197 dB at tt (extracted corner run).
 
 Changes made while designing
 ----------------------------
@@ -461,11 +493,11 @@ node admittance of each splitting OTA makes its driven device carry more signal 
 coupled one, and because the driven device is on the mirror side in one OTA and on the output side
 in the other, the mirror's lag weighs differently on the two outputs. The fix is smaller tail units
 (16/0.5), a wider splitting pair (50/0.35), faster mirrors (70/0.2) and a 3 pF MIM decap on vbn.
-The phase error is at most 1.23 deg on the schematic and 1.56 deg on the extracted core (phase_error
-row, slow_hot, schematic and extracted corner runs). The extracted core's tails carry 74 to 84 fF
-of wiring, its outputs 66 fF and its mirror nodes 37 to 40 fF, so the claim that the error grows
-with that capacitance held in this run, against a reviewer's run that added capacitance to the
-tails and outputs alone and saw it fall.
+The phase error is at most 0.56 deg on the extracted core (phase_error row, fast_hot). The
+extracted core's tails carry 76 to 86 fF of wiring, its outputs 69 fF and its mirror nodes 37 to
+40 fF (stability bench). At tt the phase error is 0.58 deg on the schematic and 0.37 deg on the
+extracted core (tran433), so the wiring lowers it there, as a reviewer's run that added capacitance
+to the tails and outputs alone had found.
 
 D2. At slow_cold each splitting OTA's mirror diode sits at 0.481 V and its output at 0.916 V,
 0.44 V apart. The pair's output-side device, at the larger VDS, carries 1.144 times the current of
@@ -475,9 +507,8 @@ unbalances the load pair and lowers its conductance in the core. The sign revers
 diode sits above the output: at fast_hot (diode 1.122 V, output 0.967 V) each splitting OTA
 sources 27.2 uA. At tt it sinks 21.7 uA and at slow_hot 34.4 uA. The gain stays within its rows
 at every corner, but the formula's OTA benches hold each output at vcm and do not see the current,
-so the formula agrees only at tt. These figures come from the formula bench at each corner, and
-the output voltages from the ac bench. The first review measured 76.1 uA at slow_cold, when the
-schematic still had two-finger pairs and four-finger mirrors.
+and gain_formula is judged at tt alone. These figures come from the formula bench at each corner,
+and the output voltages from the ac bench.
 
 D3. The schematic's lvt pairs and pfet mirrors now have the eight fingers that the layout draws
 (two-finger units with the drain in the middle), because the kit's models give another current
@@ -528,8 +559,8 @@ transient ahead of the fit window (S3). The output common mode follows the corne
 The vcm-filter figures come from ``make vcm-filters`` (V1). The fixture's switches take their
 sources from an IF node of the bench. bench/block_trim_dac.sp and bench/block_bias_tree.sp are run
 by ``make crossings`` and ``make blocks`` (doc/corners.rst). The supply current does change with
-the code, from 2.262 mA at code 0 to 2.246 mA at code 15 at tt (0.7 %, idd bench), because a
+the code, from 2.258 mA at code 0 to 2.242 mA at code 15 at tt (0.7 %, idd bench), because a
 dumped segment runs at a higher VDS than a steered one. One trim step moves the imbalance by about
-0.18 dB at tt (+1.54 to -1.13 dB over 15 steps, trim bench). Every dummy sits on its own diffusion,
+0.18 dB at tt (+1.54 to -1.11 dB over 15 steps, trim bench). Every dummy sits on its own diffusion,
 and the strap between iref and vbn carries the metal-resistor marker, so LVS keeps the two nets
 apart. The two configurations run one after the other in CI, and the README gives the wall time.

@@ -301,7 +301,9 @@ in_g to vcm_split, so the signal gates and the spare gates share one dc level wh
 With the source's dc 0.5 V below and 0.65 V above vcm at slow_cold, tran433 on the schematic gives
 the same gain and phase error as with the source at vcm, and on the extracted core the lna_dc rows
 read 1.57 deg and 6.23 dB at slow_cold with the source's DC at 0.45 and 1.60 V, again the same as at
-vcm (extracted corner run). The datasheet's 2 mV requirement is gone.
+vcm (extracted corner run). The datasheet's 2 mV requirement is gone. C_c and R_b were later
+resized, and R_b now ties in_g to vcm_in, which also feeds vcm_split (Formula gain read across the
+coupling).
 
 Power-saving phase error at the best code near its limit
 --------------------------------------------------------
@@ -363,16 +365,70 @@ Formula gain read across the coupling
 -------------------------------------
 
 With the input coupled, the formula bench still read its 10 MHz gain from the in pin, and
-gain_formula gave 0.814 dB at tt against 0.3 dB (formula bench on the schematic at tt).
+gain_formula gave 0.814 dB at tt against 0.3 dB (formula bench on the schematic at tt). The bench
+was then moved to read the gain at in_g, and the circuit was left as it was. That hid the fault.
+Read from the pin again, with vcm from an ideal source and through 10 kohm, the extracted core gave
+0.949 and 0.875 dB at tt, and 0.45 and 0.36 dB at in_g. Across v(in_g) - v(vcm_split), the OTAs'
+own differential input, it read 0.10 dB above the formula.
 
-Cause: C_c and R_b form a high-pass whose skirt reaches 10 MHz, and the formula is the OTAs' gain
-from their gates, not the pin's.
+Cause: the coupling, not the OTAs. C_c (about 8 pF) and R_b (10.6 kohm to vcm_split) put 10 MHz on
+the high-pass skirt, whose corner lay at 3.1 to 4.4 MHz. R_b's signal current also flowed into
+vcm_split's 10 pF decap, so the spare gates followed in_g at 10 MHz. in_g's 0.2 pF of gates
+against C_c cost another 0.2 dB at every frequency.
 
-Fix: the bench reads the gain at the signal gates, v(outp, outn) / v(in_g), and prints the pin's
-figure beside it (gain_pin_db). gain_formula is then 0.246 dB at tt on the schematic. Most of what
-remains is also the coupling's: at 10 MHz vcm_split follows in_g at -15.7 dB through R_b into its
-10 pF decap, so the spare gates move with the signal. Read across v(in_g) - v(vcm_split), the
-OTAs' own differential input, the error is 0.10 dB. The row keeps the reading at in_g.
+Tried, on the schematic at tt with the formula bench, and at tt and slow_cold with the lna_settle
+and wake benches. A larger R_b alone lengthens the LNA's settling, so the first three trials put an
+lvt pfet (gate on en) across R_b, on while the core is off:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - gain_formula at tt (dB)
+     - what failed
+   * - R_b 42 kohm, C_c as built, pfet 5/0.35
+     - 0.300
+     - gain_formula at its limit
+   * - R_b 42 kohm, C_c 45 x 63 um, pfet 5/0.35
+     - 0.178
+     - lna_settle_time 2.79 us at slow_cold, through the pfet, which is weak near vcm there
+   * - R_b 21 to 42 kohm, C_c 45 x 70 um, 20 pF on vcm_split, pfet 12/0.35
+     - 0.118 to 0.166
+     - in_g 0.38 to 0.91 mV from vcm_split at the end of the wake record, against the bench's
+       0.4 mV: after the gates take their charge at wake, vcm_split recovers from the vcm pin over
+       about 1 us and in_g lags it by R_b C_c times its slope
+
+A linear model of the network, fitted to these runs, found no C_c, R_b and decap without the switch
+that met both 0.25 dB and the 3 us settling row, because the same R_b C_c sets the 10 MHz loss and
+in_g's lag behind vcm_split.
+
+Fix: R_b returns to a new node, vcm_in, which 10 kohm of res_high_po filters from the vcm pin and
+two MOS decaps (about 3.3 pF) hold, and vcm_in feeds vcm_split through its own resistor (about
+15 kohm into 15 pF). That resistor's time constant into vcm_split matches R_b's into C_c, so in_g
+and vcm_split follow any move of vcm_in alike, and the wake's gate charge and the LNA's step leave
+no lag between them. vcm_split no longer carries R_b's current, so it stays still at 10 MHz. C_c grew
+to 45 x 57.5 um a plate (about 10.4 pF) and R_b to about 19 kohm, which moves the high-pass corner
+to about 0.75 MHz, and met2 shields on vss over the decaps under C_c cut the in pin's coupling into
+vcm_split from 46 to 26 fF. A first cut of this network with C_c 45 x 70 um and unmatched
+resistors read 0.107 dB but settled in 3.09 us at slow_cold. The formula bench now reads the pin
+with vcm from both sources and fits its tone from 700 ns, after the lower corner has forgotten the
+tone's start. gain_formula is 0.158 dB at tt on the schematic and 0.197 dB on the extracted core,
+the same within 0.002 dB for vcm sources of 0.3, 1, 3 and 10 kohm and an ideal one.
+
+Mode testbench past its time limit in CI
+----------------------------------------
+
+In the first CI run on the core with the mended coupling, the mode testbench's deck at tt did not
+finish within the 10 minutes that every deck was given, so mode_change_time had no value at tt and
+the run failed. At slow_cold the same deck took 602 s, the wake deck 418 s and the trim deck in
+power saving 472 s.
+
+Cause: the decap array grew from seven units to twelve, which Magic extracts as 120 devices against
+70, and CI runs eight testbenches at once, which slows each. Run alone, the mode testbench at tt took
+488 s on the core before the change and 557 s after it, and the trim testbench at tt 280 and 310 s.
+
+Fix: the mode, wake and trim decks have 20 minutes (the late-vcm wake record 28), within signoff's
+30 minutes a run.
 
 Bandwidth referred to the coupling's skirt
 ------------------------------------------
@@ -412,9 +468,10 @@ Common-mode dip at wake
 -----------------------
 
 wake_cm_step read 312.8 mV at tt and 319.7 mV at slow_cold on the extracted core (wake bench),
-against 50 mV, and with the neutralising capacitors 301.6 and 307.4 mV (modes run and CI run). The outputs and the mixer's side of the coupling capacitors dip together by about
-0.31 V for about 5 ns, some 45 ns after en rises, and the common mode that lasts to the end of
-the wake is -6.8 mV at tt and -26.5 mV at slow_cold.
+against 50 mV, and on the present core 301.3 and 307.3 mV (modes run). The outputs and the
+mixer's side of the coupling capacitors dip together by about 0.31 V for about 5 ns, some 45 ns
+after en rises, and the common mode that lasts to the end of the wake is -7.1 mV at tt and
+-26.7 mV at slow_cold.
 
 Cause: while off, each OTA's pfet mirror gate floats to about 1.64 V, and in the on state it sits
 at 0.81 V. When vbn crosses the tails' threshold, both devices of each pair draw current, the
@@ -431,7 +488,8 @@ each splitting OTA's output to vcm_load with its gate on that OTA's mirror gate,
 left 310.7 and 309.4 mV, because the mirror gate falls together with the output.
 
 Outcome: not mended. The row stays on signoff/pending with its figure. The hold switches do hold
-the off state (off_output_level, 0.36 mV at slow_cold against 439 mV without them, extracted), so
+the off state (off_output_level, 0.43 mV at slow_cold, extracted corner run, against 439 mV
+without them), so
 the step that lasts is the on-state offset alone.
 
 Model bench refusing the schematic
