@@ -816,8 +816,11 @@ Bands
 -----
 
 The core is wideband, so it serves the sub-GHz ISM bands beside 433 MHz. In normal mode every
-band from 315 to 915 MHz meets the 433 MHz limits of gain and imbalance, and the phase error at the
-band's best code stays under 1.4 deg. The best code is the one with the smallest imbalance at the
+band from 315 to 915 MHz meets the 433 MHz limits of gain and imbalance, and at the four corners
+the phase error at the band's best code stays under 1.4 deg. At 868 and 915 MHz it exceeds 1.4 deg
+at 1.98 V and 85 C, with slow and with typical transistors, within the own 6 deg row: 1.78 and
+1.78 deg at ss, 1.98 V, 85 C with high passives, and 1.54 and 1.55 deg at tt, 1.98 V, 85 C (the
+hot-supply band runs, extracted). The best code is the one with the smallest imbalance at the
 band's frequency, so a radio that changes band finds its code again (Finding the trim code). The
 figures come from the band testbench (an .ac sweep from 300 MHz to 1 GHz at each of the 16 codes,
 both modes) in the band run, extracted, without mismatch. At 433 MHz the rows of Electrical
@@ -1118,11 +1121,13 @@ Finding the trim code
 The trim corrects the part's own mismatch, which moves with temperature, so the radio finds the
 code with the balun on, at the band and mode in use and at the temperature of operation. One search
 sets each of the 16 codes in turn and keeps the one that gives the smallest imbalance, measured at
-the mixer's output. It must be repeated when the band or the mode changes, and after a large change
-of temperature.
+the mixer's output. It must be repeated when the band, the mode or the supply changes, and after a
+large change of temperature.
 
 The trim-drift run gives the cost of keeping a code over temperature. Over 100 mismatch samples at
-tt, 1.8 V, extracted, each sample's code was found at 27 C and kept at -40 and 85 C.
+tt, 1.8 V, extracted, each sample's code was found at 27 C and kept at -40 and 85 C. The run holds
+the supply at 1.8 V. A code kept while the supply falls to 1.62 V leaves more than 0.2 dB in some
+samples.
 
 .. list-table::
    :header-rows: 1
@@ -1588,6 +1593,9 @@ with the input coupling biased from vcm_in, the hold switches and the neutralisi
    * - band run
      - ``signoff sim signoff/balun.toml band --corner tt,slow_cold,slow_hot,fast_hot -j 3``, the
        band rows' bench, which the CI run also runs
+   * - hot-supply band runs
+     - ``signoff sim bench/crossings.toml band --corner slow_hot_1v98`` (ss, 1.98 V, 85 C, high
+       passives) and ``signoff sim signoff/balun.toml band --corner tt --at vdd=1.98 --at temp=85``
    * - phase-yield run
      - ``make phase-yield``, which runs ``signoff sim signoff/balun.toml phase_yield --corner
        slow_cold -j 8 --out build/phase-yield`` (the lp_phase_yield and phase_yield rows' 100
