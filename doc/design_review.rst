@@ -111,7 +111,7 @@ Findings
      - CPU table in the plan.
      - The whole CI run took the wall time recorded in the README, with the layout, its DRC, LVS
        and extraction, every bench on the extracted core, the model bench at four corners and the
-       register's flow (901 s on 8 cores, with the mode rows and six faults).
+       register's flow (1127 s on 8 cores, with the mode rows and eight faults).
    * - V1
      - vcm acts as a second signal input. The splitting tails move by half the input, the spare
        gates feed that back to vcm through their capacitance, and the load OTAs copy vcm to both
@@ -266,10 +266,10 @@ Findings
      - The wake and mode-change benches run at a 36 ps maximum step, with 1.4 us off before the
        wake, in CI at tt and slow_cold only, and at the four corners as make modes. Band figures
        come from one .ac sweep a code (V3 of the fourth round).
-     - The CI run (bash .ci/run on a fresh clone) took 901 s of wall time on 8 cores with every
-       power-saving row, the off, wake and mode-change rows and six faults. The wake bench costs
-       about 270 s and the mode bench about 230 s of CPU a corner on the extracted core. The model
-       part is for the next stage.
+     - The CI run (bash .ci/run on a fresh clone) took 1127 s of wall time on 8 cores with every
+       power-saving row, the off, wake and mode-change rows and eight faults. Run alone, the mode
+       bench takes 557 s and the trim bench 310 s at tt on the extracted core. The model part is
+       for the next stage.
    * - T3
      - Off with iref left on: the off switch shorts the reference, so 50 uA flows from the radio's
        supply, 50 times the off limit, and a bench whose iref returns to ground never shows it.
@@ -278,7 +278,7 @@ Findings
        en, so off_current counts it. The datasheet states the current that flows if iref stays on.
      - off_current: at most 0.13 uA (fast_hot, extracted corner run). With iref left on the off
        bench reads 50.0 to 50.1 uA and the pin sits at 19 to 29 mV. The missing off switch is a
-       planted fault that off_current catches (3.7 to 5.0 uA).
+       planted fault that off_current catches (3.6 to 5.7 uA, CI run).
    * - T4
      - trim_reg with rst_n low from time zero in a two-state simulator sees no negedge, so trim
        reads 4'b0000 and lp 0 until the first clock edge; a datasheet entry read that way would
@@ -397,7 +397,7 @@ phase across bands, modes and mismatch.
        source's DC at 0.45 and 1.60 V, the same as at vcm, and lna_dc_gain 6.27 dB (extracted
        corner run).
        ``make offsets``: every row holds at both offsets at the cold crossings in both modes. The
-       planted fault with C_c bypassed reads 129.5 deg (lna_dc_high_phase_error at slow_cold,
+       planted fault with C_c bypassed reads 125.1 deg (lna_dc_high_phase_error at slow_cold,
        extracted, CI run).
    * - V2
      - Power saving with mismatch: the best-code phase error exceeded 4 deg in 3.8 % of samples at
@@ -430,7 +430,7 @@ phase across bands, modes and mismatch.
        wake bench prints the mixer side's common-mode step, and own row off_output_level holds the
        off level.
      - off_output_level: 0.36 to 0.50 mV at the four corners (extracted corner run). Without the
-       switches it reads 442 mV at slow_cold and 483 mV at fast_hot, the planted fault that the row
+       switches it reads 466 mV at slow_cold and 481 mV at fast_hot, the planted fault that the row
        catches (CI run). The step that lasts to the end of the wake is 7.1 mV at tt and 26.7 mV at
        slow_cold. wake_cm_step is unmet at 301.3 and 307.3 mV at tt and slow_cold (modes run), from
        a 5 ns dip as the pfet mirrors wake, and stays on signoff/pending after three attempts

@@ -275,8 +275,8 @@ gates on vbn: without it vbn still sits at 442 mV 1 to 5 us after en falls, and 
 
 Fix: the off bench now turns the core off after it has been on since the supply ramp and takes
 the mean current from 1 to 5 us after en falls, as well as the mean from power-up with en low, and
-off_current judges the larger. The design draws at most 0.10 uA (fast_hot, CI run), and the
-planted fault reads 3.7 to 5.0 uA over the four corners.
+off_current judges the larger. The design draws at most 0.13 uA (fast_hot, CI run), and the
+planted fault reads 3.6 to 5.7 uA over the four corners.
 
 Phase error sensitive to the LNA's DC offset
 --------------------------------------------
@@ -308,7 +308,7 @@ coupling).
 Power-saving phase error at the best code near its limit
 --------------------------------------------------------
 
-At the locked corners the power-saving phase error is at most 2.35 deg (slow_hot, best code 8,
+At the locked corners the power-saving phase error was at most 2.35 deg (slow_hot, best code 8,
 CI run). At the cold skewed crossings the best code falls to 6 or 7 and the phase error there
 reaches 2.83 deg at sf_cold_1v62 and 3.63 deg at sf_cold_1v62 with vcm at 0.98 V (make
 crossings), against 2.63 deg in normal mode at the same crossing. That leaves less than the

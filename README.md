@@ -178,20 +178,19 @@ stock OpenROAD flow for sky130hd, slack at its slow and fast corners with a 5 % 
 of wall time). They stand at tt alone, because no analog corner bears on them. doc/datasheet.rst
 gives the model's own figures and the register's.
 
-The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME, CI=true and nothing beside
-the clone) took 972 s of wall time on 8 cores on 2026-12-24, on the sources of commit 85a11af, of
-which signoff/balun.toml's rows took 733 s and its planted faults 180 s. An earlier CI run on the
-same circuit sources (commit 81af742, 985 s) printed the same figures and verdicts. signoff/balun_core.toml
-ended SIGNOFF PASS. signoff/balun.toml ended SIGNOFF OPEN, because wake_cm_step (307.4 mV at
-slow_cold against 50 mV) misses and stands on signoff/pending, with the 53 other rows met. The
-eight planted faults of signoff/balun.toml were caught: the phase error reads 180 deg with
-ota_split_n non-inverting, model_agreement 1.15 to 1.53 dB with the load pair at half width, the
-logic bench 7 failures for the reset to 4'b0000 and 32 for the register that captures on the
-falling edge, off_current 3.6 to 5.7 uA without the off switch, lp_supply_current 2.253 mA with
-the reference's power-saving half unconnected, lna_dc_high_phase_error 129.5 deg with the coupling
-capacitor bypassed, and off_output_level 442 to 483 mV without the hold switches. The layout fault
-of signoff/balun_core.toml fails LVS. The lock was not compared in that run, since nothing lay
-beside the clone; `signoff lock` beside the shared documents passes.
+The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME, CI=true and the shared
+documents beside the clone) took 1127 s of wall time on 8 cores on 2026-12-25, on the sources of
+commit 969d90b, of which signoff/balun.toml's rows took 856 s and its planted faults 207 s.
+signoff/balun_core.toml ended SIGNOFF PASS. signoff/balun.toml ended SIGNOFF OPEN, because
+wake_cm_step (307.3 mV at slow_cold against 50 mV) misses and stands on signoff/pending, with the
+53 other rows met. The eight planted faults of signoff/balun.toml were caught: the phase error
+reads 180 deg with ota_split_n non-inverting, model_agreement 1.10 to 1.48 dB with the load pair
+at half width, the logic bench 7 failures for the reset to 4'b0000 and 32 for the register that
+captures on the falling edge, off_current 3.6 to 5.7 uA without the off switch, lp_supply_current
+2.249 mA with the reference's power-saving half unconnected, lna_dc_high_phase_error 125.1 deg
+with the coupling capacitor bypassed, and off_output_level 466 to 481 mV without the hold
+switches. The layout fault of signoff/balun_core.toml fails LVS. Both configurations compared the
+locked files with the shared documents, and the lock passed.
 
 ## Layout
 
