@@ -479,7 +479,7 @@ Design failures, Formula gain read across the coupling.
      - covered by
    * - W1
      - Reading in_g, the formula bench hid that the in pin's gain missed by 0.95 dB at tt.
-     - serious
+     - moderate
      - R_b returns to vcm_in, matched to vcm_split's filter. The bench reads the pin.
      - gain_formula 0.197 dB at tt (extracted corner run).
 
