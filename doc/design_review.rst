@@ -478,7 +478,7 @@ Design failures, Formula gain read across the coupling.
      - fix, or reason for none
      - covered by
    * - W1
-     - Reading in_g, the formula bench hid that the in pin's gain missed by 1.03 dB at tt.
+     - Reading in_g, the formula bench hid that the in pin's gain missed by 0.95 dB at tt.
      - moderate
      - R_b returns to vcm_in, matched to vcm_split's filter. The bench reads the pin.
      - gain_formula 0.197 dB at tt (extracted corner run).
