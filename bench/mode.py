@@ -49,7 +49,7 @@ def main():
 
     # the deck starts from its dc point in its own mode, as every normal-mode bench does
     try:
-        # about 10 minutes at tt when CI runs eight benches at once
+        # over 10 minutes at tt in one CI run with eight benches at once (557 s alone)
         deck.simulate("mode", f".param first={FIRST!r} second={SECOND!r}\n" + deck.body("mode.sp") + CONTROL,
                       minutes=20)
         first = settle(directory / "mode.txt", FIRST, SECOND)

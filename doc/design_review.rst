@@ -267,8 +267,9 @@ Findings
        wake, in CI at tt and slow_cold only, and at the four corners as make modes. Band figures
        come from one .ac sweep a code (V3 of the fourth round).
      - The CI run (bash .ci/run on a fresh clone) took 1127 s of wall time on 8 cores with every
-       power-saving row, the off, wake and mode-change rows and eight faults. Run alone, the mode
-       bench takes 557 s and the trim bench 310 s at tt on the extracted core. The model part is
+       power-saving row, the off, wake and mode-change rows and eight faults. Run alone at tt on the
+       extracted core (``signoff sim signoff/balun.toml mode --corner tt``, and the same for trim),
+       the mode bench took 557 s and the trim bench 310 s. The model part is
        for the next stage.
    * - T3
      - Off with iref left on: the off switch shorts the reference, so 50 uA flows from the radio's

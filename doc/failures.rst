@@ -488,9 +488,8 @@ each splitting OTA's output to vcm_load with its gate on that OTA's mirror gate,
 left 310.7 and 309.4 mV, because the mirror gate falls together with the output.
 
 Outcome: not mended. The row stays on signoff/pending with its figure. The hold switches do hold
-the off state (off_output_level, 0.43 mV at slow_cold, extracted corner run, against 439 mV
-without them), so
-the step that lasts is the on-state offset alone.
+the off state (off_output_level, 0.43 mV at slow_cold, extracted corner run, against 466 mV
+without them in the CI run's planted fault), so the step that lasts is the on-state offset alone.
 
 Model bench refusing the schematic
 ----------------------------------
