@@ -428,7 +428,11 @@ Cause: the decap array grew from seven units to twelve, which Magic extracts as 
 488 s on the core before the change and 557 s after it, and the trim testbench at tt 280 and 310 s.
 
 Fix: the mode, wake and trim decks have 20 minutes (the late-vcm wake record 28), within signoff's
-30 minutes a run.
+30 minutes a run. In a later CI run on the same circuit (1516 s of wall time) signoff started the
+benches in the order of the rows that first name them, eight at a time, and the mode decks started
+598 s into the rows and ended at 1110 s. The own rows of the mode, wake and off benches and of the
+trim bench in power saving now come first among the own rows of signoff/balun.toml, so that those
+transients start before the short benches.
 
 Bandwidth referred to the coupling's skirt
 ------------------------------------------
