@@ -111,7 +111,7 @@ Findings
      - CPU table in the plan.
      - The whole CI run took the wall time recorded in the README, with the layout, its DRC, LVS
        and extraction, every bench on the extracted core, the model bench at four corners and the
-       register's flow (1127 s on 8 cores, with the mode rows and eight faults).
+       register's flow (1262 s on 8 cores, with the mode rows and eight faults).
    * - V1
      - vcm acts as a second signal input. The splitting tails move by half the input, the spare
        gates feed that back to vcm through their capacitance, and the load OTAs copy vcm to both
@@ -266,7 +266,7 @@ Findings
      - The wake and mode-change benches run at a 36 ps maximum step, with 1.4 us off before the
        wake, in CI at tt and slow_cold only, and at the four corners as make modes. Band figures
        come from one .ac sweep a code (V3 of the fourth round).
-     - The CI run (bash .ci/run on a fresh clone) took 1127 s of wall time on 8 cores with every
+     - The CI run (bash .ci/run on a fresh clone) took 1262 s of wall time on 8 cores with every
        power-saving row, the off, wake and mode-change rows and eight faults. Run alone at tt on the
        extracted core (``signoff sim signoff/balun.toml mode --corner tt``, and the same for trim),
        the mode bench took 557 s and the trim bench 310 s. The model part is

@@ -433,6 +433,7 @@ benches in the order of the rows that first name them, eight at a time, and the 
 598 s into the rows and ended at 1110 s. The own rows of the mode, wake and off benches and of the
 trim bench in power saving now come first among the own rows of signoff/balun.toml, so that those
 transients start before the short benches.
+The next CI run's rows took 905 s, and the whole run 1262 s.
 
 Bandwidth referred to the coupling's skirt
 ------------------------------------------

@@ -179,9 +179,13 @@ of wall time). They stand at tt alone, because no analog corner bears on them. d
 gives the model's own figures and the register's.
 
 The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME, CI=true and the shared
-documents beside the clone) took 1127 s of wall time on 8 cores on 2026-12-25, on the sources of
-commit 969d90b, of which signoff/balun.toml's rows took 856 s and its planted faults 207 s.
-signoff/balun_core.toml ended SIGNOFF PASS. signoff/balun.toml ended SIGNOFF OPEN, because
+documents beside the clone) took 1262 s of wall time on 8 cores on 2026-12-25, on the sources of
+commit d837d3e, of which signoff/balun.toml's rows took 905 s and its planted faults 280 s. That is
+62 s over the project's 20-minute aim for CI. Two earlier CI runs that day on the same circuit, with
+the longest transients' own rows later in signoff/balun.toml, took 1127 s (commit 969d90b, rows
+856 s, faults 207 s) and 1516 s (commit 8a01c70, rows 1110 s, faults 326 s), so the wall time of one
+set of sources varies by a third on this machine. All three printed the same verdicts and fault
+figures. signoff/balun_core.toml ended SIGNOFF PASS. signoff/balun.toml ended SIGNOFF OPEN, because
 wake_cm_step (307.3 mV at slow_cold against 50 mV) misses and stands on signoff/pending, with the
 53 other rows met. The eight planted faults of signoff/balun.toml were caught: the phase error
 reads 180 deg with ota_split_n non-inverting, model_agreement 1.10 to 1.48 dB with the load pair
